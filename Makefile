@@ -1,0 +1,53 @@
+# =============================================================================
+# Makefile    leerx build, tests and characterisation
+# =============================================================================
+
+CELLS     := leerx_cg leerx_slice leerx_tia leerx_buffer leerx_replica leerx_bias leerx_bank
+BUILD     := build
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON    ?= python3
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
+
+NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists test signoff characterise loop-sweep clean
+
+all: netlists
+
+# -----------------------------------------------------------------------------
+# Schematic netlists
+# -----------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# The top .subckt line is restored so that the netlist also runs in plain
+# ngspice. The undo setting keeps parallel xschem runs from failing.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $*.raw.spice $*.sch
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	    $(@D)/$*.raw.spice > $@
+	rm -f $(@D)/$*.raw.spice
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+characterise: netlists
+	@for bench in ac noise reject blocker loop replica tia startup notch function; do \
+	    signoff sim signoff/leerx.toml $$bench --corner tt --out $(BUILD)/characterise/$$bench || exit 1; \
+	done
+
+loop-sweep: netlists
+	$(PYTHON) scripts/loop_sweep.py --out results/loop_sweep.csv
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,46 @@
+ac bench: leerx gain and S11 in both ranges
+* -----------------------------------------------------------------------------
+* ac.sp    gain and S11 in both ranges, loop on
+* -----------------------------------------------------------------------------
+
+.include rig.cir
+
+vdd    vdd      0  {vdd}
+vlp    lp       0  0
+ven    loop_en  0  {vdd}
+
+* port and LO in its I phase
+vemf   emf   0  dc 0 ac 1
+rport  emf   rfin  50
+xlo    vdd 0 lo lob                                     board_lo_static
+xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
+
+.control
+set num_threads=1
+save v(emf) v(rfin) v(outp) v(outn)
+
+* full range
+.include bank_search.cir
+let bank_code_full = const.best_code
+print bank_code_full
+ac lin 51 902meg 928meg
+write ac_full.raw v(emf) v(rfin) v(outp) v(outn)
+ac lin 301 800meg 1.1g
+write ac_wide_full.raw v(emf) v(rfin) v(outp) v(outn)
+
+* low-power range
+alter vlp dc = const.vsup
+.include bank_search.cir
+let bank_code_lowpower = const.best_code
+print bank_code_lowpower
+ac lin 51 902meg 928meg
+write ac_lowpower.raw v(emf) v(rfin) v(outp) v(outn)
+ac lin 301 800meg 1.1g
+write ac_wide_lowpower.raw v(emf) v(rfin) v(outp) v(outn)
+
+* corner
+let corner_vdd = const.vsup
+let corner_temp = @rport[temp]
+print corner_vdd corner_temp
+.endc
+.end

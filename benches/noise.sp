@@ -1,0 +1,44 @@
+noise bench: leerx noise figure in both ranges
+* -----------------------------------------------------------------------------
+* noise.sp    NF at 915 MHz in both ranges, loop on
+* -----------------------------------------------------------------------------
+
+.include rig.cir
+
+vdd    vdd      0  {vdd}
+vlp    lp       0  0
+ven    loop_en  0  {vdd}
+
+vemf   emf   0  dc 0 ac 1
+rport  emf   rfin  50
+xlo    vdd 0 lo lob                                     board_lo_static
+xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
+
+.control
+set num_threads=1
+
+* The port must stay at 290 K whatever the corner, and its instance
+* temperature would move only its resistance, so dtemp is set instead.
+op
+let corner_temp = @rport[temp]
+alter @rport[dtemp] = 16.85 - corner_temp
+
+* full range
+.include bank_search.cir
+let bank_code_full = const.best_code
+print bank_code_full
+noise v(outp,outn) vemf lin 1 915meg 915meg
+write noise_full.raw inoise_spectrum onoise_spectrum
+
+* low-power range
+alter vlp dc = const.vsup
+.include bank_search.cir
+let bank_code_lowpower = const.best_code
+print bank_code_lowpower
+noise v(outp,outn) vemf lin 1 915meg 915meg
+write noise_lowpower.raw inoise_spectrum onoise_spectrum
+
+let corner_vdd = const.vsup
+print corner_vdd corner_temp
+.endc
+.end

@@ -1,0 +1,47 @@
+reject bench: leerx rejection of a 1015 MHz tone in both ranges
+* -----------------------------------------------------------------------------
+* reject.sp    1015 MHz input rejection, loop on against off
+* -----------------------------------------------------------------------------
+
+.include rig.cir
+
+vdd    vdd      0  {vdd}
+vlp    lp       0  0
+ven    loop_en  0  {vdd}
+
+vemf   emf   0  dc 0 ac 1
+rport  emf   rfin  50
+xlo    vdd 0 lo lob                                     board_lo_static
+xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
+
+.control
+set num_threads=1
+save v(emf) v(rfin) v(outp) v(outn) v(xdut.xtop.bout)
+
+* full range
+.include bank_search.cir
+let bank_code_full = const.best_code
+print bank_code_full
+ac lin 2 915meg 1015meg
+write reject_full_on.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
+alter ven dc = 0
+ac lin 2 915meg 1015meg
+write reject_full_off.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
+alter ven dc = const.vsup
+
+* low-power range
+alter vlp dc = const.vsup
+.include bank_search.cir
+let bank_code_lowpower = const.best_code
+print bank_code_lowpower
+ac lin 2 915meg 1015meg
+write reject_lowpower_on.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
+alter ven dc = 0
+ac lin 2 915meg 1015meg
+write reject_lowpower_off.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
+
+let corner_vdd = const.vsup
+let corner_temp = @rport[temp]
+print corner_vdd corner_temp
+.endc
+.end

@@ -1,0 +1,18 @@
+* -----------------------------------------------------------------------------
+* rig.cir    leerx on its board, with supply and pin sources
+* -----------------------------------------------------------------------------
+
+.include ../spice/leerx_core.spice
+.include ../spice/leerx.spice
+.include ../board/board.spice
+
+* bank pins, set by the code search
+vb3    b3       0  0
+vb2    b2       0  0
+vb1    b1       0  0
+vb0    b0       0  0
+
+* board parts and mixer load
+xfront rfin tka 0                      board_front
+xmix   vdd 0 outp outn lo lob ifp ifn  board_mixer
+xiref  vdd iref                        board_iref
