@@ -22,5 +22,3 @@ end
 
 let const.code = const.best_code
 .include bank_code.cir
-let bank_code = const.best_code
-print bank_code

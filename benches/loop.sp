@@ -30,6 +30,9 @@ save v(emf) v(rfin) v(bufin) v(outn) i(vt)
 setplot const
 let vsup = @vdd[dc]
 let range = 0
+let lowpower = 0
+let source = 0
+let fup = 2.5e9
 
 while const.range < 2
   let const.lowpower = const.range
@@ -61,7 +64,8 @@ while const.range < 2
     alter vt acmag = 1
     alter it acmag = 0
     ac dec 100 10meg 10g
-    let const.voltage_ratio = -v(outn)/v(bufin)
+    let voltage_ratio = -v(outn)/v(bufin)
+    set voltage_plot = $curplot
     if const.range = 0
       write loop_full_{$&const.source}_v.raw v(bufin) v(outn)
     else
@@ -72,17 +76,19 @@ while const.range < 2
     alter vt acmag = 0
     alter it acmag = 1
     ac dec 100 10meg 10g
-    let current_ratio = i(vt)/(1 - i(vt))
-    let gain = (const.voltage_ratio*current_ratio - 1)/(const.voltage_ratio + current_ratio + 2)
     if const.range = 0
       write loop_full_{$&const.source}_i.raw i(vt)
     else
       write loop_lowpower_{$&const.source}_i.raw i(vt)
     end
 
-    * upper crossing with the matched source sets the line delays
+    * The upper crossing with the matched source sets the line delays. Where
+    * the loop gain never falls through one, the last crossing found stays.
     if const.source = 0
+      let current_ratio = i(vt)/(1 - i(vt))
+      let gain = ({$voltage_plot}.voltage_ratio*current_ratio - 1)/({$voltage_plot}.voltage_ratio + current_ratio + 2)
       let magnitude = mag(gain)
+      let upper_crossing = const.fup
       meas ac upper_crossing when magnitude=1 fall=last
       let const.fup = upper_crossing
       if const.range = 0
@@ -93,6 +99,7 @@ while const.range < 2
         print upper_crossing_lowpower_mhz
       end
     end
+
     let const.source = const.source + 1
   end
   alterparam td_line = 1f

@@ -20,8 +20,9 @@ set num_threads=1
 * The port must stay at 290 K whatever the corner, and its instance
 * temperature would move only its resistance, so dtemp is set instead.
 op
+setplot const
 let corner_temp = @rport[temp]
-alter @rport[dtemp] = 16.85 - corner_temp
+alter @rport[dtemp] = 16.85 - const.corner_temp
 
 * full range
 .include bank_search.cir
@@ -39,6 +40,6 @@ noise v(outp,outn) vemf lin 1 915meg 915meg
 write noise_lowpower.raw inoise_spectrum onoise_spectrum
 
 let corner_vdd = const.vsup
-print corner_vdd corner_temp
+print corner_vdd const.corner_temp
 .endc
 .end

@@ -18,14 +18,16 @@ xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
 set num_threads=1
 save v(emf) v(rfin) v(outp) v(outn) v(xdut.xtop.bout)
 
+* The three points are 815, 915 and 1015 MHz.
+
 * full range
 .include bank_search.cir
 let bank_code_full = const.best_code
 print bank_code_full
-ac lin 2 915meg 1015meg
+ac lin 3 815meg 1015meg
 write reject_full_on.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
 alter ven dc = 0
-ac lin 2 915meg 1015meg
+ac lin 3 815meg 1015meg
 write reject_full_off.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
 alter ven dc = const.vsup
 
@@ -34,10 +36,10 @@ alter vlp dc = const.vsup
 .include bank_search.cir
 let bank_code_lowpower = const.best_code
 print bank_code_lowpower
-ac lin 2 915meg 1015meg
+ac lin 3 815meg 1015meg
 write reject_lowpower_on.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
 alter ven dc = 0
-ac lin 2 915meg 1015meg
+ac lin 3 815meg 1015meg
 write reject_lowpower_off.raw v(emf) v(rfin) v(outn) v(xdut.xtop.bout)
 
 let corner_vdd = const.vsup

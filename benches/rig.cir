@@ -16,3 +16,8 @@ vb0    b0       0  0
 xfront rfin tka 0                      board_front
 xmix   vdd 0 outp outn lo lob ifp ifn  board_mixer
 xiref  vdd iref                        board_iref
+
+* Extra input node capacitance, a knob of the loop map, zero in every run
+* of the benches themselves.
+.param cin_extra = 0
+cextra rfin 0 {cin_extra}

@@ -12,12 +12,12 @@ C {devices/opin.sym} -200 160 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=vcn}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=vcp}
 C {devices/ipin.sym} -200 280 0 0 {name=p8 lab=en}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=14 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=1.75 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=nsrc}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {Vov above 0.15 V} 140 50 0 0 0.2 0.2 {}
+T {Vov 0.2 V, fingers match the core replica} 140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 0 0 0 {name=M2 W=14 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=cn}
@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 740 30 0 1 {name=l9 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 740 -30 0 1 {name=l11 sig_type=std_logic lab=psrc}
 C {devices/lab_pin.sym} 740 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M4 W=40 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=M4 W=5 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l13 sig_type=std_logic lab=psrc}
 C {devices/lab_pin.sym} 960 0 0 0 {name=l14 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1000 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {Vov above 0.15 V} 920 50 0 0 0.2 0.2 {}
+T {Vov 0.3 V, fingers match the core replica} 920 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1260 30 0 1 {name=l17 sig_type=std_logic lab=cn}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l18 sig_type=std_logic lab=enb}

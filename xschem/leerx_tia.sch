@@ -15,13 +15,13 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {lvt keeps current at ss_cold} 140 50 0 0 0.2 0.2 {}
+T {lvt, more current at ss_cold} 140 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 0 0 0 {name=M2 W=105 L=0.15 nf=20 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {1.4 mA with M1} 400 50 0 0 0.2 0.2 {}
+T {1.6 mA with M1} 400 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 720 0 0 0 {name=R1 L=1.15 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=fb}
