@@ -56,13 +56,13 @@ C {devices/lab_pin.sym} 1580 -30 0 0 {name=l23 lab=enb}
 C {devices/lab_pin.sym} 1540 0 0 0 {name=l24 lab=en}
 C {devices/lab_pin.sym} 1580 30 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 260 0 0 {name=MSN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 160 260 0 0 {name=MSN W=100 L=0.15 nf=10 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 230 0 0 {name=l27 lab=gn}
 C {devices/lab_pin.sym} 140 260 0 0 {name=l28 lab=enb}
 C {devices/lab_pin.sym} 180 290 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 180 260 0 0 {name=l30 lab=vss}
-T {loop off, gates to rails} 120 305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=MSP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {loop off, gates held to the rails well below the coupling reactance} 120 305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 260 0 0 {name=MSP W=200 L=0.15 nf=20 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 290 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l32 lab=en}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l33 lab=vdd}
