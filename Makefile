@@ -11,7 +11,7 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists test signoff characterise loop-sweep clean
+.PHONY: all netlists test signoff characterise loop-sweep blocker-sweep clean
 
 all: netlists
 
@@ -48,6 +48,17 @@ characterise: netlists
 
 loop-sweep: netlists
 	$(PYTHON) scripts/loop_sweep.py --out results/loop_sweep.csv
+
+# Blocker EMF from -18 to -8 dBm in 50 ohm, at tt and ss_hot
+BLOCKER_EMF := 0.0797,0.1262,0.1589,0.2000,0.2518
+
+blocker-sweep: netlists
+	signoff sim signoff/leerx.toml blocker --corner tt,ss_hot --at emf_blocker=$(BLOCKER_EMF) \
+	    --out $(BUILD)/blocker-sweep > $(BUILD)/blocker-sweep.log || true
+	{ echo "# Written by make blocker-sweep; schematic, signoff sim of the blocker bench."; \
+	  echo "# Every run's summary, failed runs too:"; \
+	  grep '^blocker ' $(BUILD)/blocker-sweep.log | sed 's/^/# /'; \
+	  cat $(BUILD)/blocker-sweep/spec/values.csv; } > results/blocker_sweep.csv
 
 clean:
 	rm -rf $(BUILD)

@@ -36,10 +36,10 @@ KNOBS = {
 NOMINAL = {"rser_mult": 1, "cin_extra": 0}
 
 
-def points():
+def points(knobs):
     yield "nominal", None, None
-    for knob, setting in KNOBS.items():
-        for value in setting["values"]:
+    for knob in knobs:
+        for value in KNOBS[knob]["values"]:
             yield f"{knob}={value:g}", knob, value
 
 
@@ -84,11 +84,11 @@ def build_point(folder, knob, value):
 # Runs
 # =============================================================================
 
-def run_point(out, name, knob, value):
+def run_point(out, corners, name, knob, value):
     folder = out / re.sub(r"[^\w.=+-]", "_", name)
     folder.mkdir(parents=True, exist_ok=True)
     netlists, parameters = build_point(folder, knob, value)
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "--samples", "0", "-j", "1",
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--samples", "0", "-j", "1",
                "-D", f"netlists={netlists.relative_to(ROOT)}", "--out", str((folder / "run").relative_to(ROOT))]
     command += [f"--at={key}={value:g}" for key, value in parameters.items()]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -112,12 +112,17 @@ def main():
     parser.add_argument("--out", default="results/loop_sweep.csv")
     parser.add_argument("--workers", type=int, default=6)
     parser.add_argument("--work", default="build/sweep")
+    parser.add_argument("--knobs", default=",".join(KNOBS), help="knobs to vary, with commas between them")
+    parser.add_argument("--corners", default=",".join(CORNERS))
     args = parser.parse_args()
+    knobs, corners = args.knobs.split(","), args.corners.split(",")
+    if unknown := [knob for knob in knobs if knob not in KNOBS]:
+        parser.error(f"no knob {', '.join(unknown)}; there are {', '.join(KNOBS)}")
     work = ROOT / args.work
     work.mkdir(parents=True, exist_ok=True)
 
     with ThreadPoolExecutor(args.workers) as pool:
-        results = list(pool.map(lambda point: run_point(work, *point), list(points())))
+        results = list(pool.map(lambda point: run_point(work, corners, *point), list(points(knobs))))
 
     with open(ROOT / args.out, "w", newline="") as stream:
         stream.write("# Written by scripts/loop_sweep.py (make loop-sweep); schematic, signoff sim at each corner.\n")
@@ -125,12 +130,12 @@ def main():
         writer = csv.writer(stream)
         writer.writerow(["point", "knob", "value", "corner", *ROWS.values()])
         for name, knob, value, found, _ in results:
-            for corner in CORNERS:
+            for corner in corners:
                 figures = [found.get((row, corner), "") for row in ROWS]
                 writer.writerow([name, knob or "", "" if value is None else f"{value:g}", corner,
                                  *[f"{figure:.3f}" if figure != "" else "" for figure in figures]])
     failed = [name for name, *_, found, code in results if not found]
-    print(f"{len(results)} points at {len(CORNERS)} corners written to {args.out}; {len(failed)} gave no figure")
+    print(f"{len(results)} points at {len(corners)} corners written to {args.out}; {len(failed)} gave no figure")
     return 0
 
 

@@ -229,3 +229,83 @@ def test_settle_time_known_answer():
     assert settled == pytest.approx(expected, rel=2e-3)
     falling = measure.settle_time(time, 0.9 - signal, 0.01, end=10e-6)
     assert falling == pytest.approx(expected, rel=2e-3)
+
+
+def test_tone_swapped_window_fails():
+    time = np.linspace(0, 300e-9, 30001)
+    with pytest.raises(ValueError):
+        measure.tone(time, np.sin(2 * np.pi * 915e6 * time), 915e6, 220e-9, 20e-9)
+
+
+# =============================================================================
+# Worst of several runs, from raw files written here
+# =============================================================================
+
+
+def write_raw(path, name, variables, columns, complex_data=False):
+    """A binary raw file in ngspice's layout, for tests of the bench figures."""
+    columns = [np.asarray(column, dtype=complex if complex_data else float) for column in columns]
+    header = [f"Title: {path.name}", "Date: none", f"Plotname: {name}",
+              f"Flags: {'complex' if complex_data else 'real'}", f"No. Variables: {len(variables)}",
+              f"No. Points: {len(columns[0])}", "Variables:"]
+    header += [f"\t{index}\t{variable}\tvoltage" for index, variable in enumerate(variables)]
+    data = np.stack(columns, axis=1)
+    if complex_data:
+        data = np.stack([data.real, data.imag], axis=2)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+
+
+def loop_case(folder, label, source, dc_gain, second_pole):
+    frequency = np.logspace(7, 10, 301)
+    gain = two_pole_loop(frequency, dc_gain, 1e7, second_pole)
+    # one injection pair that gives exactly this loop gain: the voltage ratio
+    # equals T and the current ratio is very large
+    amplifier_input = np.ones_like(gain)
+    write_raw(folder / f"loop_{label}_{source}_v.raw", "AC Analysis", ["frequency", "v(bufin)", "v(outn)"],
+              [frequency, amplifier_input, -gain], complex_data=True)
+    write_raw(folder / f"loop_{label}_{source}_i.raw", "AC Analysis", ["frequency", "i(vt)"],
+              [frequency, np.full_like(gain, 1 - 1e-9)], complex_data=True)
+
+
+def zin_case(folder, label, least_ohm):
+    frequency = np.logspace(7, 10, 31)
+    resistance = np.linspace(least_ohm, least_ohm + 100, 31)
+    emf = np.ones(31, complex)
+    rfin = resistance / (resistance + 50)
+    write_raw(folder / f"zin_{label}.raw", "AC Analysis", ["frequency", "v(emf)", "v(rfin)"],
+              [frequency, emf, rfin], complex_data=True)
+
+
+@pytest.mark.parametrize("order", [(1e9, 3e8), (3e8, 1e9)])
+def test_loop_margin_is_least_over_sources_in_both_orders(tmp_path, order):
+    for label in ("full", "lowpower"):
+        for source, pole in enumerate(order):
+            loop_case(tmp_path, label, source, 100.0, pole)
+        zin_case(tmp_path, label, 12.0)
+    figures = measure.post_loop(tmp_path, 2)
+    fine = np.logspace(8, 10, 200001)
+    crossing = fine[np.argmin(np.abs(np.abs(two_pole_loop(fine, 100.0, 1e7, 3e8)) - 1))]
+    expected = 180 - np.degrees(np.arctan(crossing / 1e7) + np.arctan(crossing / 3e8))
+    assert figures["pm_full_deg"] == pytest.approx(expected, abs=0.2)
+    assert figures["crossings_full"] == 2
+    assert figures["rezin_full_ohm"] == pytest.approx(12.0, abs=1e-6)
+
+
+def test_loop_figures_fail_without_a_source(tmp_path):
+    for label in ("full", "lowpower"):
+        loop_case(tmp_path, label, 0, 100.0, 1e9)
+        zin_case(tmp_path, label, 12.0)
+    with pytest.raises(measure.RawError):
+        measure.post_loop(tmp_path, 2)
+
+
+@pytest.mark.parametrize("first_slow", [True, False])
+def test_startup_takes_the_slowest_node_in_both_orders(tmp_path, first_slow):
+    time = np.linspace(0, 12e-6, 12001)
+    slow = 0.9 * (1 - np.exp(-time / 1e-6))
+    fast = 0.9 * (1 - np.exp(-time / 0.2e-6))
+    columns = [slow, fast] if first_slow else [fast, slow]
+    write_raw(tmp_path / "startup.raw", "Transient Analysis", ["time", "v(a)", "v(b)"], [time, *columns])
+    figures = measure.post_startup(tmp_path, 12e-6)
+    assert figures["settle_us"] == pytest.approx(np.log(0.9 / 0.01), rel=2e-3)
+    assert figures["slowest_node_index"] == (0 if first_slow else 1)
