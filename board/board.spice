@@ -2,7 +2,7 @@
 * board.spice    off-core parts and bench load of leerx
 * =============================================================================
 
-.param lchoke = 22n
+.param lchoke = 6n
 .param flo    = 900meg
 
 * =============================================================================

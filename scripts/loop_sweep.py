@@ -26,14 +26,14 @@ ROWS = {"rejection_full": "rejection_db", "loop_pm_full": "pm_deg", "s11_full": 
 # sets a parameter of the top level or the bench. Values are the factor, the
 # part's value or the parameter.
 KNOBS = {
-    "cg_size":      {"cell": "leerx_cg",     "devices": ["XM3", "XM4"], "values": [0.75, 1.25]},
-    "mirror_ratio": {"cell": "leerx_cg",     "devices": ["XM6", "XM8"], "values": [0.75, 1.25]},
-    "rser":         {"parameter": "rser_mult",                          "values": [0.5, 2.0]},
-    "input_cap":    {"parameter": "cin_extra",                          "values": [0.3e-12, 0.6e-12]},
-    "tia_cfb":      {"cell": "leerx_tia",    "add": "CSWEEP fb out {value}", "values": [20e-15, 50e-15]},
-    "buffer_ro":    {"cell": "leerx_buffer", "devices": ["XMN", "XMP"], "values": [0.75, 1.5]},
+    "cg_size":   {"cell": "leerx_cg",     "copies": ["XM3", "XM4", "XR1"], "values": [0.75, 1.25]},
+    "cg_trim":   {"parameter": "cg_trim_length",                         "values": [0.6, 1.0]},
+    "rser":      {"parameter": "rser_mult",                              "values": [0.5, 2.0]},
+    "input_cap": {"parameter": "cin_extra",                              "values": [0.3e-12, 0.6e-12]},
+    "tia_cfb":   {"cell": "leerx_tia",    "add": "CSWEEP fb out {value}",  "values": [20e-15, 50e-15]},
+    "buffer_ro": {"cell": "leerx_buffer", "widths": ["XMN", "XMP"],       "values": [0.75, 1.5]},
 }
-NOMINAL = {"rser_mult": 1, "cin_extra": 0}
+NOMINAL = {"rser_mult": 1, "cin_extra": 0, "cg_trim_length": 0.8}
 
 
 def points(knobs):
@@ -43,14 +43,22 @@ def points(knobs):
             yield f"{knob}={value:g}", knob, value
 
 
-def scale_widths(text, devices, factor):
-    def scale(match):
+def scale_devices(text, devices, factor, copies):
+    """Scale the widths, or the copy counts rounded to whole devices, of some instances."""
+
+    def width(match):
         return f"{match[1]}{float(match[2]) * factor:.6g}"
 
-    lines = text.split("\n")
+    def count(match):
+        return f"{match[1]}{max(1, round(int(match[2]) * factor))}"
+
+    lines = re.sub(r"\n\+", " ", text).split("\n")
     for index, line in enumerate(lines):
         if line.split()[:1] and line.split()[0] in devices:
-            lines[index] = re.sub(r"(\bW=)([0-9.eE+-]+)", scale, line)
+            if copies:
+                lines[index] = re.sub(r"(\b(?:mult|m)=)(\d+)\b", count, line)
+            else:
+                lines[index] = re.sub(r"(\bW=)([0-9.eE+-]+)", width, line)
     return "\n".join(lines)
 
 
@@ -69,10 +77,11 @@ def build_point(folder, knob, value):
         return netlists, parameters
     path = netlists / f"{setting['cell']}.spice"
     text = path.read_text()
-    if "devices" in setting:
-        changed = scale_widths(text, setting["devices"], value)
+    if "copies" in setting or "widths" in setting:
+        devices = setting.get("copies") or setting["widths"]
+        changed = scale_devices(text, devices, value, "copies" in setting)
         if changed == text:
-            raise RuntimeError(f"{knob}: none of {setting['devices']} is in {path.name}")
+            raise RuntimeError(f"{knob}: none of {devices} is in {path.name}")
         text = changed
     else:
         text = re.sub(r"(?m)^\.ends", setting["add"].format(value=f"{value:g}") + "\n.ends", text, count=1)

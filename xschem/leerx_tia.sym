@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 100 -80 100 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 120 -80 120 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
 T {vdd} -75 -6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {fb} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=lp dir=in}
 T {lp} -75 74 0 0 0.2 0.2 {}
-T {@symname} -60 105 0 0 0.25 0.25 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=ibcg dir=in}
+T {ibcg} -75 94 0 0 0.2 0.2 {}
+T {@symname} -60 125 0 0 0.25 0.25 {}
 T {@name} -60 -40 0 0 0.25 0.25 {}
