@@ -14,9 +14,8 @@
 
 vdd     vdd    0      {vdd}
 vlp     lp     0      {vdd*lpsel}
-ibcs    vdd    ibcs   20u
-ibcas   vdd    ibcas  20u
-ibcg    vdd    ibcg   20u
+xiref   vdd iref                                      board_iref
+xbias   vdd 0 iref ibcs ibcas ibcg ibrep ibota        leerx_bias
 
 * -----------------------------------------------------------------------------
 * Source and loads
@@ -29,8 +28,12 @@ cpad    rfin   0      0.2p
 xmix    vdd 0 outp outn lo lob ifp ifn board_mixer
 xlo     vdd 0 lo lob board_lo_static
 
-* loop buffer input, estimate
-cbuf    outn   0      0.6p
+* Loop buffer on outn, its branch ended in the in-band branch impedance so
+* that the outer loop stays open.
+xrep    vdd 0 ibrep ibota vgn vgp                     leerx_replica
+xbuf    vdd 0 outn bout vdd vgn vgp                   leerx_buffer
+xcdc    bout branch sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=24
+rbranch branch 0      330
 
 * -----------------------------------------------------------------------------
 * Core with both feedback loops opened for injection

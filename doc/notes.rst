@@ -29,10 +29,9 @@ The choke's series resistance failed to evaluate. The board file writes
 of the notch bench vanished when the next ``ac`` opened a new plot. Each
 result is now copied into a ``set`` variable right after its ``meas``.
 
-**Code 0 too close to 940 MHz.** A fixed part sized for exactly 6.1 pF at
-code 0 left 8.7 MHz of margin at ss_hot. That is inside the 5 MHz target,
-so the span of 6.1 to 10.0 pF is kept, and the margin is printed by the
-notch bench at every corner.
+**Code 0 close to 940 MHz.** With the fixed part sized for 6.1 pF at code 0,
+the highest centre at ss_hot is 948.7 MHz, 8.7 MHz above the limit. That
+still meets the 5 MHz target, so the span of 6.1 to 10.0 pF is kept.
 
 1.2 Buffer, replica and bias
 ----------------------------
@@ -69,7 +68,52 @@ trimmed.
 sets ``ngbehavior=hsa``. Without it a four-finger device carried 12 % more
 current than four single fingers. Every block is tuned under hsa.
 
-1.3 Benches
+1.3 Core
+--------
+
+**Single mirror made the CG path non-inverting.** The first CG mirrored its
+nfet current 1:N into the CG TIA, which flips the sign. A 1:1 pfet mirror
+followed by an N-times nfet mirror put the inversion back.
+
+**Mirror ratios far off.** ngspice picks the sky130 bin from the total width,
+so total widths of 5 to 7 um at L = 0.15 um gave a negative u0 or about a
+sixth of the expected current. Ratios are set with copies of one device.
+
+**Slice halves did not track over corners.** The nfet diode and the pfet
+mirror of the slice bias sat in different bins and at different Vds, and
+1.4 mA reached the CS TIA at ss_cold. The slice gates are biased from
+cascoded replicas of one slice finger.
+
+**Mirror noise dominated the NF.** With the loop closed the NF was 16.2 dB
+at tt. The 1:8 double mirror's noise is multiplied and never reaches rfin,
+so it is never cancelled, and its 1.2 um devices added flicker noise at
+915 MHz. The CG drains now drive the CG TIA directly, and the CG nfet is
+L = 0.3 um at 0.85 mA.
+
+**CG gates not held at RF.** A 0.45 pF decoupling capacitor is 390 ohm at
+915 MHz, so the CG gate followed rfin. The gate capacitors are 3.2 pF.
+
+**TIAs starved at ss_cold.** The two thresholds of a self-biased inverter
+take 1.5 V of the 1.71 V supply, and each TIA fell from 1.6 to 0.34 mA. The
+forward path then lagged 48 deg and S11 rose to -8.5 dB. The TIA pfet is now
+a current source mirrored from the constant-gm current ibcg, AC-coupled to
+the input so the inverter keeps its gm. The higher output level then left
+the full-range switch off at ss_cold, so that switch is a low-Vt nfet.
+
+**Loop margin lost at high CG gain.** A CG gain that gave g a of 7.8 crossed
+unity again at 1.73 GHz with 15.7 deg and a negative Re(Zin). A 235 ohm
+res_high_po in series with the CG TIA feedback holds g a near 4 at tt.
+
+1.4 Board
+---------
+
+**Choke tuned the input to the wrong code.** With a 22 nH choke the code
+chosen for the least \|S11\| left the notch off resonance at 915 MHz. The
+loop then returned the CG noise in quadrature, and the NF stayed near 7.4 dB
+at tt. A 6 nH choke moves the chosen code to the tank's resonance and gives
+4.6 dB at tt.
+
+1.5 Benches
 -----------
 
 **Two-point linear sweep.** ``ac lin 2 915meg 1015meg`` returns only the
@@ -87,3 +131,47 @@ ratio read 1.05 where the full loop gain was 0.28, because the buffer input
 is no high-impedance node there. The crossing now comes from the full
 Tian loop gain, with the first injection's plot named through
 ``$curplot``.
+
+2 Rows still open
+=================
+
+2.1 Input NF
+------------
+
+The NF rows (5.5 dB full range, 7.5 dB low power) took four attempts, each
+run with the noise bench at tt unless stated.
+
+1. First circuit, 1:8 double mirror in the CG path: 16.1 dB full range,
+   16.2 dB low power.
+2. Mirrorless CG, its current and length swept (0.2 to 1.2 mA, L = 0.15
+   and 0.3 um): 8.4 to 10.4 dB. The chosen 0.85 mA at L = 0.3 um with the
+   constant-gm TIA bias gave 7.4 dB full range and 8.0 dB low power.
+3. Bank code forced one or two codes above the least-\|S11\| code: 6.8 to
+   7.1 dB, at an S11 of -11.4 dB. This showed that the tank was off
+   resonance at the chosen code.
+4. Choke cut from 22 to 6 nH, and the CG trim resistor to 235 ohm: 4.6 dB
+   full range and 6.0 dB low power at tt, and at most 5.0 and 6.6 dB over
+   the four corners. Both rows are met.
+
+2.2 Rejection
+-------------
+
+The rejection row (7 dB in both ranges) is measured against the IP's own
+loop-off state, in which the buffer gates are held at the rails. The coil
+and bank stay joined to rfin then, and with the capacitance on tka they
+leave a large susceptance at rfin near 1 GHz (7 + j28 mS at 1015 MHz with
+the branch cut open). So the loop-off input voltage at 1015 MHz is about the
+incident voltage, not the 1.67 times that a CG-only match of 250 ohm would
+give. For 7 dB the loop-on input impedance at 1015 MHz must then fall to
+about 13 ohm. With Zb near 65 - j111 ohm at 1015 MHz and 335 ohm in band,
+that asks for g a near 9, where the loop margin is gone (15.7 deg at g a of
+7.8, attempt 4 below).
+
+1. First circuit, g a 2.9: 1.0 dB at tt.
+2. Loop-off switches on the buffer gates widened to 100 and 200 um, so the
+   off state no longer drives tka through the gate capacitance: 1.4 dB.
+3. Mirrorless CG and constant-gm TIA bias, g a 4.1: 2.7 dB at tt.
+4. CG gain raised to g a of 7.8: the loop margin fell to 15.7 deg and
+   Re(Zin) went negative, so this point was dropped.
+5. 6 nH choke with the tank on resonance at the chosen code, g a 3.9:
+   4.9 dB at tt, 4.0 to 5.1 dB over the corners.
