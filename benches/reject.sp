@@ -18,7 +18,9 @@ xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
 set num_threads=1
 save v(emf) v(rfin) v(outp) v(outn) v(xdut.xtop.bout)
 
-* The three points are 815, 915 and 1015 MHz.
+* The three points are 815, 915 and 1015 MHz. The loop admittance printed
+* beside the rows is the input admittance with the loop on less that with it
+* off, at 915 MHz.
 
 * full range
 .include bank_search.cir

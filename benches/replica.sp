@@ -3,6 +3,7 @@ leerx replica-bias loop with the loop buffer and the bias cell
 * replica.sp    replica loop gain, buffer operating point and margins
 * ============================================================================
 
+.include ../board/board.spice
 .include ../build/xschem/leerx_bias.spice
 .include ../build/xschem/leerx_replica.spice
 .include ../build/xschem/leerx_buffer.spice
@@ -16,9 +17,8 @@ vrepsup  vdd     vddrep  0
 vbiassup vdd     vddbias 0
 ven      en      0       {vdd}
 
-* off-chip reference, 20 uA with 1 Mohm of source resistance
-iiref    0       iref    20u
-riref    iref    0       1meg
+* off-chip reference from the board
+xiref    vdd     iref    board_iref
 
 * corner temperature as a voltage
 btemp    tempc   0       v=temper

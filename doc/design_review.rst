@@ -28,9 +28,11 @@ bench or run that covers it. Bench names are those of ``signoff/leerx.toml``.
        near 1 to 2 GHz. It lags 35 to 85 deg at 915 MHz, turns the loop
        admittance inductive and leaves the loop with almost no margin.
      - serious
-     - The CG current is mirrored 1:8 into a CG TIA of about 440 ohm, the
-       mixer is a light voltage-mode quad, and the forward path is held to
-       25 deg of lag at 915 MHz.
+     - The CG drains drive a CG TIA of about 430 ohm directly, with no
+       mirror, because the mirror's own noise was multiplied and never
+       cancelled. The mixer is a light voltage-mode quad, and the forward
+       path in the closed loop lags 7 to 26 deg at 915 MHz over the
+       corners.
      - tia bench (transimpedances, CG path phase at 915 MHz, margin of both
        TIAs in both settings), loop bench, ac and reject benches at every
        corner
@@ -39,9 +41,10 @@ bench or run that covers it. Bench names are those of ``signoff/leerx.toml``.
        spread by 7 % gave 6.7 dB of rejection at 52 deg, and no point with
        both 7 dB and 45 deg.
      - serious
-     - The loop's knobs (CG size, mirror ratio, Rser, input capacitance,
-       TIA feedback capacitance, buffer Ro) are mapped at tt, ss_hot and
-       ff_cold before the sizing is frozen.
+     - The loop's knobs (CG size, CG trim resistor, Rser, input
+       capacitance, TIA feedback capacitance, buffer Ro) are mapped at tt,
+       ss_hot and ff_cold, and the operating point is chosen from the map
+       (section 2).
      - ``make loop-sweep`` (``results/loop_sweep.csv``), loop and reject
        benches
    * - R3
@@ -49,7 +52,8 @@ bench or run that covers it. Bench names are those of ``signoff/leerx.toml``.
        forward-path phase by about 55 deg.
      - serious
      - A constant-gm reference on res_high_po, with its start-up, biases
-       the CG and the loop buffer (ibcg, ibrep).
+       the CG, the current-source pfets of both TIAs (ibcg) and the loop
+       buffer (ibrep).
      - reject bench prints g a and the loop admittance at 915 MHz, ac bench
        the forward-path phase, at every corner; startup bench covers the
        reference's start-up
@@ -104,3 +108,94 @@ bench or run that covers it. Bench names are those of ``signoff/leerx.toml``.
        replica's current sources sit outside the signal stack.
      - replica bench prints the device margins at every corner, startup
        bench covers the start-up at every corner
+
+2 Loop operating point
+======================
+
+The loop map varies one knob at a time about the chosen point and runs the
+ac, noise, reject and loop benches at tt, ss_hot and ff_cold. The table
+below gives the worst figure of the three corners at each point, from
+``results/loop_sweep.csv`` (schematic). The CG size scales the CG copies,
+the trim is the length of the CG feedback resistor, and Rser scales the
+number of parallel Rser strips (so 2 halves the resistance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Rejection (dB)
+     - Loop PM (deg)
+     - S11 (dB)
+     - NF (dB)
+   * - chosen
+     - 3.99
+     - 53.5
+     - -14.2
+     - 5.00
+   * - CG size 0.75
+     - 3.53
+     - 79.0
+     - -16.0
+     - 4.99
+   * - CG size 1.25
+     - 4.35
+     - 44.3
+     - -12.4
+     - 5.00
+   * - trim 0.6 um
+     - 3.84
+     - 59.5
+     - -14.2
+     - 5.02
+   * - trim 1.0 um
+     - 4.14
+     - 48.1
+     - -14.1
+     - 4.97
+   * - Rser strips 0.5
+     - 3.37
+     - 90.7
+     - -15.9
+     - 4.97
+   * - Rser strips 2
+     - 4.30
+     - 42.1
+     - -12.9
+     - 5.01
+   * - input +0.3 pF
+     - 3.90
+     - 57.2
+     - -12.4
+     - 5.11
+   * - input +0.6 pF
+     - 3.29
+     - 59.5
+     - -13.4
+     - 5.25
+   * - TIA feedback 20 fF
+     - 3.97
+     - 54.3
+     - -14.4
+     - 5.04
+   * - TIA feedback 50 fF
+     - 3.94
+     - 57.9
+     - -14.7
+     - 5.12
+   * - buffer 0.75
+     - 3.92
+     - 64.5
+     - -14.5
+     - 5.01
+   * - buffer 1.5
+     - 4.02
+     - 44.5
+     - -13.9
+     - 4.97
+
+Every knob that raises the rejection lowers the loop margin, as the review
+found. No point of the map reaches 7 dB, and the best one that keeps 45 deg
+(trim 1.0 um) gives 4.14 dB with 3 deg to spare at ss_hot. The chosen point
+gives up 0.15 dB of rejection against it and keeps 8.5 deg of margin at
+ss_hot, which mismatch and the extracted core will need. The rejection row
+stays open, with its attempts in the design notes.

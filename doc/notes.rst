@@ -125,6 +125,12 @@ best value at the next ``ac``. The search keeps its vectors in the
 ``const`` plot, which every analysis can read. A vector can only be given a
 new value there, not created, so the loop bench creates its own first.
 
+**TIA bench loaded by a capacitor.** The first TIA bench loaded outn with an
+ideal 0.6 pF for the loop buffer. The real buffer input is 0.44 pF with a
+negative conductance at 915 MHz, so the bench read more CG lag than the
+circuit has. The bench now loads outn with the buffer, replica and bias
+cells, the buffer output ending in Cdc and the 330 ohm in-band branch.
+
 **Upper crossing from the voltage ratio.** The loop bench first placed the
 upper crossing from the voltage-injection ratio alone. Near 2.5 GHz that
 ratio read 1.05 where the full loop gain was 0.28, because the buffer input

@@ -11,7 +11,7 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture(scope="session")
+@pytest.fixture(scope="module")
 def run_deck(tmp_path_factory):
     """Runs a deck of tests/cases in a scratch folder and returns the path of the raw file it writes."""
     if shutil.which("ngspice") is None:

@@ -28,7 +28,55 @@ The diagram shows the signal path, with the off-core parts on the left.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the last whole run of `signoff run
+signoff/leerx.toml`, on the schematic netlists of every cell, at the four
+corners of the specification (tt, ss_hot, ss_cold, ff_cold) and 16 mismatch
+samples at tt. Every figure is from the schematic: no cell is drawn yet. The
+worst value and its corner are given with the range over the corners.
+
+| Row | Limit | Worst | At | Range | Status |
+|---|---|---|---|---|---|
+| gain_full (dB) | >= 12 | 18.2 | ff_cold | 18.2 to 20.3 | met |
+| nf_full (dB) | <= 5.5 | 5.00 | ss_hot | 3.83 to 5.00 | met |
+| nf_lowpower (dB) | <= 7.5 | 6.56 | ss_hot | 5.28 to 6.56 | met |
+| s11_full (dB) | <= -9 | -14.2 | tt | -16.3 to -14.2 | met |
+| s11_lowpower (dB) | <= -9 | -14.1 | tt | -16.1 to -14.1 | met |
+| rejection_full (dB) | >= 7 | 3.99 | ff_cold | 3.99 to 5.15 | missed, open |
+| rejection_lowpower (dB) | >= 7 | 3.98 | ff_cold | 3.98 to 5.14 | missed, open |
+| blocker (dB) | -1 to 1 | 0.25 | ss_hot | 0.09 to 0.25 | met |
+| loop_pm_full (deg) | >= 45 | 53.5 | ss_hot | 53.5 to 86.2 | met |
+| loop_pm_lowpower (deg) | >= 45 | 53.7 | ss_hot | 53.7 to 86.4 | met |
+| rezin_full (ohm) | >= 0 | 0.37 | ff_cold | 0.37 to 0.49 | met |
+| rezin_lowpower (ohm) | >= 0 | 0.37 | ff_cold | 0.37 to 0.49 | met |
+| replica_pm (deg) | >= 60 | 82.9 | ff_cold | 82.9 to 85.8 | met |
+| power_full (mW) | <= 32 | 23.6 | tt | | met |
+| power_lowpower (mW) | <= 20 | 18.4 | tt | | met |
+| notch_low (MHz) | <= 860 | 835 | ff_cold | 740 to 835 | met |
+| notch_high (MHz) | >= 940 | 949 | ss_hot | 949 to 1056 | met |
+| function_typical (dB) | >= 12 | 19.1 | tt | | met |
+| function (dB) | >= 12 | 18.0 | ff_cold | 18.0 to 20.1 | met |
+| tia_pm (deg) | >= 45 | 59.0 | ss_hot | 59.0 to 65.2 | met |
+| startup (us) | <= 10 | 1.91 | ss_cold | 1.69 to 1.91 | met |
+| nf_full_mismatch (dB) | <= 5.5 | 4.75 | tt, sample 11 | 4.45 to 4.75 | met |
+| nf_lowpower_mismatch (dB) | <= 7.5 | 6.16 | tt, sample 2 | 5.82 to 6.16 | met |
+| model_rejection (dB) | <= 1.5 | | | | model not built, open |
+| iip3_oob (dBm), stretch | >= 5 | | | | model not built |
+| nf_full_typical (dB), stretch | <= 4.5 | 4.55 | tt | | missed |
+
+The rejection rows are out of reach of the present loop. They are measured
+against the IP's own loop-off state, in which the coil and bank stay on rfin
+and leave it near the incident voltage at 1015 MHz, and the loop map
+(`results/loop_sweep.csv`) finds no point with both 7 dB and 45 deg of loop
+margin. The design notes record each attempt. `signoff/pending` lists every
+open row and every part not built yet: the Verilog-A model, the drawn and
+extracted core, and the planted faults.
+
+Beside the rows, the benches print what a designer reads at each corner. At
+tt the closed loop has g a of 3.9 at -25 deg, a forward path (rfin to outn)
+lagging 15 deg at 915 MHz, CS and CG path gains of 5.5 and 4.8, TIA
+transimpedances of 100 ohm (CS, full range), 217 ohm (CS, low power) and
+434 ohm (CG), and the least-\|S11\| bank code 8. The forward path lags
+25.9 deg at ss_hot, just past the 25 deg budget of the plan.
 
 ## 3 Use
 
