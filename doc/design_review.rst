@@ -78,7 +78,8 @@ bench or run that covers it. Bench names are those of ``signoff/leerx.toml``.
      - serious
      - Each stage keeps its own 1 dB compression near twice its blocker
        swing, and the CS and CG devices stay above 0.15 V of overdrive.
-     - blocker bench at every corner
+     - blocker bench at every corner, ``make blocker-sweep`` from -18 to
+       -8 dBm at tt and ss_hot (``results/blocker_sweep.csv``)
    * - R7
      - An inverter TIA's transimpedance is R - 1/gm, so an R and 2R pair
        gives 59 and 139 ohm and unbalances the CS half between ranges.
