@@ -46,10 +46,12 @@ XM4 mn lob ifp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.
 + nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
 * baseband input
-* The load is noiseless because it stands for an amplifier's input, not a part.
+* The 20 kohm load is a noiseless conductance, because it stands for an
+* amplifier's input, not a part. A controlled source carries no noise in any
+* compatibility mode, where the noisy flag of a resistor depends on it.
 Cifp    ifp    vss     0.2p
 Cifn    ifn    vss     0.2p
-Rif     ifp    ifn     20k noisy=0
+Gif     ifp    ifn     ifp ifn 50u
 .ends board_mixer
 
 * =============================================================================

@@ -203,7 +203,7 @@ def tian_loop_gain(amplifier_input, returned, probe_current):
     """Loop gain from Tian's two injections at one break.
 
     amplifier_input and returned are the node voltages on either side of the
-    series probe with its voltage injection on; probe_current is the current
+    series probe with its voltage injection on. probe_current is the current
     through that probe, from the amplifier side, with the current injection
     of 1 A into the amplifier side on instead.
     """
@@ -237,7 +237,11 @@ def settle_time(time, signal, tolerance, end=None):
     final = np.interp(end, time, signal)
     inside = time <= end
     outside = np.nonzero(np.abs(signal[inside] - final) > tolerance)[0]
-    return float(time[inside][outside[-1] + 1]) if len(outside) else float(time[0])
+    if not len(outside):
+        return float(time[0])
+    if outside[-1] + 1 >= np.count_nonzero(inside):
+        return float(end)
+    return float(time[inside][outside[-1] + 1])
 
 
 # =============================================================================
