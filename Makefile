@@ -41,10 +41,15 @@ test: netlists
 signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# Every bench runs even where a row is missed. The target fails where a run
+# gave no value (a crash or a failed measure).
 characterise: netlists
+	@rm -f $(BUILD)/characterise.log
 	@for bench in ac noise reject blocker loop replica tia startup notch function; do \
-	    signoff sim signoff/leerx.toml $$bench --corner tt --out $(BUILD)/characterise/$$bench || exit 1; \
+	    signoff sim signoff/leerx.toml $$bench --corner tt --samples 0 \
+	        --out $(BUILD)/characterise/$$bench | tee -a $(BUILD)/characterise.log; \
 	done
+	@! grep -q "not measured" $(BUILD)/characterise.log
 
 loop-sweep: netlists
 	$(PYTHON) scripts/loop_sweep.py --out results/loop_sweep.csv

@@ -181,3 +181,48 @@ that asks for g a near 9, where the loop margin is gone (15.7 deg at g a of
    Re(Zin) went negative, so this point was dropped.
 5. 6 nH choke with the tank on resonance at the chosen code, g a 3.9:
    4.9 dB at tt, 4.0 to 5.1 dB over the corners.
+
+3 Departures from the plan's budgets
+====================================
+
+The first circuit departs from some typical-corner budgets of the plan that
+are not rows of the specification. Each is listed below with the run that
+shows it. All figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Plan
+     - First circuit
+     - Run
+   * - g a over corners
+     - within 10 %
+     - 3.34 (ff_cold) to 4.51 (ss_hot), about 15 % each side of tt
+     - reject bench, four corners
+   * - forward-path lag at 915 MHz
+     - at most 25 deg
+     - 7.5 (ff_cold) to 25.9 deg (ss_hot)
+     - ac bench, four corners
+   * - buffer Ro
+     - at most 30 ohm
+     - 28 ohm at tt, 32 to 34 ohm at ss_hot and ss_cold
+     - replica bench, four corners
+   * - buffer current
+     - 1.3 mA
+     - 1.57 mA at tt
+     - replica bench, tt
+   * - CS TIA current
+     - 3.0 mA
+     - 3.5 mA at tt
+     - tia bench, tt
+   * - CG with its TIA
+     - 2.0 mA
+     - 2.6 mA at tt
+     - tia bench, tt
+   * - NF at tt (stretch row, 4.5 dB)
+     - 3.5 dB
+     - 4.55 dB
+     - noise bench, tt
+
+The power rows still hold at tt (23.6 and 18.4 mW against 32 and 20 mW).

@@ -17,14 +17,19 @@ The diagram shows the signal path, with the off-core parts on the left.
 ```
    off-core               on chip
    port 50R ---+---------+--- rfin ----+---------------- leerx_core ------ outp --+
-               |         |      |      |   leerx_cg (1:N) -> TIA (CG) ---- outn --+-- mixer quad
+               |         |      |      |   leerx_cg -------> TIA (CG) ---- outn --+-- mixer quad
               Lc        Lt    leerx_bank   8 x leerx_slice -> TIA (CS)            |   (bench load)
-             choke     4 nH   4-bit MIM                                           |
+             6 nH      4 nH   4-bit MIM                                           |
                |         |      |                                                 |
               vss        +------+--- tka -- Rser -- Cdc -- leerx_buffer <-- outn -+
                                                                ^
                                        iref -> leerx_bias -> leerx_replica
 ```
+
+The benches place leerx on one board: a 50 ohm port, the 4 nH coil and a
+6 nH choke, both of Q 15 at 915 MHz, 0.2 pF pads on rfin and tka, 20 uA into
+iref through 1 Mohm, and a voltage-mode mixer quad of kit nfets on the
+outputs, whose LO runs only in the function bench.
 
 ## 2 Results
 
