@@ -37,6 +37,7 @@ tran 10p 300n 0 10p
 write blocker_off.raw v(outp) v(outn) v(rfin)
 
 let corner_vdd = const.vsup
-print corner_vdd
+let corner_temp = @rport[temp]
+print corner_vdd corner_temp
 .endc
 .end

@@ -32,6 +32,7 @@ tran 5p 300n 0 10p
 write function.raw v(outp) v(outn) v(rfin) v(ifp) v(ifn)
 
 let corner_vdd = const.vsup
-print corner_vdd
+let corner_temp = @rport[temp]
+print corner_vdd corner_temp
 .endc
 .end

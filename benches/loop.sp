@@ -27,8 +27,10 @@ it     0      bufin dc 0 ac 0
 .control
 set num_threads=1
 save v(emf) v(rfin) v(bufin) v(outn) i(vt)
+op
 setplot const
 let vsup = @vdd[dc]
+let corner_temp = @rport[temp]
 let range = 0
 let lowpower = 0
 let source = 0
@@ -110,5 +112,6 @@ end
 
 let corner_vdd = const.vsup
 print corner_vdd
+echo "corner_temp = $&const.corner_temp"
 .endc
 .end

@@ -40,6 +40,7 @@ noise v(outp,outn) vemf lin 1 915meg 915meg
 write noise_lowpower.raw inoise_spectrum onoise_spectrum
 
 let corner_vdd = const.vsup
-print corner_vdd const.corner_temp
+print corner_vdd
+echo "corner_temp = $&const.corner_temp"
 .endc
 .end

@@ -35,6 +35,7 @@ write startup.raw v(outp) v(outn) v(rfin) v(tka) v(xdut.xtop.bout) v(xdut.xtop.b
 + v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota)
 
 let corner_vdd = const.vsup
-print corner_vdd
+let corner_temp = @rport[temp]
+print corner_vdd corner_temp
 .endc
 .end
