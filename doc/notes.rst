@@ -2,9 +2,9 @@
 .. notes.rst    design failures of leerx, with cause and fix
 .. ---------------------------------------------------------------------------
 
-=================
+==================
 leerx design notes
-=================
+==================
 
 1 Design failures
 =================
@@ -59,6 +59,12 @@ too much Vgs. The pair is low-Vt, with a wider tail.
 at 915 MHz. Ro with an ideal drive is 24 ohm. The buffer runs at about
 1.57 mA at tt to bring Ro under 30 ohm. Ro still reaches 32 to 34 ohm at
 the ss corners.
+
+**Loop-off state still drove the branch.** With 1 um switches on the
+buffer gates, the 6 and 10 pF coupling capacitors still moved the gates at
+RF, and with loop_en low the buffer output followed outn at about half
+amplitude. The switches are 100 um (nfet) and 200 um (pfet), well below the
+coupling reactance.
 
 **Constant-gm core in triode.** 8/2 um pfets sat at Vsg of 1.39 V and left
 MN2 in triode. The pfets are 40/2 um, MN1 is 2/2 um and the resistor was
