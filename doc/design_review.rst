@@ -32,7 +32,7 @@ bench or run that covers it. Bench names are those of ``signoff/leerx.toml``.
        mirror, because the mirror's own noise was multiplied and never
        cancelled. The mixer is a light voltage-mode quad, and the forward
        path in the closed loop lags 7 to 26 deg at 915 MHz over the
-       corners.
+       corners (ac bench, whole sign-off run, schematic).
      - tia bench (transimpedances, CG path phase at 915 MHz, margin of both
        TIAs in both settings), loop bench, ac and reject benches at every
        corner

@@ -10,7 +10,9 @@ leerx design notes
 =================
 
 Each failure met while building the first circuit is listed below with its
-cause and fix, block by block.
+cause and fix, block by block. Its figures come from runs of the schematic
+netlists, in the block benches or with ``signoff sim`` on the benches of
+``signoff/leerx.toml``, at tt unless a corner is named.
 
 1.1 Notch bank
 --------------
