@@ -3,17 +3,7 @@ ac bench: leerx gain and S11 in both ranges
 * ac.sp    gain and S11 in both ranges, loop on
 * -----------------------------------------------------------------------------
 
-.include rig.cir
-
-vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
-
-* port and LO in its I phase
-vemf   emf   0  dc 0 ac 1
-rport  emf   rfin  50
-xlo    vdd 0 lo lob                                     board_lo_static
-xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
+.include port.cir
 
 .control
 set num_threads=1

@@ -3,16 +3,7 @@ reject bench: leerx rejection of a 1015 MHz tone in both ranges
 * reject.sp    1015 MHz input rejection, loop on against off
 * -----------------------------------------------------------------------------
 
-.include rig.cir
-
-vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
-
-vemf   emf   0  dc 0 ac 1
-rport  emf   rfin  50
-xlo    vdd 0 lo lob                                     board_lo_static
-xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
+.include port.cir
 
 .control
 set num_threads=1

@@ -164,6 +164,12 @@ def s11(port_voltage, emf):
     return 2 * np.asarray(port_voltage) / np.asarray(emf) - 1
 
 
+def input_impedance(port_voltage, emf, source_ohm=50.0):
+    """Impedance at the port, driven from the given EMF through the source resistance."""
+    port_voltage, emf = np.asarray(port_voltage), np.asarray(emf)
+    return source_ohm * port_voltage / (emf - port_voltage)
+
+
 def db(magnitude):
     return 20 * np.log10(np.abs(magnitude))
 
@@ -265,11 +271,10 @@ def post_ac(folder):
     for label in ("full", "lowpower"):
         plot = _ac(folder, f"ac_{label}.raw")
         out[f"s11_{label}_db"] = worst_s11_db(plot.scale, plot["v(rfin)"], plot["v(emf)"], 902e6, 928e6)
-        rfin = _ac_point(plot, "v(rfin)", 915e6)
-        half_emf = _ac_point(plot, "v(emf)", 915e6) / 2
-        common_source = _ac_point(plot, "v(outp)", 915e6) / rfin
-        common_gate = -_ac_point(plot, "v(outn)", 915e6) / rfin
-        out[f"gain_{label}_db"] = float(db((_ac_point(plot, "v(outp)", 915e6) - _ac_point(plot, "v(outn)", 915e6)) / half_emf))
+        rfin, emf = _ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)
+        outp, outn = _ac_point(plot, "v(outp)", 915e6), _ac_point(plot, "v(outn)", 915e6)
+        common_source, common_gate = outp / rfin, -outn / rfin
+        out[f"gain_{label}_db"] = float(db((outp - outn) / (emf / 2)))
         out[f"cs_gain_{label}"] = float(abs(common_source))
         out[f"cg_gain_{label}"] = float(abs(common_gate))
         out[f"cs_phase_{label}_deg"] = float(np.degrees(np.angle(common_source)))
@@ -290,17 +295,14 @@ def post_reject(folder):
     for label in ("full", "lowpower"):
         on, off = _ac(folder, f"reject_{label}_on.raw"), _ac(folder, f"reject_{label}_off.raw")
         out[f"rejection_{label}_db"] = rejection_db(_ac_point(off, "v(rfin)", 1015e6), _ac_point(on, "v(rfin)", 1015e6))
-        admittance = {}
-        for state, plot in (("on", on), ("off", off)):
-            rfin, emf = _ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)
-            admittance[state] = (emf - rfin) / 50 / rfin
-        loop = admittance["on"] - admittance["off"]
+        on_off = [1 / input_impedance(_ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)) for plot in (on, off)]
+        loop = on_off[0] - on_off[1]
         out[f"yloop_re_{label}_ms"] = float(1e3 * loop.real)
         out[f"yloop_im_{label}_ms"] = float(1e3 * loop.imag)
-        rfin = _ac_point(on, "v(rfin)", 915e6)
-        outn, bout = _ac_point(on, "v(outn)", 915e6), _ac_point(on, "v(xdut.xtop.bout)", 915e6)
-        out[f"ga_{label}"] = float(abs(-outn / rfin * bout / outn))
-        out[f"ga_phase_{label}_deg"] = float(np.degrees(np.angle(-bout / rfin)))
+        # g a is the gain from rfin through the CG path and the buffer.
+        forward = -_ac_point(on, "v(xdut.xtop.bout)", 915e6) / _ac_point(on, "v(rfin)", 915e6)
+        out[f"ga_{label}"] = float(abs(forward))
+        out[f"ga_phase_{label}_deg"] = float(np.degrees(np.angle(forward)))
     return out
 
 
@@ -322,8 +324,7 @@ def post_loop(folder, sources):
         out[f"crossings_{label}"] = float(crossings)
         plot = _ac(folder, f"zin_{label}.raw")
         band = (plot.scale.real >= 10e6 * (1 - 1e-9)) & (plot.scale.real <= 10e9 * (1 + 1e-9))
-        rfin, emf = plot["v(rfin)"][band], plot["v(emf)"][band]
-        out[f"rezin_{label}_ohm"] = float(np.min((50 * rfin / (emf - rfin)).real))
+        out[f"rezin_{label}_ohm"] = float(np.min(input_impedance(plot["v(rfin)"][band], plot["v(emf)"][band]).real))
     return out
 
 

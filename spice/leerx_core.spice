@@ -72,7 +72,7 @@ Xcg vdd vss rfin tincg ibcg leerx_cg
 
 * one TIA cell with lp tied low (R1 || R2), plus a series resistor of 235 ohm
 * The CG drives the TIA without a mirror, and the series resistor trims the
-* CG gain to g a of about 4.1 at tt. The slow corners run about 16 % higher,
+* CG gain to g a of about 3.9 at tt. The slow corners run about 16 % higher,
 * and above g a of about 5 the loop margin falls below 45 deg.
 Xtiacg vdd vss tincg outn fbcgr vss ibcg leerx_tia
 XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L={cg_trim_length} mult=1 m=1
