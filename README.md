@@ -53,7 +53,7 @@ worst value and its corner are given with the range over the corners.
 | loop_pm_lowpower (deg) | >= 45 | 53.7 | ss_hot | 53.7 to 86.4 | met |
 | rezin_full (ohm) | >= 0 | 0.37 | ff_cold | 0.37 to 0.49 | met |
 | rezin_lowpower (ohm) | >= 0 | 0.37 | ff_cold | 0.37 to 0.49 | met |
-| replica_pm (deg) | >= 60 | 82.9 | ff_cold | 82.9 to 85.8 | met |
+| replica_pm (deg) | >= 60 | 82.6 | ff_cold | 82.6 to 85.5 | met |
 | power_full (mW) | <= 32 | 23.6 | tt | | met |
 | power_lowpower (mW) | <= 20 | 18.4 | tt | | met |
 | notch_low (MHz) | <= 860 | 835 | ff_cold | 740 to 835 | met |
