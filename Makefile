@@ -10,10 +10,13 @@ CONFIGS   := $(wildcard signoff/*.toml)
 CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE      := $(BUILD)/core/leerx_core.spice
+LAYOUT    := $(BUILD)/layout/leerx_core.gds
 
-.PHONY: all netlists test signoff characterise loop-sweep blocker-sweep clean
+.PHONY: all netlists core layout layout-png test signoff characterise loop-sweep blocker-sweep clean
 
-all: netlists
+all: netlists core layout
 
 # -----------------------------------------------------------------------------
 # Schematic netlists
@@ -31,6 +34,28 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	    $(@D)/$*.raw.spice > $@
 	rm -f $(@D)/$*.raw.spice
 
+# The drawn core is checked against one file that holds it and its leaves.
+core: $(CORE)
+
+$(CORE): $(BUILD)/xschem/leerx_cg.spice $(BUILD)/xschem/leerx_slice.spice \
+         $(BUILD)/xschem/leerx_tia.spice spice/leerx_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+# -----------------------------------------------------------------------------
+# Layout of the core
+# -----------------------------------------------------------------------------
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/leerx_core.tcl
+	@rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/leerx_core_layout.png
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
@@ -38,12 +63,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists core layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Every bench runs even where a row is missed. The target fails where a run
 # gave no value (a crash or a failed measure).
-characterise: netlists
+characterise: netlists core layout
 	@rm -f $(BUILD)/characterise.log
 	@for bench in ac noise reject blocker loop replica tia startup notch function; do \
 	    signoff sim signoff/leerx.toml $$bench --corner tt --samples 0 \
@@ -51,19 +76,28 @@ characterise: netlists
 	done
 	@! grep -q "not measured" $(BUILD)/characterise.log
 
-loop-sweep: netlists
+loop-sweep: netlists core
 	$(PYTHON) scripts/loop_sweep.py --out results/loop_sweep.csv
 
 # Blocker EMF from -18 to -8 dBm in 50 ohm, at tt and ss_hot
 BLOCKER_EMF := 0.0797,0.1262,0.1589,0.2000,0.2518
 
-blocker-sweep: netlists
+blocker-sweep: netlists core layout
 	signoff sim signoff/leerx.toml blocker --corner tt,ss_hot --at emf_blocker=$(BLOCKER_EMF) \
 	    --out $(BUILD)/blocker-sweep > $(BUILD)/blocker-sweep.log || true
-	{ echo "# Written by make blocker-sweep; schematic, signoff sim of the blocker bench."; \
+	{ echo "# Written by make blocker-sweep; extracted core, signoff sim of the blocker bench."; \
 	  echo "# Every run's summary, failed runs too:"; \
 	  grep '^blocker ' $(BUILD)/blocker-sweep.log | sed 's/^/# /'; \
 	  cat $(BUILD)/blocker-sweep/spec/values.csv; } > results/blocker_sweep.csv
+
+# Each block's shortest bench at the corner crossings of scripts/crossings.toml,
+# run once outside CI. Rows missed there are written down, not failed.
+.PHONY: crossings
+
+CROSSING_JOBS ?= 2
+
+crossings: netlists core layout
+	$(PYTHON) scripts/crossings.py --out $(BUILD)/crossings --csv results/crossings.csv --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,9 @@
 ac bench: leerx gain and S11 in both ranges
 * -----------------------------------------------------------------------------
-* ac.sp    gain and S11 in both ranges, loop on
+* ac.sp    gain and S11 in both ranges, loop on and off
 * -----------------------------------------------------------------------------
+
+* The loop-off runs keep the code chosen with the loop on.
 
 .include port.cir
 
@@ -17,6 +19,10 @@ ac lin 51 902meg 928meg
 write ac_full.raw v(emf) v(rfin) v(outp) v(outn)
 ac lin 301 800meg 1.1g
 write ac_wide_full.raw v(emf) v(rfin) v(outp) v(outn)
+alter ven dc = 0
+ac lin 51 902meg 928meg
+write ac_full_loopoff.raw v(emf) v(rfin) v(outp) v(outn)
+alter ven dc = const.vsup
 
 * low-power range
 alter vlp dc = const.vsup
@@ -27,6 +33,9 @@ ac lin 51 902meg 928meg
 write ac_lowpower.raw v(emf) v(rfin) v(outp) v(outn)
 ac lin 301 800meg 1.1g
 write ac_wide_lowpower.raw v(emf) v(rfin) v(outp) v(outn)
+alter ven dc = 0
+ac lin 51 902meg 928meg
+write ac_lowpower_loopoff.raw v(emf) v(rfin) v(outp) v(outn)
 
 * corner
 let corner_vdd = const.vsup

@@ -25,15 +25,15 @@ set num_threads=1
 let bank_code_full = const.best_code
 print bank_code_full
 
-* The window from 100 to 300 ns holds whole periods of both tones.
+* The window from 50 to 250 ns holds whole periods of both tones.
 save v(outp) v(outn) v(rfin)
-tran 10p 300n 0 10p
+tran 20p 250n 0 20p
 write blocker_on.raw v(outp) v(outn) v(rfin)
 
 alterparam emf_blocker = 0
 reset
 .include bank_code.cir
-tran 10p 300n 0 10p
+tran 20p 250n 0 20p
 write blocker_off.raw v(outp) v(outn) v(rfin)
 
 let corner_vdd = const.vsup

@@ -1,7 +1,10 @@
 noise bench: leerx noise figure in both ranges
 * -----------------------------------------------------------------------------
-* noise.sp    NF at 915 MHz in both ranges, loop on
+* noise.sp    NF at 915 MHz in both ranges, loop on and off
 * -----------------------------------------------------------------------------
+
+* The loop-off runs keep the code chosen with the loop on. The CS and CG path
+* gains from rfin are read at the same code.
 
 .include port.cir
 
@@ -19,16 +22,27 @@ alter @rport[dtemp] = 16.85 - const.corner_temp
 .include bank_search.cir
 let bank_code_full = const.best_code
 print bank_code_full
+ac lin 1 915meg 915meg
+write paths_full.raw v(rfin) v(outp) v(outn)
 noise v(outp,outn) vemf lin 1 915meg 915meg
 write noise_full.raw inoise_spectrum onoise_spectrum
+alter ven dc = 0
+noise v(outp,outn) vemf lin 1 915meg 915meg
+write noise_full_loopoff.raw inoise_spectrum onoise_spectrum
+alter ven dc = const.vsup
 
 * low-power range
 alter vlp dc = const.vsup
 .include bank_search.cir
 let bank_code_lowpower = const.best_code
 print bank_code_lowpower
+ac lin 1 915meg 915meg
+write paths_lowpower.raw v(rfin) v(outp) v(outn)
 noise v(outp,outn) vemf lin 1 915meg 915meg
 write noise_lowpower.raw inoise_spectrum onoise_spectrum
+alter ven dc = 0
+noise v(outp,outn) vemf lin 1 915meg 915meg
+write noise_lowpower_loopoff.raw inoise_spectrum onoise_spectrum
 
 let corner_vdd = const.vsup
 print corner_vdd

@@ -1,11 +1,27 @@
 startup bench: leerx start-up from a supply ramp, and idle power
 * -----------------------------------------------------------------------------
-* startup.sp    supply ramp, settling and idle power in both ranges
+* startup.sp    supply ramp against the working point, and idle power
 * -----------------------------------------------------------------------------
 
-.include rig.cir
+.include ../spice/leerx_core.spice
+.include ../spice/leerx.spice
+.include ../board/board.spice
 
-* The DC values serve the bank search, the ramps the transient.
+* bank pins, set by the code search
+vb3    b3       0  0
+vb2    b2       0  0
+vb1    b1       0  0
+vb0    b0       0  0
+
+* The choke returns through vcg, which carries the CG bias current less the
+* few tens of uA that the port takes.
+xfront rfin tka choke                  board_front
+vcg    choke    0  0
+xmix   vdd 0 outp outn lo lob ifp ifn  board_mixer
+xiref  vdd iref                        board_iref
+
+* The DC values serve the working point and the bank search, the ramps the
+* transient.
 vdd    vdd      0  dc {vdd}  pwl(0 0  1u {vdd})
 ven    loop_en  0  dc {vdd}  pwl(0 0  1u {vdd})
 vlp    lp       0  dc 0      pwl(0 0  12u 0  12.05u {vdd})
@@ -15,24 +31,44 @@ rport  emf   rfin  50
 xlo    vdd 0 lo lob                                     board_lo_static
 xdut   vdd 0 rfin tka outp outn iref lp loop_en b3 b2 b1 b0   leerx
 
+* The working point is found from the constant-gm reference's live state, so
+* it stands even where the start-up circuit fails.
+.nodeset v(xdut.xtop.xbias.pg)=0.6 v(xdut.xtop.xbias.ng)=1.0
+
 .control
 set num_threads=1
 .include bank_search.cir
 let bank_code_full = const.best_code
 print bank_code_full
 
-save i(vdd) v(outp) v(outn) v(rfin) v(tka) v(xdut.xtop.bout) v(xdut.xtop.branch)
-+ v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs) v(xdut.xtop.ibcas)
-+ v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota)
+* working point in both ranges
+op
+write startup_working.raw v(outp) v(outn) v(xdut.xtop.tincs) v(xdut.xtop.tincg)
++ v(xdut.xtop.bout) v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs)
++ v(xdut.xtop.ibcas) v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota)
++ v(iref) i(vdd) i(vcg)
+alter vlp dc = const.vsup
+op
+write startup_working_lowpower.raw v(outp) v(outn) v(xdut.xtop.tincs) v(xdut.xtop.tincg)
++ v(xdut.xtop.bout) v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs)
++ v(xdut.xtop.ibcas) v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota)
++ v(iref) i(vdd) i(vcg)
+alter vlp dc = 0
+
+* supply ramp, low-power range from 12 us
+save i(vdd) i(vcg) v(outp) v(outn) v(xdut.xtop.tincs) v(xdut.xtop.tincg)
++ v(xdut.xtop.bout) v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs)
++ v(xdut.xtop.ibcas) v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota) v(iref)
 tran 2n 20u 0 2n
 meas tran supply_full     avg i(vdd) from=10u to=12u
 meas tran supply_lowpower avg i(vdd) from=18u to=20u
 let power_full_mw = -supply_full*const.vsup*1e3
 let power_lowpower_mw = -supply_lowpower*const.vsup*1e3
 print power_full_mw power_lowpower_mw
-write startup.raw v(outp) v(outn) v(rfin) v(tka) v(xdut.xtop.bout) v(xdut.xtop.branch)
-+ v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs) v(xdut.xtop.ibcas)
-+ v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota)
+write startup.raw v(outp) v(outn) v(xdut.xtop.tincs) v(xdut.xtop.tincg)
++ v(xdut.xtop.bout) v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs)
++ v(xdut.xtop.ibcas) v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota)
++ v(iref) i(vdd) i(vcg)
 
 let corner_vdd = const.vsup
 let corner_temp = @rport[temp]

@@ -39,7 +39,7 @@ rbranch branch 0      330
 * Core with both feedback loops opened for injection
 * -----------------------------------------------------------------------------
 
-xcore   vdd 0 rfin outp outn lp ibcs ibcas ibcg tincs fbcs tincg fbcg leerx_core_open
+xcore   vdd 0 rfin outp outn lp ibcs ibcas ibcg tincs fbcs tincg fbcg leerx_core
 
 vics    fbcs   tincs  dc 0 ac 0
 iics    0      tincs  dc 0 ac 0

@@ -200,3 +200,122 @@ found. No point of the map reaches 7 dB, and the best one that keeps 45 deg
 gives up 0.15 dB of rejection against it and keeps 8.5 deg of margin at
 ss_hot, which mismatch and the extracted core will need. The rejection row
 stays open, with its attempts in the design notes.
+
+The map above was made on the schematic with a CG trim resistor of 0.8 um.
+Section 3 explains why the drawn core runs with 0.6 um.
+
+3 Review of the first circuit and of the layout plan
+====================================================
+
+The landed first circuit and the plan for drawing the core were reviewed in
+the same way. The table below carries each finding, with the fix that the
+design now has and the run that covers it. Figures are from the whole
+``signoff run`` of both configurations with the core extracted, unless the
+entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A single 1:N mirror in the CG path makes that path non-inverting, so
+       the loop would feed back positively.
+     - serious
+     - Already handled. The CG drains drive the CG TIA directly, with no
+       mirror, and the forward path lags 10 to 31 deg at 915 MHz.
+     - ac bench (forward-path phase at every corner), loop bench
+   * - R12
+     - The start-up bench passed a dead circuit. A reference stuck at zero
+       current leaves every node flat, which settles at once.
+     - serious
+     - The startup bench finds the working operating point itself (an
+       ``.op`` with ``.nodeset`` on the reference) and measures settling
+       against it. Nodes must come within 10 mV and the supply and CG bias
+       currents within 1 % of their working values, or the run fails. The
+       CG current is read from a 0 V source in the choke return, so no
+       device probe is needed.
+     - startup bench at every corner (each bias printed over its working
+       value); measurement tests in which a flat zero run and a run that
+       settles to a wrong value both fail
+   * - R13
+     - The eight reflection phases were set from the upper crossing only,
+       so at a 100 MHz crossing every source sat near 150 ohm.
+     - serious
+     - The loop bench finds every unity crossing of the matched source and
+       runs eight phases at each one's own frequency, 1 + 8 sources for each
+       crossing. The row is the least margin over all of them.
+     - loop bench, which prints each crossing's frequency and least margin
+   * - R14
+     - With loop_en low the buffer's coupling capacitors short outn at RF,
+       so the loop-off mode is a crippled LNA and the reference of the
+       rejection rows.
+     - serious
+     - The ac and noise benches print gain, S11 and NF with the loop off in
+       both ranges. Two repairs that keep the CG path working were built
+       and measured, and neither was kept (design notes, section 2.3).
+       The loop-off mode stays as it was.
+     - ac and noise benches (loop-off figures beside the rows)
+   * - R15
+     - The least Re(Zin) from 10 MHz to 10 GHz is the choke's loss at
+       10 MHz and says nothing about the loop.
+     - moderate
+     - The loop bench also prints the least Re(Zin) from 100 MHz to 10 GHz
+       and Re(Zin) at each loop crossing.
+     - loop bench
+   * - R16
+     - Every knob that adds rejection takes loop margin, and the worst
+       rejection and the worst margin fall at opposite corners.
+     - serious
+     - Open. The frontier is to be mapped on the fitted model, which is not
+       built yet. Both rejection rows stay pending with their figures.
+     - model bench (not built)
+   * - R17
+     - The loop-off repair and the extraction share the margin at ss_hot.
+       Each was given at most 3 deg.
+     - serious
+     - The extraction cost more than its share: the margin at ss_hot fell
+       from 56.6 deg on the schematic to 44.9 deg, with g a up 6 % and
+       7 deg more lag at tt. The CG trim resistor was cut from 0.8 to
+       0.6 um, which gives 51.1 deg. The loop-off repair then cost 4.4 deg
+       and was not kept.
+     - loop bench at every corner on the extracted core
+   * - R18
+     - A drawn core would merge the TIA break nets, its configuration could
+       not load it, and device probes vanish in a flat extraction.
+     - serious
+     - The core keeps tincs, fbcs, tincg and fbcg as labelled pins, joined
+       in ``leerx.spice``. ``signoff/leerx_core.toml`` lists the buffer,
+       replica and bias as schematic cells. The startup bench reads node
+       voltages and source currents only. The core row tia_pm_core reads
+       60.2 to 69.0 deg, but it cannot be signed off while its loads have
+       no layout, so it stays pending.
+     - tia bench in both configurations, startup bench
+   * - R19
+     - A circuit fault planted in a core file is invisible once the core is
+       simulated from its layout.
+     - serious
+     - The circuit fault is in the bank, which stays schematic. The layout
+       fault is a patch to the layout script.
+     - faults check of both configurations
+   * - R20
+     - Resistors under one square cannot be built from a strip unit, and
+       dummy slices drawn as disabled copies fail LVS.
+     - serious
+     - Each resistor is drawn as the schematic's single device, the two
+       TIA feedback resistors side by side with level heads. The dummies at
+       the ends of the slice row are shorted devices.
+     - LVS of the core; loop and tia benches
+   * - R21
+     - The extracted core writes one device per finger, so transients
+       roughly triple and CI can pass 30 minutes.
+     - moderate
+     - The extraction holds 685 devices. The blocker bench runs 250 ns at a
+       20 ps step and measures over 50 to 250 ns, which still holds whole
+       periods of both tones. Where Newton fails, ngspice goes straight to
+       source stepping, which took the ff_cold runs from minutes to seconds.
+     - run times in the design notes, section 1.6; CI time in the README

@@ -112,6 +112,17 @@ the full-range switch off at ss_cold, so that switch is a low-Vt nfet.
 unity again at 1.73 GHz with 15.7 deg and a negative Re(Zin). A 235 ohm
 res_high_po in series with the CG TIA feedback holds g a near 4 at tt.
 
+**Loop margin lost in the extraction.** With the core extracted, the loop
+margin at ss_hot fell from 56.6 deg on the schematic to 44.9 deg, against
+the 3 deg that the plan allowed the extraction. The operating point did not
+move (supply current 13.20 against 13.13 mA at tt), but g a rose from 3.89
+to 4.13 at tt and its lag from 23 to 30 deg. The grounded wiring on rfin,
+tincs, tincg and outn is only 21 to 40 fF each, so most of the change is
+taken to come from the drawn devices' own junction and overlap capacitance,
+which the schematic estimates from formulas. That split was not measured.
+The CG trim resistor was cut from 0.8 to 0.6 um, which gives 51.1 deg at
+ss_hot with the core extracted and every other met row still met.
+
 1.4 Board
 ---------
 
@@ -145,6 +156,61 @@ ratio read 1.05 where the full loop gain was 0.28, because the buffer input
 is no high-impedance node there. The crossing now comes from the full
 Tian loop gain, with the first injection's plot named through
 ``$curplot``.
+
+**Start-up passed a dead circuit.** The settle measure compared each node
+with its own final value, so a reference that never started read as settled
+at once. The deck now finds the working operating point with ``.nodeset`` on
+the reference and measures against it, within 10 mV for nodes and 1 % for
+the supply and CG bias currents. The CG current is the current of a 0 V
+source in the choke return. With the start-up kick removed, the run fails.
+
+**Reflection phases set at one crossing.** The eight line delays were set
+from the upper crossing only. They are now set at every unity crossing of
+the matched source, 1 + 8 sources for each crossing.
+
+**Blocker run too long on the extracted core.** A 300 ns run at a 10 ps
+step took 17 min a run at each corner. The bench now runs 250 ns at a 20 ps
+step and measures over 50 to 250 ns, which holds whole periods of both
+tones. At tt on the extracted core the gain change read 0.096 dB before and
+0.100 dB after.
+
+**Operating points slow at ff_cold.** At ff_cold gmin stepping failed on
+every bank code, and only source stepping converged. On the extracted core
+each such point took seconds, and the ac, noise, reject and loop runs took
+8 to 19 min. Both configurations set ``gminsteps=0``, so ngspice goes to
+source stepping at once. A bank search at ff_cold went from 24 s to 7 s with
+the same result.
+
+1.6 Layout and extraction
+-------------------------
+
+**Generators draw at the cell origin.** The kit's device procedures draw at
+the origin of the edit cell, not at the box. Each device is drawn in a
+scratch cell, placed, and flattened into the cell being built.
+
+**Resistors lost from the extraction.** Loading the full DRC style before
+``extract`` in the same Magic session dropped every res_high_po device from
+the netlist. The layout script runs neither, and signoff extracts and
+checks the GDS in sessions of its own.
+
+**Magic crash after a deleted scratch cell.** Deleting a scratch cell after
+``flatten -doinplace`` made a later ``drc check`` in the same session crash.
+The TIA part keeps its scratch cells until the session ends.
+
+**Slice pitch.** Each slice's cascode capacitor has a plate of its own, which
+must stay 1.34 um from the next slice's (capm.11). The slice pitch is
+13.0 um.
+
+**Core pins open.** The first core had its vdd and vss pins beside the ends
+of their metal3 tracks, and LVS reported the front block's supplies as
+separate nets. The pins now sit on the tracks. A later run reloaded an old
+``leerx_core.mag`` with its old labels, so ``make layout`` starts in an
+empty folder.
+
+**Run times with the extraction.** The extracted core holds 685 devices,
+one for each finger and strip. In the first whole run on it, with
+eight runs sharing the eight cores, the ss_cold blocker run took 1009 s and
+the ss_cold loop run 194 s. The whole run took 31.8 min.
 
 2 Rows still open
 =================
@@ -190,27 +256,81 @@ that asks for g a near 9, where the loop margin is gone (15.7 deg at g a of
 5. 6 nH choke with the tank on resonance at the chosen code, g a 3.9:
    4.9 dB at tt, 4.0 to 5.1 dB over the corners.
 
+With the core drawn and extracted, and the CG trim resistor at 0.6 um
+(section 1.3), the whole sign-off run reads 3.81 dB (ff_cold) to 4.88 dB
+(ss_hot) full range and 3.81 to 4.89 dB low power. This is a rerun of the
+built point, not a new attempt. The next attempt is to come from the
+frontier mapped on the fitted model.
+
+2.3 Loop-off mode
+-----------------
+
+With loop_en low the buffer gates are held at the rails by wide switches,
+and the coupling capacitors then short outn at RF. The loop-off mode is a
+weak LNA, and it is the reference of the rejection rows. Its figures from
+the whole sign-off run with the core extracted are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop off
+     - Full range
+     - Low power
+   * - gain (dB)
+     - 15.6 to 17.7
+     - 16.1 to 17.8
+   * - worst S11, 902 to 928 MHz (dB)
+     - -9.4 to -10.6
+     - -9.4 to -10.6
+   * - NF (dB)
+     - 4.9 to 6.3
+     - 6.5 to 8.2
+
+Two repairs that keep the CG path working with the loop off were built. A
+repair could be kept only if it cost at most 3 deg of loop margin at ss_hot
+and every met row still held.
+
+1. A switch between each coupling capacitor and its gate (a pfet on the
+   nfet side, an nfet on the pfet side), open with loop_en low, with the
+   gate bias resistors moved to the capacitor side. Schematic, ss_hot: the
+   loop is then truly open (the buffer output carries 0.03 of outn at
+   915 MHz) and the CG path works (outn over rfin 4.9). The switch
+   capacitance on the gates lowers g a and adds lag, from 4.43 at -36 deg
+   to 3.80 at -55 deg with 200 and 100 um switches, and to 4.18 at -50 deg
+   with 60 and 30 um. The margin rose to 67 to 76 deg, but the rejection
+   fell from 5.2 to 3.7 and 4.3 dB. Not kept.
+2. The shunt switches moved behind the gate bias resistors (1 um each), pass
+   switches from the replica outputs, and the follower output held low by a
+   1 um switch with the loop off. The gates then see no switch capacitance.
+   Schematic, ss_hot: loop-off S11 -18.3 dB and outn over rfin 4.5, but the
+   off followers still pass 0.31 of outn to the branch, so the loop is only
+   partly open, and the rejection against this state is 3.6 dB. On the
+   extracted core the margin at ss_hot fell from 44.9 to 41.8 deg with the
+   0.8 um trim, and from 51.1 to 46.7 deg with the 0.6 um trim, a cost of
+   3.2 and 4.4 deg. Not kept.
+
 3 Departures from the plan's budgets
 ====================================
 
-The first circuit departs from some typical-corner budgets of the plan that
-are not rows of the specification. Each is listed below with the run that
-shows it. All figures are from the schematic.
+The design departs from some typical-corner budgets of the plan that are not
+rows of the specification. Each is listed below with the run that shows it.
+The figures in the third column are from the whole sign-off run with the
+core extracted, except the buffer figures, whose bench is schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Plan
-     - First circuit
+     - Design
      - Run
    * - g a over corners
      - within 10 %
-     - 3.34 (ff_cold) to 4.51 (ss_hot), about 15 % each side of tt
+     - 3.30 (ff_cold) to 4.50 (ss_hot), about 15 % each side of tt
      - reject bench, four corners
    * - forward-path lag at 915 MHz
      - at most 25 deg
-     - 7.5 (ff_cold) to 25.9 deg (ss_hot)
+     - 10.4 (ff_cold) to 30.8 deg (ss_hot)
      - ac bench, four corners
    * - buffer Ro
      - at most 30 ohm
@@ -222,15 +342,15 @@ shows it. All figures are from the schematic.
      - replica bench, tt
    * - CS TIA current
      - 3.0 mA
-     - 3.5 mA at tt
+     - 3.5 mA at tt (schematic of the first circuit)
      - tia bench, tt
    * - CG with its TIA
      - 2.0 mA
-     - 2.6 mA at tt
+     - 2.6 mA at tt (schematic of the first circuit)
      - tia bench, tt
    * - NF at tt (stretch row, 4.5 dB)
      - 3.5 dB
-     - 4.55 dB
+     - 4.76 dB
      - noise bench, tt
 
-The power rows still hold at tt (23.6 and 18.4 mW against 32 and 20 mW).
+The power rows still hold at tt (23.8 and 18.5 mW against 32 and 20 mW).

@@ -234,13 +234,19 @@ def phase_margins(frequency, loop_gain):
     return found
 
 
-def settle_time(time, signal, tolerance, end=None):
-    """Last time the signal lies outside the tolerance about its value at end (default: the last point)."""
+def settle_time(time, signal, tolerance, end=None, target=None):
+    """Time from which the signal stays within the tolerance of target until end.
+
+    target defaults to the signal's own value at end, and end to the last
+    point. A signal still outside at end never settled, and gives inf.
+    """
     time, signal = np.asarray(time).real, np.asarray(signal).real
     end = time[-1] if end is None else end
     if not time[0] <= end <= time[-1]:
         raise ValueError(f"{end:g} s lies outside the run")
-    final = np.interp(end, time, signal)
+    final = np.interp(end, time, signal) if target is None else target
+    if abs(np.interp(end, time, signal) - final) > tolerance:
+        return math.inf
     inside = time <= end
     outside = np.nonzero(np.abs(signal[inside] - final) > tolerance)[0]
     if not len(outside):
@@ -279,6 +285,14 @@ def post_ac(folder):
         out[f"cg_gain_{label}"] = float(abs(common_gate))
         out[f"cs_phase_{label}_deg"] = float(np.degrees(np.angle(common_source)))
         out[f"forward_phase_{label}_deg"] = float(np.degrees(np.angle(common_gate)))
+
+        # loop_en low, same code
+        plot = _ac(folder, f"ac_{label}_loopoff.raw")
+        out[f"s11_{label}_loopoff_db"] = worst_s11_db(plot.scale, plot["v(rfin)"], plot["v(emf)"], 902e6, 928e6)
+        rfin, emf = _ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)
+        outp, outn = _ac_point(plot, "v(outp)", 915e6), _ac_point(plot, "v(outn)", 915e6)
+        out[f"gain_{label}_loopoff_db"] = float(db((outp - outn) / (emf / 2)))
+        out[f"cg_gain_{label}_loopoff"] = float(abs(outn / rfin))
     return out
 
 
@@ -287,6 +301,17 @@ def post_noise(folder):
     for label in ("full", "lowpower"):
         plot = plot_named(read_raw(Path(folder) / f"noise_{label}.raw"), "Noise Spectral")
         out[f"nf_{label}_db"] = float(np.max(noise_figure_db(plot["inoise_spectrum"])))
+        plot = plot_named(read_raw(Path(folder) / f"noise_{label}_loopoff.raw"), "Noise Spectral")
+        out[f"nf_{label}_loopoff_db"] = float(np.max(noise_figure_db(plot["inoise_spectrum"])))
+
+        # CS/CG balance at 915 MHz
+        plot = _ac(folder, f"paths_{label}.raw")
+        rfin = _ac_point(plot, "v(rfin)", 915e6)
+        common_source = abs(_ac_point(plot, "v(outp)", 915e6) / rfin)
+        common_gate = abs(_ac_point(plot, "v(outn)", 915e6) / rfin)
+        out[f"cs_path_gain_{label}"] = float(common_source)
+        out[f"cg_path_gain_{label}"] = float(common_gate)
+        out[f"cs_over_cg_{label}"] = float(common_source / common_gate)
     return out
 
 
@@ -306,36 +331,117 @@ def post_reject(folder):
     return out
 
 
-def post_loop(folder, sources):
+def _loop_margins(folder, label, source):
+    voltage = _ac(folder, f"loop_{label}_{source}_v.raw")
+    current = _ac(folder, f"loop_{label}_{source}_i.raw")
+    if not np.allclose(voltage.scale.real, current.scale.real):
+        raise RawError(f"loop_{label}_{source}: the two injections ran on different frequencies")
+    return phase_margins(voltage.scale, tian_loop_gain(voltage["v(bufin)"], voltage["v(outn)"], current["i(vt)"]))
+
+
+def _least_real(frequency, impedance, low, high):
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not band.any():
+        raise ValueError(f"no point lies between {low:g} and {high:g} Hz")
+    return float(np.min(impedance.real[band]))
+
+
+def post_loop(folder):
+    """Least margin over every crossing of every source, with the source sets the deck chose.
+
+    The deck sets eight reflection phases at each unity crossing of the
+    matched source (source 0), or at its loop-gain peak where it has none,
+    and lists those frequencies in loop_LABEL_phases.raw. Sources 1 + 8 c to
+    8 + 8 c belong to frequency c.
+    """
     out = {}
     for label in ("full", "lowpower"):
-        least, crossings = math.inf, 0
-        for source in range(sources):
-            voltage = _ac(folder, f"loop_{label}_{source}_v.raw")
-            current = _ac(folder, f"loop_{label}_{source}_i.raw")
-            if not np.allclose(voltage.scale.real, current.scale.real):
-                raise RawError(f"loop_{label}_{source}: the two injections ran on different frequencies")
-            gain = tian_loop_gain(voltage["v(bufin)"], voltage["v(outn)"], current["i(vt)"])
-            margins = phase_margins(voltage.scale, gain)
-            crossings += len(margins)
-            least = min([least] + [margin for _, margin in margins])
+        phases = read_raw(Path(folder) / f"loop_{label}_phases.raw")[-1]
+        frequencies = np.sort(np.atleast_1d(phases["phase_list"].real))
+        matched = _loop_margins(folder, label, 0)
+        if matched:
+            agree = len(matched) == len(frequencies) and all(
+                abs(at / frequency - 1) < 1e-3 for (at, _), frequency in zip(matched, frequencies))
+        else:
+            agree = len(frequencies) == 1
+        if not agree:
+            raise RawError(f"loop_{label}: the deck set {len(frequencies)} phase frequencies "
+                           f"for {len(matched)} crossings of the matched source")
+
         # A loop gain under one everywhere has no crossing, so no margin to lose.
-        out[f"pm_{label}_deg"] = 180.0 if crossings == 0 else float(least)
+        least, crossings = min([180.0] + [margin for _, margin in matched]), len(matched)
+        for index, frequency in enumerate(frequencies):
+            name = f"crossing_{index + 1}" if matched else "peak"
+            group = [matched[index][1]] if matched else []
+            for step in range(8):
+                margins = _loop_margins(folder, label, 1 + 8 * index + step)
+                crossings += len(margins)
+                group += [margin for _, margin in margins]
+            out[f"{name}_{label}_mhz"] = float(frequency / 1e6)
+            out[f"pm_{name}_{label}_deg"] = min(group, default=180.0)
+            least = min(least, out[f"pm_{name}_{label}_deg"])
+        out[f"pm_{label}_deg"] = float(least)
         out[f"crossings_{label}"] = float(crossings)
-        plot = _ac(folder, f"zin_{label}.raw")
-        band = (plot.scale.real >= 10e6 * (1 - 1e-9)) & (plot.scale.real <= 10e9 * (1 + 1e-9))
-        out[f"rezin_{label}_ohm"] = float(np.min(input_impedance(plot["v(rfin)"][band], plot["v(emf)"][band]).real))
+        out[f"sources_{label}"] = float(1 + 8 * len(frequencies))
+
+        zin = _ac(folder, f"zin_{label}.raw")
+        scale = zin.scale.real
+        impedance = input_impedance(zin["v(rfin)"], zin["v(emf)"])
+        out[f"rezin_{label}_ohm"] = _least_real(scale, impedance, 10e6, 10e9)
+        out[f"rezin_100mhz_{label}_ohm"] = _least_real(scale, impedance, 100e6, 10e9)
+        if matched:
+            order = np.argsort(scale)
+            for index, frequency in enumerate(frequencies):
+                resistance = np.interp(math.log(frequency), np.log(scale[order]), impedance.real[order])
+                out[f"rezin_crossing_{index + 1}_{label}_ohm"] = float(resistance)
     return out
 
 
+# Start-up bands about the working point: the row's 10 mV for a node, and
+# 1 % of the working value for a source current.
+WORKING_VOLTS = 10e-3
+WORKING_SHARE = 0.01
+
+
+def _working_band(name, value):
+    return WORKING_VOLTS if name.lower().startswith("v(") else WORKING_SHARE * abs(value)
+
+
+def _working_label(name):
+    kind, inner = name.lower()[0], name[2:-1].split(".")[-1]
+    return inner if kind == "v" else f"{inner}_current"
+
+
 def post_startup(folder, end):
-    plot = plot_named(read_raw(Path(folder) / "startup.raw"), "Transient")
-    nodes = [name for name in plot.variables[1:] if name.lower().startswith("v(")]
-    if not nodes:
-        raise RawError("startup.raw holds no node voltage")
-    times = {node: settle_time(plot.scale, plot[node], 10e-3, end) for node in nodes}
+    """Settling of every bias against the working point that the deck found with .op."""
+    run = plot_named(read_raw(Path(folder) / "startup.raw"), "Transient")
+    working = read_raw(Path(folder) / "startup_working.raw")[-1]
+    working_lowpower = read_raw(Path(folder) / "startup_working_lowpower.raw")[-1]
+    names = [name for name in run.variables[1:] if name.lower().startswith(("v(", "i("))]
+    if not names:
+        raise RawError("startup.raw holds no node voltage or source current")
+    time = run.scale.real
+    out, times, missed = {}, {}, []
+    for name in names:
+        target = working[name][0].real
+        times[name] = settle_time(time, run[name], _working_band(name, target), end, target)
+        final = float(np.interp(end, time, run[name].real))
+        if target != 0:
+            out[f"{_working_label(name)}_ratio"] = final / target
+        if not math.isfinite(times[name]):
+            missed.append(f"{name} ends at {final:.4g} against {target:.4g}")
+
+        # The low-power range is judged at the last point, after its switch.
+        target = working_lowpower[name][0].real
+        if abs(run[name][-1].real - target) > _working_band(name, target):
+            missed.append(f"{name} ends the low-power range at {run[name][-1].real:.4g} against {target:.4g}")
+    supply = next((name for name in names if name.lower() == "i(vdd)"), None)
+    if supply is not None:
+        out["vdd_current_lowpower_ratio"] = float(run[supply][-1].real / working_lowpower[supply][0].real)
+    if missed:
+        raise ValueError("bias off its working point: " + "; ".join(missed))
     slowest = max(times, key=times.get)
-    return {"settle_us": 1e6 * times[slowest], "slowest_node_index": float(nodes.index(slowest))}
+    return {"settle_us": 1e6 * times[slowest], "slowest_index": float(names.index(slowest)), **out}
 
 
 def _differential_tone(plot, frequency, start, stop):
@@ -366,8 +472,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="start of the tone window, s")
     parser.add_argument("--stop", type=float, default=0.0, help="end of the tone window, s")
     parser.add_argument("--emf", type=float, default=0.0, help="peak EMF of the 915 MHz tone, V")
-    parser.add_argument("--sources", type=int, default=9, help="source impedances of the loop bench")
-    parser.add_argument("--end", type=float, default=0.0, help="time of the final values of the start-up run, s")
+    parser.add_argument("--end", type=float, default=0.0, help="end of the full-range window of the start-up run, s")
     args = parser.parse_args(argv)
     try:
         if args.bench in ("blocker", "function"):
@@ -375,7 +480,7 @@ def main(argv=None):
                 raise ValueError(f"the {args.bench} figures need --start, --stop and --emf")
             values = (post_blocker if args.bench == "blocker" else post_function)(args.folder, args.start, args.stop, args.emf)
         elif args.bench == "loop":
-            values = post_loop(args.folder, args.sources)
+            values = post_loop(args.folder)
         elif args.bench == "startup":
             if not args.end > 0:
                 raise ValueError("the start-up figures need --end")

@@ -22,18 +22,20 @@ ROWS = {"rejection_full": "rejection_db", "loop_pm_full": "pm_deg", "s11_full": 
 # Knobs
 # =============================================================================
 
-# Each knob scales device widths in a leaf netlist, adds a part to it, or
-# sets a parameter of the top level or the bench. Values are the factor, the
-# part's value or the parameter.
+# Each knob scales device widths in a leaf netlist, adds a part to it, sets
+# the length of the CG trim resistor, or sets a parameter of the top level or
+# the bench. Values are the factor, the part's value, the length in um or the
+# parameter. The map runs on the schematic of the core, which is built here
+# from the leaves of each point.
 KNOBS = {
     "cg_size":   {"cell": "leerx_cg",     "copies": ["XM3", "XM4", "XR1"], "values": [0.75, 1.25]},
-    "cg_trim":   {"parameter": "cg_trim_length",                         "values": [0.6, 1.0]},
+    "cg_trim":   {"trim": "XRFB",                                        "values": [0.4, 0.8]},
     "rser":      {"parameter": "rser_mult",                              "values": [0.5, 2.0]},
     "input_cap": {"parameter": "cin_extra",                              "values": [0.3e-12, 0.6e-12]},
     "tia_cfb":   {"cell": "leerx_tia",    "add": "CSWEEP fb out {value}",  "values": [20e-15, 50e-15]},
     "buffer_ro": {"cell": "leerx_buffer", "widths": ["XMN", "XMP"],       "values": [0.75, 1.5]},
 }
-NOMINAL = {"rser_mult": 1, "cin_extra": 0, "cg_trim_length": 0.8}
+NOMINAL = {"rser_mult": 1, "cin_extra": 0}
 
 
 def points(knobs):
@@ -63,29 +65,36 @@ def scale_devices(text, devices, factor, copies):
 
 
 def build_point(folder, knob, value):
-    """Leaf netlists and parameters of one point of the map."""
+    """Leaf netlists, core netlist and parameters of one point of the map."""
     netlists = folder / "xschem"
     if netlists.exists():
         shutil.rmtree(netlists)
     shutil.copytree(ROOT / "build" / "xschem", netlists)
     parameters = dict(NOMINAL)
-    if knob is None:
-        return netlists, parameters
-    setting = KNOBS[knob]
+    core = (ROOT / "spice" / "leerx_core.spice").read_text()
+    setting = KNOBS[knob] if knob is not None else {}
     if "parameter" in setting:
         parameters[setting["parameter"]] = value
-        return netlists, parameters
-    path = netlists / f"{setting['cell']}.spice"
-    text = path.read_text()
-    if "copies" in setting or "widths" in setting:
-        devices = setting.get("copies") or setting["widths"]
-        changed = scale_devices(text, devices, value, "copies" in setting)
-        if changed == text:
-            raise RuntimeError(f"{knob}: none of {devices} is in {path.name}")
-        text = changed
-    else:
-        text = re.sub(r"(?m)^\.ends", setting["add"].format(value=f"{value:g}") + "\n.ends", text, count=1)
-    path.write_text(text)
+    elif "trim" in setting:
+        changed = re.sub(rf"(?m)^({setting['trim']} .*? L=)[0-9.]+", rf"\g<1>{value:g}", core)
+        if changed == core:
+            raise RuntimeError(f"{knob}: no {setting['trim']} in leerx_core.spice")
+        core = changed
+    elif setting:
+        path = netlists / f"{setting['cell']}.spice"
+        text = path.read_text()
+        if "copies" in setting or "widths" in setting:
+            devices = setting.get("copies") or setting["widths"]
+            changed = scale_devices(text, devices, value, "copies" in setting)
+            if changed == text:
+                raise RuntimeError(f"{knob}: none of {devices} is in {path.name}")
+            text = changed
+        else:
+            text = re.sub(r"(?m)^\.ends", setting["add"].format(value=f"{value:g}") + "\n.ends", text, count=1)
+        path.write_text(text)
+    leaves = "".join((netlists / f"{cell}.spice").read_text() for cell in ("leerx_cg", "leerx_slice", "leerx_tia"))
+    (netlists / "core").mkdir(exist_ok=True)
+    (netlists / "core" / "leerx_core.spice").write_text(leaves + core)
     return netlists, parameters
 
 
@@ -98,7 +107,8 @@ def run_point(out, corners, name, knob, value):
     folder.mkdir(parents=True, exist_ok=True)
     netlists, parameters = build_point(folder, knob, value)
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(corners), "--samples", "0", "-j", "1",
-               "-D", f"netlists={netlists.relative_to(ROOT)}", "--out", str((folder / "run").relative_to(ROOT))]
+               "--schematic", "-D", f"netlists={netlists.relative_to(ROOT)}",
+               "-D", f"core={(netlists / 'core').relative_to(ROOT)}", "--out", str((folder / "run").relative_to(ROOT))]
     command += [f"--at={key}={value:g}" for key, value in parameters.items()]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.log").write_text(done.stdout + done.stderr)

@@ -11,7 +11,7 @@
 .subckt leerx_open vdd vss rfin tka outp outn iref lp loop_en bank3 bank2 bank1 bank0 bufin
 
 * core and bias
-xcore  vdd vss rfin outp outn lp ibcs ibcas ibcg        leerx_core
+xcore  vdd vss rfin outp outn lp ibcs ibcas ibcg tincs tincs tincg tincg  leerx_core
 xbias  vdd vss iref ibcs ibcas ibcg ibrep ibota         leerx_bias
 xrep   vdd vss ibrep ibota vgn vgp                      leerx_replica
 

@@ -2,7 +2,9 @@
 * leerx_core.spice    noise-canceling LNA core
 * =============================================================================
 
-.subckt leerx_core_open vdd vss rfin outp outn lp ibcs ibcas ibcg tincs fbcs tincg fbcg
+* The TIA loop break nets (tincs/fbcs, tincg/fbcg) are separate pins of the
+* drawn cell, so the tia bench can open each TIA loop. leerx.spice joins them.
+.subckt leerx_core vdd vss rfin outp outn lp ibcs ibcas ibcg tincs fbcs tincg fbcg
 
 * -----------------------------------------------------------------------------
 * Slice bias
@@ -75,23 +77,6 @@ Xcg vdd vss rfin tincg ibcg leerx_cg
 * CG gain to g a of about 3.9 at tt. The slow corners run about 16 % higher,
 * and above g a of about 5 the loop margin falls below 45 deg.
 Xtiacg vdd vss tincg outn fbcgr vss ibcg leerx_tia
-XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L={cg_trim_length} mult=1 m=1
+XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.6 mult=1 m=1
 
-* -----------------------------------------------------------------------------
-* Wire loads, estimates
-* -----------------------------------------------------------------------------
-
-CWrfin rfin vss 30f
-CWoutp outp vss 30f
-CWoutn outn vss 30f
-CWtincs tincs vss 30f
-CWtincg tincg vss 30f
-
-.ends leerx_core_open
-
-.subckt leerx_core vdd vss rfin outp outn lp ibcs ibcas ibcg
-Xopen vdd vss rfin outp outn lp ibcs ibcas ibcg tincs tincs tincg tincg leerx_core_open
 .ends leerx_core
-
-* CG trim length, a knob of the loop map
-.param cg_trim_length = 0.8

@@ -276,36 +276,224 @@ def zin_case(folder, label, least_ohm):
               [frequency, emf, rfin], complex_data=True)
 
 
-@pytest.mark.parametrize("order", [(1e9, 3e8), (3e8, 1e9)])
-def test_loop_margin_is_least_over_sources_in_both_orders(tmp_path, order):
-    for label in ("full", "lowpower"):
-        for source, pole in enumerate(order):
-            loop_case(tmp_path, label, source, 100.0, pole)
-        zin_case(tmp_path, label, 12.0)
-    figures = measure.post_loop(tmp_path, 2)
+def phases_case(folder, label, frequencies):
+    write_raw(folder / f"loop_{label}_phases.raw", "unknown", ["phase_list"], [np.asarray(frequencies, float)])
+
+
+def matched_crossings(second_pole):
+    frequency = np.logspace(7, 10, 301)
+    return [at for at, _ in measure.phase_margins(frequency, two_pole_loop(frequency, 100.0, 1e7, second_pole))]
+
+
+def exact_margin(second_pole):
     fine = np.logspace(8, 10, 200001)
-    crossing = fine[np.argmin(np.abs(np.abs(two_pole_loop(fine, 100.0, 1e7, 3e8)) - 1))]
-    expected = 180 - np.degrees(np.arctan(crossing / 1e7) + np.arctan(crossing / 3e8))
-    assert figures["pm_full_deg"] == pytest.approx(expected, abs=0.2)
-    assert figures["crossings_full"] == 2
+    crossing = fine[np.argmin(np.abs(np.abs(two_pole_loop(fine, 100.0, 1e7, second_pole)) - 1))]
+    return 180 - np.degrees(np.arctan(crossing / 1e7) + np.arctan(crossing / second_pole))
+
+
+@pytest.mark.parametrize("worst", [1, 8])
+def test_loop_margin_is_least_over_sources_in_both_orders(tmp_path, worst):
+    for label in ("full", "lowpower"):
+        loop_case(tmp_path, label, 0, 100.0, 1e9)
+        for source in range(1, 9):
+            loop_case(tmp_path, label, source, 100.0, 3e8 if source == worst else 2e9)
+        phases_case(tmp_path, label, matched_crossings(1e9))
+        zin_case(tmp_path, label, 12.0)
+    figures = measure.post_loop(tmp_path)
+    assert figures["pm_full_deg"] == pytest.approx(exact_margin(3e8), abs=0.2)
+    assert figures["pm_crossing_1_full_deg"] == pytest.approx(exact_margin(3e8), abs=0.2)
+    assert figures["crossing_1_full_mhz"] == pytest.approx(matched_crossings(1e9)[0] / 1e6)
+    assert figures["crossings_full"] == 9
+    assert figures["sources_full"] == 9
     assert figures["rezin_full_ohm"] == pytest.approx(12.0, abs=1e-6)
 
 
-def test_loop_figures_fail_without_a_source(tmp_path):
+def test_loop_margin_keeps_a_worse_matched_crossing(tmp_path):
     for label in ("full", "lowpower"):
-        loop_case(tmp_path, label, 0, 100.0, 1e9)
+        loop_case(tmp_path, label, 0, 100.0, 3e8)
+        for source in range(1, 9):
+            loop_case(tmp_path, label, source, 100.0, 1e9)
+        phases_case(tmp_path, label, matched_crossings(3e8))
         zin_case(tmp_path, label, 12.0)
+    assert measure.post_loop(tmp_path)["pm_lowpower_deg"] == pytest.approx(exact_margin(3e8), abs=0.2)
+
+
+def band_pass_loop(frequency):
+    return 4 * (1j * frequency / 1e8) / ((1 + 1j * frequency / 1e8) * (1 + 1j * frequency / 2e9) ** 2)
+
+
+def band_pass_case(folder, label, sources):
+    frequency = np.logspace(7, 10, 301)
+    gain = band_pass_loop(frequency)
+    for source in range(sources):
+        write_raw(folder / f"loop_{label}_{source}_v.raw", "AC Analysis", ["frequency", "v(bufin)", "v(outn)"],
+                  [frequency, np.ones_like(gain), -gain], complex_data=True)
+        write_raw(folder / f"loop_{label}_{source}_i.raw", "AC Analysis", ["frequency", "i(vt)"],
+                  [frequency, np.full_like(gain, 1 - 1e-9)], complex_data=True)
+    crossings = [at for at, _ in measure.phase_margins(frequency, gain)]
+    if sources > 12:
+        loop_case(folder, label, 12, 100.0, 3e8)
+    phases_case(folder, label, crossings)
+    zin_case(folder, label, 12.0)
+    return crossings
+
+
+def test_loop_runs_eight_sources_for_each_crossing(tmp_path):
+    for label in ("full", "lowpower"):
+        crossings = band_pass_case(tmp_path, label, 17)
+    figures = measure.post_loop(tmp_path)
+    assert len(crossings) == 2
+    assert figures["sources_full"] == 17
+    assert figures["crossings_full"] == 33
+    # Source 12, of the second crossing's set, is the worst.
+    fine = np.logspace(8.5, 10, 200001)
+    upper = band_pass_loop(fine)[np.argmin(np.abs(np.abs(band_pass_loop(fine)) - 1))]
+    assert figures["pm_crossing_1_full_deg"] == pytest.approx(180 - abs(np.degrees(np.angle(upper))), abs=0.1)
+    assert figures["pm_crossing_2_full_deg"] == pytest.approx(exact_margin(3e8), abs=0.2)
+    assert figures["pm_full_deg"] == figures["pm_crossing_2_full_deg"]
+    # Re(Zin) of the test input rises by 100 ohm over three decades.
+    for index, frequency in enumerate(crossings):
+        expected = 12.0 + 100 * (math.log10(frequency) - 7) / 3
+        assert figures[f"rezin_crossing_{index + 1}_full_ohm"] == pytest.approx(expected, abs=0.01)
+    assert figures["rezin_100mhz_full_ohm"] == pytest.approx(12.0 + 100 / 3, abs=1e-6)
+
+
+def test_loop_figures_fail_with_a_source_missing(tmp_path):
+    for label in ("full", "lowpower"):
+        band_pass_case(tmp_path, label, 16)
     with pytest.raises(measure.RawError):
-        measure.post_loop(tmp_path, 2)
+        measure.post_loop(tmp_path)
+
+
+def test_loop_figures_fail_without_the_phase_list(tmp_path):
+    for label in ("full", "lowpower"):
+        band_pass_case(tmp_path, label, 17)
+    (tmp_path / "loop_lowpower_phases.raw").unlink()
+    with pytest.raises(measure.RawError):
+        measure.post_loop(tmp_path)
+
+
+def test_loop_figures_fail_where_the_deck_set_other_phases(tmp_path):
+    for label in ("full", "lowpower"):
+        crossings = band_pass_case(tmp_path, label, 17)
+    phases_case(tmp_path, "full", [crossings[0], 2 * crossings[1]])
+    with pytest.raises(measure.RawError):
+        measure.post_loop(tmp_path)
+
+
+def test_loop_without_a_crossing_sets_phases_at_the_peak(tmp_path):
+    for label in ("full", "lowpower"):
+        loop_case(tmp_path, label, 0, 0.5, 1e9)
+        for source in range(1, 9):
+            loop_case(tmp_path, label, source, 100.0 if source == 3 else 0.5, 1e9)
+        phases_case(tmp_path, label, [1e7])
+        zin_case(tmp_path, label, 12.0)
+    figures = measure.post_loop(tmp_path)
+    assert figures["peak_full_mhz"] == pytest.approx(10.0)
+    assert figures["pm_full_deg"] == pytest.approx(exact_margin(1e9), abs=0.2)
+    assert "rezin_crossing_1_full_ohm" not in figures
+
+
+def startup_case(folder, columns, working=(0.9, 0.9, -0.01)):
+    """A start-up run of two nodes and the supply current, with its working point in both ranges."""
+    time = np.linspace(0, 20e-6, 20001)
+    names = ["v(a)", "v(b)", "i(vdd)"]
+    write_raw(folder / "startup.raw", "Transient Analysis", ["time", *names], [time, *(column(time) for column in columns)])
+    for name in ("startup_working.raw", "startup_working_lowpower.raw"):
+        # ngspice writes an operating point with the plot's first vector as its scale
+        write_raw(folder / name, "Operating Point", ["v(b3)", *names], [[0.0], *([value] for value in working)])
+
+
+def rising(level, tau):
+    return lambda time: level * (1 - np.exp(-time / tau))
 
 
 @pytest.mark.parametrize("first_slow", [True, False])
 def test_startup_takes_the_slowest_node_in_both_orders(tmp_path, first_slow):
-    time = np.linspace(0, 12e-6, 12001)
-    slow = 0.9 * (1 - np.exp(-time / 1e-6))
-    fast = 0.9 * (1 - np.exp(-time / 0.2e-6))
-    columns = [slow, fast] if first_slow else [fast, slow]
-    write_raw(tmp_path / "startup.raw", "Transient Analysis", ["time", "v(a)", "v(b)"], [time, *columns])
+    slow, fast = rising(0.9, 1e-6), rising(0.9, 0.2e-6)
+    startup_case(tmp_path, [slow, fast, rising(-0.01, 0.1e-6)] if first_slow else [fast, slow, rising(-0.01, 0.1e-6)])
     figures = measure.post_startup(tmp_path, 12e-6)
     assert figures["settle_us"] == pytest.approx(np.log(0.9 / 0.01), rel=2e-3)
-    assert figures["slowest_node_index"] == (0 if first_slow else 1)
+    assert figures["slowest_index"] == (0 if first_slow else 1)
+    assert figures["a_ratio"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["vdd_current_ratio"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_startup_settles_against_the_working_point(tmp_path):
+    # The supply current sets the figure: within 1 % once exp(-t/tau) < 0.01.
+    startup_case(tmp_path, [rising(0.9, 0.2e-6), rising(0.9, 0.2e-6), rising(-0.01, 0.5e-6)])
+    figures = measure.post_startup(tmp_path, 12e-6)
+    assert figures["settle_us"] == pytest.approx(0.5 * np.log(100), rel=2e-3)
+    assert figures["slowest_index"] == 2
+
+
+def test_startup_of_a_dead_circuit_fails(tmp_path):
+    # Flat at zero, so every node is settled on its own final value.
+    startup_case(tmp_path, [np.zeros_like] * 3)
+    with pytest.raises(ValueError, match="working point"):
+        measure.post_startup(tmp_path, 12e-6)
+
+
+def test_startup_to_a_wrong_value_fails(tmp_path):
+    # v(b) settles cleanly, 30 mV under its working value.
+    startup_case(tmp_path, [rising(0.9, 0.2e-6), rising(0.87, 0.2e-6), rising(-0.01, 0.1e-6)])
+    with pytest.raises(ValueError, match=r"v\(b\)"):
+        measure.post_startup(tmp_path, 12e-6)
+
+
+def test_startup_current_off_by_two_percent_fails(tmp_path):
+    startup_case(tmp_path, [rising(0.9, 0.2e-6), rising(0.9, 0.2e-6), rising(-0.0098, 0.1e-6)])
+    with pytest.raises(ValueError, match=r"i\(vdd\)"):
+        measure.post_startup(tmp_path, 12e-6)
+
+
+def test_startup_without_working_point_fails(tmp_path):
+    startup_case(tmp_path, [rising(0.9, 0.2e-6)] * 2 + [rising(-0.01, 0.1e-6)])
+    (tmp_path / "startup_working.raw").unlink()
+    with pytest.raises(measure.RawError):
+        measure.post_startup(tmp_path, 12e-6)
+
+
+# =============================================================================
+# Loop-off and path figures, from raw files written here
+# =============================================================================
+
+
+def ac_case(folder, name, reflection, outp, outn):
+    frequency = np.linspace(902e6, 928e6, 51)
+    emf = np.ones(51, complex)
+    rfin = np.full(51, (1 + reflection) / 2, complex)
+    write_raw(folder / name, "AC Analysis", ["frequency", "v(emf)", "v(rfin)", "v(outp)", "v(outn)"],
+              [frequency, emf, rfin, outp * rfin, outn * rfin], complex_data=True)
+
+
+def test_loop_off_figures_are_read_from_their_own_runs(tmp_path):
+    for label in ("full", "lowpower"):
+        ac_case(tmp_path, f"ac_{label}.raw", 0.2, 5.0, -4.0)
+        ac_case(tmp_path, f"ac_{label}_loopoff.raw", 0.4, 5.0, -0.5)
+    figures = measure.post_ac(tmp_path)
+    assert figures["s11_full_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-9)
+    assert figures["s11_full_loopoff_db"] == pytest.approx(20 * math.log10(0.4), abs=1e-9)
+    # gain = |outp - outn| |rfin| / (emf / 2) = 5.5 (1.4 / 2) / 0.5
+    assert figures["gain_lowpower_loopoff_db"] == pytest.approx(20 * math.log10(5.5 * 1.4), abs=1e-9)
+    assert figures["cg_gain_lowpower_loopoff"] == pytest.approx(0.5)
+    (tmp_path / "ac_full_loopoff.raw").unlink()
+    with pytest.raises(measure.RawError):
+        measure.post_ac(tmp_path)
+
+
+def test_noise_prints_loop_off_nf_and_the_path_balance(tmp_path):
+    # input noise of twice the source's own power gives 3.01 dB
+    source = math.sqrt(4 * measure.BOLTZMANN * measure.T0 * 50)
+    for label in ("full", "lowpower"):
+        for name, share in ((f"noise_{label}.raw", 2.0), (f"noise_{label}_loopoff.raw", 4.0)):
+            write_raw(tmp_path / name, "Noise Spectral Density Curves", ["frequency", "inoise_spectrum"],
+                      [[915e6], [source * math.sqrt(share)]])
+        write_raw(tmp_path / f"paths_{label}.raw", "AC Analysis", ["frequency", "v(rfin)", "v(outp)", "v(outn)"],
+                  [[915e6], [0.5], [2.75], [-2.0]], complex_data=True)
+    figures = measure.post_noise(tmp_path)
+    assert figures["nf_full_db"] == pytest.approx(3.0103, abs=1e-3)
+    assert figures["nf_full_loopoff_db"] == pytest.approx(6.0206, abs=1e-3)
+    assert figures["cs_path_gain_full"] == pytest.approx(5.5)
+    assert figures["cg_path_gain_full"] == pytest.approx(4.0)
+    assert figures["cs_over_cg_lowpower"] == pytest.approx(1.375)

@@ -33,77 +33,122 @@ outputs, whose LO runs only in the function bench.
 
 ## 2 Results
 
-The figures below come from the last whole run of `signoff run
-signoff/leerx.toml`, on the schematic netlists of every cell, at the four
+The figures below come from the last whole runs of `signoff run
+signoff/leerx.toml` and `signoff run signoff/leerx_core.toml`, at the four
 corners of the specification (tt, ss_hot, ss_cold, ff_cold) and 16 mismatch
-samples at tt. Every figure is from the schematic: no cell is drawn yet. The
-worst value and its corner are given with the range over the corners.
+samples at tt. In every bench that holds the core, `leerx_core` is simulated
+from its extracted layout and the buffer, replica, bias and bank from their
+schematics ("core extracted" below). The replica and notch benches hold no
+core and are schematic only. The worst value and its corner are given with
+the range over the corners.
 
-| Row | Limit | Worst | At | Range | Status |
-|---|---|---|---|---|---|
-| gain_full (dB) | >= 12 | 18.2 | ff_cold | 18.2 to 20.3 | met |
-| nf_full (dB) | <= 5.5 | 5.00 | ss_hot | 3.83 to 5.00 | met |
-| nf_lowpower (dB) | <= 7.5 | 6.56 | ss_hot | 5.28 to 6.56 | met |
-| s11_full (dB) | <= -9 | -14.2 | tt | -16.3 to -14.2 | met |
-| s11_lowpower (dB) | <= -9 | -14.1 | tt | -16.1 to -14.1 | met |
-| rejection_full (dB) | >= 7 | 3.99 | ff_cold | 3.99 to 5.15 | missed, open |
-| rejection_lowpower (dB) | >= 7 | 3.98 | ff_cold | 3.98 to 5.14 | missed, open |
-| blocker (dB) | -1 to 1 | 0.25 | ss_hot | 0.09 to 0.25 | met |
-| loop_pm_full (deg) | >= 45 | 53.5 | ss_hot | 53.5 to 86.2 | met |
-| loop_pm_lowpower (deg) | >= 45 | 53.7 | ss_hot | 53.7 to 86.4 | met |
-| rezin_full (ohm) | >= 0 | 0.37 | ff_cold | 0.37 to 0.49 | met |
-| rezin_lowpower (ohm) | >= 0 | 0.37 | ff_cold | 0.37 to 0.49 | met |
-| replica_pm (deg) | >= 60 | 82.6 | ff_cold | 82.6 to 85.5 | met |
-| power_full (mW) | <= 32 | 23.6 | tt | | met |
-| power_lowpower (mW) | <= 20 | 18.4 | tt | | met |
-| notch_low (MHz) | <= 860 | 835 | ff_cold | 740 to 835 | met |
-| notch_high (MHz) | >= 940 | 949 | ss_hot | 949 to 1056 | met |
-| function_typical (dB) | >= 12 | 19.1 | tt | | met |
-| function (dB) | >= 12 | 18.0 | ff_cold | 18.0 to 20.1 | met |
-| tia_pm (deg) | >= 45 | 59.0 | ss_hot | 59.0 to 65.2 | met |
-| startup (us) | <= 10 | 1.91 | ss_cold | 1.69 to 1.91 | met |
-| nf_full_mismatch (dB) | <= 5.5 | 4.75 | tt, sample 11 | 4.45 to 4.75 | met |
-| nf_lowpower_mismatch (dB) | <= 7.5 | 6.16 | tt, sample 2 | 5.82 to 6.16 | met |
-| model_rejection (dB) | <= 1.5 | | | | model not built, open |
-| iip3_oob (dBm), stretch | >= 5 | | | | model not built |
-| nf_full_typical (dB), stretch | <= 4.5 | 4.55 | tt | | missed |
+| Row | Limit | Worst | At | Range | Netlist | Status |
+|---|---|---|---|---|---|---|
+| gain_full (dB) | >= 12 | 18.3 | ff_cold | 18.3 to 20.4 | core extracted | met |
+| nf_full (dB) | <= 5.5 | 5.21 | ss_hot | 4.00 to 5.21 | core extracted | met |
+| nf_lowpower (dB) | <= 7.5 | 6.88 | ss_hot | 5.57 to 6.88 | core extracted | met |
+| s11_full (dB) | <= -9 | -14.0 | tt | -15.6 to -14.0 | core extracted | met |
+| s11_lowpower (dB) | <= -9 | -13.9 | tt | -15.5 to -13.9 | core extracted | met |
+| rejection_full (dB) | >= 7 | 3.81 | ff_cold | 3.81 to 4.88 | core extracted | missed, open |
+| rejection_lowpower (dB) | >= 7 | 3.81 | ff_cold | 3.81 to 4.89 | core extracted | missed, open |
+| blocker (dB) | -1 to 1 | 0.27 | ss_hot | 0.08 to 0.27 | core extracted | met |
+| loop_pm_full (deg) | >= 45 | 51.1 | ss_hot | 51.1 to 83.9 | core extracted | met |
+| loop_pm_lowpower (deg) | >= 45 | 51.8 | ss_hot | 51.8 to 84.5 | core extracted | met |
+| rezin_full (ohm) | >= 0 | 0.35 | ff_cold | 0.35 to 0.46 | core extracted | met |
+| rezin_lowpower (ohm) | >= 0 | 0.35 | ff_cold | 0.35 to 0.46 | core extracted | met |
+| replica_pm (deg) | >= 60 | 82.6 | ff_cold | 82.6 to 85.5 | schematic | met |
+| power_full (mW) | <= 32 | 23.8 | tt | | core extracted | met |
+| power_lowpower (mW) | <= 20 | 18.5 | tt | | core extracted | met |
+| notch_low (MHz) | <= 860 | 835 | ff_cold | 740 to 835 | schematic | met |
+| notch_high (MHz) | >= 940 | 949 | ss_hot | 949 to 1056 | schematic | met |
+| function_typical (dB) | >= 12 | 19.2 | tt | | core extracted | met |
+| function (dB) | >= 12 | 18.1 | ff_cold | 18.1 to 20.2 | core extracted | met |
+| tia_pm (deg) | >= 45 | 60.2 | ss_cold | 60.2 to 69.0 | core extracted | met |
+| tia_pm_core (deg) | >= 45 | 60.2 | ss_cold | 60.2 to 69.0 | core extracted | open, loads not drawn |
+| startup (us) | <= 10 | 2.90 | ss_cold | 1.70 to 2.90 | core extracted | met |
+| nf_full_mismatch (dB) | <= 5.5 | 4.96 | tt, sample 4 | 4.63 to 4.96 | core extracted | met |
+| nf_lowpower_mismatch (dB) | <= 7.5 | 6.49 | tt, sample 4 | 6.16 to 6.49 | core extracted | met |
+| model_rejection (dB) | <= 1.5 | | | | | model not built, open |
+| iip3_oob (dBm), stretch | >= 5 | | | | | model not built |
+| nf_full_typical (dB), stretch | <= 4.5 | 4.76 | tt | | core extracted | missed |
 
 The rejection rows are out of reach of the present loop. They are measured
 against the IP's own loop-off state, in which the coil and bank stay on rfin
 and leave it near the incident voltage at 1015 MHz, and the loop map
 (`results/loop_sweep.csv`) finds no point with both 7 dB and 45 deg of loop
-margin. The design notes record each attempt. `signoff/pending` lists every
-open row and every part not built yet: the Verilog-A model, the drawn and
-extracted core, and the planted faults.
+margin. The design notes record each attempt. The core's own row
+tia_pm_core is met with the core extracted, but signoff holds it open while
+the buffer, replica and bias that load the core have no layout.
+`signoff/pending` lists every open row and every part not built yet: the
+Verilog-A model with its rows and its planted fault.
 
 Beside the rows, the benches print what a designer reads at each corner. At
-tt the closed loop has g a of 3.9 at -25 deg, a forward path (rfin to outn)
-lagging 15 deg at 915 MHz, CS and CG path gains of 5.5 and 4.8, TIA
-transimpedances of 100 ohm (CS, full range), 217 ohm (CS, low power) and
-434 ohm (CG), and the least-\|S11\| bank code 8. The forward path lags
-25.9 deg at ss_hot, just past the 25 deg budget of the plan.
+tt the closed loop has g a of 3.9 at -29 deg, a forward path (rfin to outn)
+lagging 18 deg at 915 MHz (31 deg at ss_hot), CS and CG path gains of 5.6
+and 4.8, and the least-\|S11\| bank code 8. The CS over CG path gain ratio
+is 1.06 to 1.27 over the corners and 1.04 to 1.32 over the 16 mismatch
+samples at tt (1.17 nominal).
 
-## 3 Use
+With loop_en low, the IP is a weak LNA, because the buffer's coupling
+capacitors short outn at RF. The figures below are from the same runs.
+
+| Loop off | Full range | Low power |
+|---|---|---|
+| gain (dB) | 15.6 to 17.7 | 16.1 to 17.8 |
+| worst S11, 902 to 928 MHz (dB) | -9.4 to -10.6 | -9.4 to -10.6 |
+| NF (dB) | 4.9 to 6.3 | 6.5 to 8.2 |
+
+Two repairs of the loop-off mode were built and measured. Neither kept the
+loop margin within the 3 deg allowed at ss_hot, so neither was kept (design
+notes, section 2.3).
+
+The corner crossings (`make crossings`, `results/crossings.csv`) ran every
+block's shortest bench once, with the core extracted, at ss with typical
+passives at 1.71 V and -20 C, ff at 1.71 V and 85 C, and ss and ff with the
+passive corners swapped. Every binding row held there. The low-power supply
+power reached 23.4 and 23.5 mW at the two hot crossings with low passives,
+above the 20 mW that the specification sets at the typical corner.
+
+## 3 Layout of the core
+
+The core is drawn by one Magic script, `layout/leerx_core.tcl`, with the
+kit's device generators. The slice row and the CG with its input coupling
+sit on the left, rfin enters on metal4 at the left edge, and the three RF
+TIAs and the core bias sit on the right with outp and outn on the far edge.
+The whole signoff run of `signoff/leerx_core.toml` found no DRC error in
+Magic or KLayout and an LVS match. It gives an area of 40,907 um2
+(333.1 by 122.8 um) and 3,112 fF of wiring capacitance. The extraction
+holds 685 devices.
+
+![Drawn core](doc/leerx_core_layout.png)
+
+## 4 Use
 
 Two commands set up and check the design on a new machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make characterise` | netlists the cells and runs every bench at the typical corner |
+| `make characterise` | netlists the cells, draws the core and runs every bench at the typical corner |
 | `make test` | netlists the cells and runs the measurement tests |
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, as CI
-does (`.ci/run`). `make loop-sweep` and `make blocker-sweep` run the longer
-design maps and write `results/`.
+`make signoff` draws the core and runs `signoff run` on every configuration
+in `signoff/`, as CI does (`.ci/run`). The last whole run took 19.0 min for
+`signoff/leerx.toml` and 1.1 min for `signoff/leerx_core.toml` on 8 cores.
+`make layout` draws the core into `build/layout/`, and `make layout-png`
+remakes its picture. `make loop-sweep`, `make blocker-sweep` and `make
+crossings` run the longer design maps and write `results/`. The loop map
+runs on the schematic of the core.
 
-The project needs these tools on PATH: ngspice 45, xschem, GNU make, Python 3
-with the packages of `requirements.txt`, and `signoff`, the project's
-sign-off command. `signoff` judges every row of the specification at every
-corner. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen,
+KLayout, GNU make, Python 3 with the packages of `requirements.txt`, and
+`signoff`, the project's sign-off command. `signoff` judges every row of the
+specification at every corner, with DRC, LVS and extraction of the drawn
+core. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, with its
-reason. The sky130A kit is taken from `$PDK_ROOT`.
+reason. The sky130A kit is taken from `$PDK_ROOT`. `make layout-png` needs a
+Python with the klayout module in `$PYTHON_EXE`.
 
-## 4 Files
+## 5 Files
 
 The sources are laid out as follows.
 
@@ -112,9 +157,11 @@ The sources are laid out as follows.
 | `xschem/` | the seven leaf cells, one schematic and symbol each |
 | `spice/leerx_core.spice` | CG, eight slices, TIAs, input coupling and bias |
 | `spice/leerx.spice` | top level with buffer, replica, bias, bank, Rser and Cdc |
+| `layout/leerx_core.tcl` | Magic drawing of the core |
 | `board/board.spice` | port side parts, mixer load, LO and reference current |
 | `benches/` | one ngspice deck for each bench of the specification |
 | `leerx/measure.py` | raw-file reader and the RF figures of the benches |
-| `scripts/loop_sweep.py` | design map of the reflecting loop |
-| `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review and design notes |
+| `scripts/` | loop map, corner crossings and the layout picture |
+| `signoff/` | sign-off configurations, locked limits and open items |
+| `tests/` | measurement tests, their inputs and the planted faults |
+| `doc/` | design review, design notes and the layout picture |
