@@ -207,7 +207,7 @@ Section 3 explains why the drawn core runs with 0.6 um.
 3 Review of the first circuit and of the layout plan
 ====================================================
 
-The landed first circuit and the plan for drawing the core were reviewed in
+The first circuit and the plan for drawing the core were reviewed in
 the same way. The table below carries each finding, with the fix that the
 design now has and the run that covers it. Figures are from the whole
 ``signoff run`` of both configurations with the core extracted, unless the
