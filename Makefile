@@ -14,7 +14,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE      := $(BUILD)/core/leerx_core.spice
 LAYOUT    := $(BUILD)/layout/leerx_core.gds
 
-.PHONY: all netlists core layout layout-png test signoff characterise loop-sweep blocker-sweep clean
+.PHONY: all netlists core layout layout-png test signoff characterise loop-sweep blocker-sweep crossings clean
 
 all: netlists core layout
 
@@ -92,8 +92,6 @@ blocker-sweep: netlists core layout
 
 # Each block's shortest bench at the corner crossings of scripts/crossings.toml,
 # run once outside CI. Rows missed there are written down, not failed.
-.PHONY: crossings
-
 CROSSING_JOBS ?= 2
 
 crossings: netlists core layout

@@ -113,10 +113,13 @@ unity again at 1.73 GHz with 15.7 deg and a negative Re(Zin). A 235 ohm
 res_high_po in series with the CG TIA feedback holds g a near 4 at tt.
 
 **Loop margin lost in the extraction.** With the core extracted, the loop
-margin at ss_hot fell from 56.6 deg on the schematic to 44.9 deg, against
-the 3 deg that the plan allowed the extraction. The operating point did not
-move (supply current 13.20 against 13.13 mA at tt), but g a rose from 3.89
-to 4.13 at tt and its lag from 23 to 30 deg. The grounded wiring on rfin,
+margin at ss_hot fell from 56.6 deg on the schematic (``signoff sim`` of the
+loop bench with ``--schematic``) to 44.9 deg (first whole sign-off run on the
+extraction), against the 3 deg that the plan allowed the extraction. The
+operating point did not move (supply current 13.20 mA extracted against
+13.13 mA on the schematic, an operating point of the port deck at tt), but
+g a rose from 3.89 to 4.13 at tt and its lag from 23 to 30 deg (reject
+bench at tt, both netlists). The grounded wiring on rfin,
 tincs, tincg and outn is only 21 to 40 fF each, so most of the change is
 taken to come from the drawn devices' own junction and overlap capacitance,
 which the schematic estimates from formulas. That split was not measured.
@@ -171,15 +174,16 @@ the matched source, 1 + 8 sources for each crossing.
 **Blocker run too long on the extracted core.** A 300 ns run at a 10 ps
 step took 17 min a run at each corner. The bench now runs 250 ns at a 20 ps
 step and measures over 50 to 250 ns, which holds whole periods of both
-tones. At tt on the extracted core the gain change read 0.096 dB before and
-0.100 dB after.
+tones. ``signoff sim`` of the blocker bench at tt on the extracted core read
+a gain change of 0.096 dB before and 0.100 dB after.
 
 **Operating points slow at ff_cold.** At ff_cold gmin stepping failed on
 every bank code, and only source stepping converged. On the extracted core
 each such point took seconds, and the ac, noise, reject and loop runs took
 8 to 19 min. Both configurations set ``gminsteps=0``, so ngspice goes to
-source stepping at once. A bank search at ff_cold went from 24 s to 7 s with
-the same result.
+source stepping at once. The first three codes of the ac bench's bank
+search at ff_cold, rerun in ngspice from its run folder on the extraction,
+took 24 s before and 7 s after, with the same least \|S11\|.
 
 1.6 Layout and extraction
 -------------------------
@@ -189,13 +193,13 @@ the origin of the edit cell, not at the box. Each device is drawn in a
 scratch cell, placed, and flattened into the cell being built.
 
 **Resistors lost from the extraction.** Loading the full DRC style before
-``extract`` in the same Magic session dropped every res_high_po device from
+``extract`` in the same Magic run dropped every res_high_po device from
 the netlist. The layout script runs neither, and signoff extracts and
-checks the GDS in sessions of its own.
+checks the GDS in Magic runs of its own.
 
 **Magic crash after a deleted scratch cell.** Deleting a scratch cell after
-``flatten -doinplace`` made a later ``drc check`` in the same session crash.
-The TIA part keeps its scratch cells until the session ends.
+``flatten -doinplace`` made a later ``drc check`` in the same run crash.
+The TIA part of the script keeps its scratch cells until Magic exits.
 
 **Slice pitch.** Each slice's cascode capacitor has a plate of its own, which
 must stay 1.34 um from the next slice's (capm.11). The slice pitch is
@@ -288,7 +292,10 @@ the whole sign-off run with the core extracted are listed below.
 
 Two repairs that keep the CG path working with the loop off were built. A
 repair could be kept only if it cost at most 3 deg of loop margin at ss_hot
-and every met row still held.
+and every met row still held. Each was run with ``signoff sim`` of the loop,
+reject and ac benches at ss_hot on a copy of the project that held it,
+either on the schematic with the first circuit's loop bench or on the
+extraction with the present one, as each item says.
 
 1. A switch between each coupling capacitor and its gate (a pfet on the
    nfet side, an nfet on the pfet side), open with loop_en low, with the

@@ -957,7 +957,7 @@ proc draw_front {} {
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Drawing helpers
+# Drawing primitives of the TIA and bias part
 # -----------------------------------------------------------------------------
 
 namespace eval back {
@@ -1009,6 +1009,20 @@ proc back::rails {width ylp} {
     }
 }
 
+# Metal3 riser at x from a contact at y to a routing track, with via2 at both
+# ends, reaching down to from where that is given. back::riser also drops a
+# via1 at y onto the metal1 below.
+proc back::riser2 {x y track {from {}}} {
+    back::via2 $x $y
+    back::via2 $x $track
+    back::vertical m3 $x [expr {$from eq "" ? $y : $from}] $track 0.4
+}
+
+proc back::riser {x y track {from {}}} {
+    back::via1 $x $y
+    back::riser2 $x $y $track $from
+}
+
 # vertical and horizontal wires by centre line
 proc back::vertical {layer x y1 y2 width} {
     set a [expr {$width / 2.0}]
@@ -1032,7 +1046,7 @@ proc back::pin {name layer x1 y1 x2 y2} {
 
 # A kit device is drawn centred in a scratch cell of its own, measured, then
 # flattened into the current cell with its centre at x y.  Scratch cells are
-# kept until the end of the session, because deleting a flattened source
+# kept until Magic exits, because deleting a flattened source
 # cell makes a later DRC check crash.
 proc back::draw {command} {
     variable count
@@ -1585,14 +1599,8 @@ proc draw_bias {} {
     # ibcas: MB9 drain and gates of MB9, MB10, MB7, CB3 top plate
     set yd [expr {$s0 + 0.21}]
     back::strap mb9 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [back::edge mb9 1 left] [expr {$j910 + 0.16}]
-    back::via1 $j910 $yd
-    back::via2 $j910 $yd
-    back::via2 $j910 $track1
-    back::vertical m3 $j910 0 $track1 0.4
-    back::via1 $j7 2.5
-    back::via2 $j7 2.5
-    back::via2 $j7 $track1
-    back::vertical m3 $j7 2.5 $track1 0.4
+    back::riser $j910 $yd $track1 0
+    back::riser $j7 2.5 $track1
     back::horizontal m2 $track1 0.3 [expr {$j7 + 0.19}] 0.38
     back::via2 0.5 $track1
     back::via3 0.5 $track1
@@ -1603,20 +1611,12 @@ proc draw_bias {} {
     # vcp: MB10 drain, MB11 drain and gates of MB11, MB4, MB6, CB4 bottom plate
     set xvn [expr {[back::get mb10 x2] + 0.75}]
     back::strap mb10 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [back::edge mb10 1 left] [expr {$xvn + 0.19}]
-    back::via2 $xvn $yd
-    back::via2 $xvn $track2
-    back::vertical m3 $xvn 0 $track2 0.4
+    back::riser2 $xvn $yd $track2 0
     set y11 [expr {$top - 0.68}]
     back::strap mb11 1 [expr {$y11 - 0.16}] [expr {$y11 + 0.16}] [back::edge mb11 1 left] [expr {$j114 + 0.16}]
-    back::via1 $j114 $y11
-    back::via2 $j114 $y11
-    back::via2 $j114 $track2
-    back::vertical m3 $j114 $track2 $y11 0.4
+    back::riser $j114 $y11 $track2
     set y6 [expr {$top - 4.0}]
-    back::via1 $j6 $y6
-    back::via2 $j6 $y6
-    back::via2 $j6 $track2
-    back::vertical m3 $j6 $track2 $y6 0.4
+    back::riser $j6 $y6 $track2
     back::horizontal m2 $track2 $j114 [expr {$xvcp + 0.21}] 0.38
     back::via2 $xvcp $track2
     back::via3 $xvcp $track2
@@ -1627,16 +1627,11 @@ proc draw_bias {} {
     # vbn: MB7 and MB6 drains, MB8 gate, CB1 top plate
     set yv [expr {[back::get mb7 s1] - 0.26}]
     back::strap mb7 0 [expr {$yv - 0.16}] [expr {$yv + 0.16}] [back::edge mb7 0 left] [expr {$j8 + 0.16}]
-    back::via1 $j8 $yv
-    back::via2 $j8 $yv
-    back::via2 $j8 $track3
-    back::vertical m3 $j8 0 $track3 0.4
+    back::riser $j8 $yv $track3 0
     set xvp [expr {$j6 + 1.0}]
     set yn [expr {$top - 2.64}]
     back::strap mb6 1 [expr {$yn - 0.16}] [expr {$yn + 0.16}] [back::edge mb6 1 left] [expr {$xvp + 0.19}]
-    back::via2 $xvp $yn
-    back::via2 $xvp $track3
-    back::vertical m3 $xvp $track3 $yn 0.4
+    back::riser2 $xvp $yn $track3
     set xcb1 [expr {[back::get mb10 x1] + 0.33}]
     back::horizontal m2 $track3 [expr {$xcb1 - 0.21}] [expr {$j8 + 0.19}] 0.38
     back::via2 $xcb1 $track3
@@ -1652,15 +1647,10 @@ proc draw_bias {} {
     set yp [expr {[back::get mb2 s1] - 0.16}]
     back::strap mb2 1 [expr {$yp - 0.16}] [expr {$yp + 0.16}] [back::edge mb2 1 left] [back::edge mb2 1 right]
     set xbn [expr {[back::get mb2 xc] - 1.35}]
-    back::via2 $xbn $yp
-    back::via2 $xbn $track4
-    back::vertical m3 $xbn 0 $track4 0.4
+    back::riser2 $xbn $yp $track4 0
     set yq [expr {$top - 1.84}]
     back::strap mb4 0 [expr {$yq - 0.16}] [expr {$yq + 0.16}] [back::edge mb4 0 left] [expr {$j35 + 0.16}]
-    back::via1 $j35 $yq
-    back::via2 $j35 $yq
-    back::via2 $j35 $track4
-    back::vertical m3 $j35 $track4 $yq 0.4
+    back::riser $j35 $yq $track4
     set xcb2 [expr {[back::get cb2 x1] + 10.0}]
     back::horizontal m2 $track4 [expr {$j35 - 0.19}] [expr {$xcb2 + 0.19}] 0.38
     back::via2 $xcb2 $track4
@@ -1873,10 +1863,7 @@ proc draw_back {} {
     set ring [back::get rfb ry1]
     set xtie [expr {$xcg + 3.0}]
     back::rect m1 $xcg [expr {$ring - 0.115}] [expr {$xtie + 0.16}] [expr {$ring + 0.115}]
-    back::via1 $xtie $ring
-    back::via2 $xtie $ring
-    back::via2 $xtie $yvss
-    back::vertical m3 $xtie $ring $yvss 0.4
+    back::riser $xtie $ring $yvss
 
     # pins: left edge, right edge, bottom edge
     back::pin vdd m2 0 [expr {$channel - 4.5}] 2.0 [expr {$channel - 2.5}]

@@ -272,15 +272,25 @@ def _ac(folder, name):
     return plot_named(read_raw(Path(folder) / name), "AC")
 
 
+def _path_gains(plot):
+    """CS and CG path gains from rfin to outp and to -outn at 915 MHz."""
+    rfin, outp, outn = (_ac_point(plot, name, 915e6) for name in ("v(rfin)", "v(outp)", "v(outn)"))
+    return outp / rfin, -outn / rfin
+
+
+def _gain_db(plot):
+    """Gain from the incident voltage (half the EMF) to the differential output at 915 MHz."""
+    differential = _ac_point(plot, "v(outp)", 915e6) - _ac_point(plot, "v(outn)", 915e6)
+    return float(db(differential / (_ac_point(plot, "v(emf)", 915e6) / 2)))
+
+
 def post_ac(folder):
     out = {}
     for label in ("full", "lowpower"):
         plot = _ac(folder, f"ac_{label}.raw")
         out[f"s11_{label}_db"] = worst_s11_db(plot.scale, plot["v(rfin)"], plot["v(emf)"], 902e6, 928e6)
-        rfin, emf = _ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)
-        outp, outn = _ac_point(plot, "v(outp)", 915e6), _ac_point(plot, "v(outn)", 915e6)
-        common_source, common_gate = outp / rfin, -outn / rfin
-        out[f"gain_{label}_db"] = float(db((outp - outn) / (emf / 2)))
+        out[f"gain_{label}_db"] = _gain_db(plot)
+        common_source, common_gate = _path_gains(plot)
         out[f"cs_gain_{label}"] = float(abs(common_source))
         out[f"cg_gain_{label}"] = float(abs(common_gate))
         out[f"cs_phase_{label}_deg"] = float(np.degrees(np.angle(common_source)))
@@ -289,10 +299,8 @@ def post_ac(folder):
         # loop_en low, same code
         plot = _ac(folder, f"ac_{label}_loopoff.raw")
         out[f"s11_{label}_loopoff_db"] = worst_s11_db(plot.scale, plot["v(rfin)"], plot["v(emf)"], 902e6, 928e6)
-        rfin, emf = _ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)
-        outp, outn = _ac_point(plot, "v(outp)", 915e6), _ac_point(plot, "v(outn)", 915e6)
-        out[f"gain_{label}_loopoff_db"] = float(db((outp - outn) / (emf / 2)))
-        out[f"cg_gain_{label}_loopoff"] = float(abs(outn / rfin))
+        out[f"gain_{label}_loopoff_db"] = _gain_db(plot)
+        out[f"cg_gain_{label}_loopoff"] = float(abs(_path_gains(plot)[1]))
     return out
 
 
@@ -305,10 +313,7 @@ def post_noise(folder):
         out[f"nf_{label}_loopoff_db"] = float(np.max(noise_figure_db(plot["inoise_spectrum"])))
 
         # CS/CG balance at 915 MHz
-        plot = _ac(folder, f"paths_{label}.raw")
-        rfin = _ac_point(plot, "v(rfin)", 915e6)
-        common_source = abs(_ac_point(plot, "v(outp)", 915e6) / rfin)
-        common_gate = abs(_ac_point(plot, "v(outn)", 915e6) / rfin)
+        common_source, common_gate = (abs(gain) for gain in _path_gains(_ac(folder, f"paths_{label}.raw")))
         out[f"cs_path_gain_{label}"] = float(common_source)
         out[f"cg_path_gain_{label}"] = float(common_gate)
         out[f"cs_over_cg_{label}"] = float(common_source / common_gate)
