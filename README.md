@@ -133,7 +133,7 @@ Two commands set up and check the design on a new machine of this kind:
 
 `make signoff` draws the core and runs `signoff run` on every configuration
 in `signoff/`, as CI does (`.ci/run`). The last `.ci/run`, in a clean clone
-with an empty HOME on 8 cores, took 21.1 min, of which 19.9 min were the
+with an empty HOME on 8 cores, took 18.8 min, of which 17.6 min were the
 sign-off of `signoff/leerx.toml` and 1.1 min that of `signoff/leerx_core.toml`.
 `make layout` draws the core into `build/layout/`, and `make layout-png`
 remakes its picture. `make loop-sweep`, `make blocker-sweep` and `make
