@@ -14,7 +14,8 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE      := $(BUILD)/core/leerx_core.spice
 LAYOUT    := $(BUILD)/layout/leerx_core.gds
 
-.PHONY: all netlists core layout layout-png test signoff characterise loop-sweep blocker-sweep crossings clean
+.PHONY: all netlists core layout layout-png model test signoff characterise loop-sweep blocker-sweep crossings \
+        model-sweep frontier datasheet-curves datasheet clean
 
 all: netlists core layout
 
@@ -57,13 +58,23 @@ layout-png: $(LAYOUT)
 	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/leerx_core_layout.png
 
 # -----------------------------------------------------------------------------
+# Verilog-A model
+# -----------------------------------------------------------------------------
+
+model: $(BUILD)/model/leerx.osdi
+
+$(BUILD)/model/leerx.osdi: model/leerx.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists core layout
+signoff: netlists core layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Every bench runs even where a row is missed. The target fails where a run
@@ -80,10 +91,11 @@ loop-sweep: netlists core
 	$(PYTHON) scripts/loop_sweep.py --out results/loop_sweep.csv
 
 # Blocker EMF from -18 to -8 dBm in 50 ohm, at tt and ss_hot
-BLOCKER_EMF := 0.0797,0.1262,0.1589,0.2000,0.2518
+BLOCKER_EMF  := 0.0797,0.1262,0.1589,0.2000,0.2518
+BLOCKER_JOBS ?= 2
 
 blocker-sweep: netlists core layout
-	signoff sim signoff/leerx.toml blocker --corner tt,ss_hot --at emf_blocker=$(BLOCKER_EMF) \
+	signoff sim signoff/leerx.toml blocker --corner tt,ss_hot --at emf_blocker=$(BLOCKER_EMF) -j $(BLOCKER_JOBS) \
 	    --out $(BUILD)/blocker-sweep > $(BUILD)/blocker-sweep.log || true
 	{ echo "# Written by make blocker-sweep; extracted core, signoff sim of the blocker bench."; \
 	  echo "# Every run's summary, failed runs too:"; \
@@ -99,3 +111,51 @@ crossings: netlists core layout
 
 clean:
 	rm -rf $(BUILD)
+
+# -----------------------------------------------------------------------------
+# Datasheet
+# -----------------------------------------------------------------------------
+
+# The curve benches run outside CI, the ac and noise curves with the core
+# extracted. Each signoff sim empties its own folder first.
+DATASHEET := $(BUILD)/datasheet
+
+datasheet-curves: netlists core layout
+	@mkdir -p $(DATASHEET)
+	signoff sim scripts/datasheet.toml curves_ac --corner tt -j 1 \
+	    --out $(DATASHEET)/curves_ac > $(DATASHEET)/curves_ac.log 2>&1 || { cat $(DATASHEET)/curves_ac.log; exit 1; }
+	signoff sim scripts/datasheet.toml curves_noise --corner tt -j 1 \
+	    --out $(DATASHEET)/curves_noise > $(DATASHEET)/curves_noise.log 2>&1 || { cat $(DATASHEET)/curves_noise.log; exit 1; }
+	signoff sim scripts/datasheet.toml curves_notch --corner tt,ss_hot,ff_cold -j 2 \
+	    --out $(DATASHEET)/curves_notch > $(DATASHEET)/curves_notch.log 2>&1 || { cat $(DATASHEET)/curves_notch.log; exit 1; }
+	@cat $(DATASHEET)/curves_ac.log $(DATASHEET)/curves_noise.log $(DATASHEET)/curves_notch.log
+
+# The table reads the last whole sign-off runs in build/signoff.
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py --runs $(DATASHEET) --doc doc
+	$(PYTHON) scripts/datasheet_table.py --out doc/datasheet_table.rst
+
+# -----------------------------------------------------------------------------
+# Model sweep and rejection frontier
+# -----------------------------------------------------------------------------
+
+# Both run outside CI on the model fitted at each corner. signoff's own exit
+# status is not used, because a failed point stays in its corner's CSV as a
+# row. The gather fails where a corner left no CSV.
+MODEL_CORNERS := tt,ss_hot,ff_cold
+
+model-sweep: netlists core layout
+	signoff sim scripts/model.toml model_sweep --corner $(MODEL_CORNERS) -j 3 \
+	    --out $(BUILD)/model-sweep > $(BUILD)/model-sweep.log 2>&1 || true
+	$(PYTHON) -m model.characterise gather sweep --runs $(BUILD)/model-sweep --corners $(MODEL_CORNERS) \
+	    --log $(BUILD)/model-sweep.log --out results/model_sweep.csv \
+	    --made-by "make model-sweep (signoff sim scripts/model.toml model_sweep --corner $(MODEL_CORNERS) -j 3)"
+	$(PYTHON) scripts/model_sweep_plot.py results/model_sweep.csv doc/model_sweep.png
+
+frontier: netlists core layout
+	signoff sim scripts/model.toml model_frontier --corner $(MODEL_CORNERS) -j 3 \
+	    --out $(BUILD)/frontier > $(BUILD)/frontier.log 2>&1 || true
+	$(PYTHON) -m model.characterise gather frontier --runs $(BUILD)/frontier --corners $(MODEL_CORNERS) \
+	    --log $(BUILD)/frontier.log --out results/rejection_frontier.csv \
+	    --made-by "make frontier (signoff sim scripts/model.toml model_frontier --corner $(MODEL_CORNERS) -j 3)"
+	$(PYTHON) scripts/frontier_plot.py results/rejection_frontier.csv doc/rejection_frontier.png

@@ -271,9 +271,17 @@ entry says otherwise.
      - Every knob that adds rejection takes loop margin, and the worst
        rejection and the worst margin fall at opposite corners.
      - serious
-     - Open. The frontier is to be mapped on the fitted model, which is not
-       built yet. Both rejection rows stay pending with their figures.
-     - model bench (not built)
+     - The fitted model's least loop margin agrees with the loop bench on
+       the transistors within 0.9 deg at tt, ss_hot and ff_cold, and its
+       full-range rejection within 0.06 dB at the four corners. On it the
+       frontier was mapped over g a, Rser, Ro and the core's in-band share,
+       with g a free and held over the corners and the loop-off state as
+       built and repaired. No point reaches 7 dB with 45 deg at every
+       corner. The best is 5.19 dB (ff_cold) with 46.8 deg, with g a held
+       at 4.5, so the rows are out of reach of this loop (design notes,
+       section 2.2). Both stay pending with their figures.
+     - model bench at every corner; ``make frontier``
+       (``results/rejection_frontier.csv``, 4,320 points)
    * - R17
      - The loop-off repair and the extraction share the margin at ss_hot.
        Each was given at most 3 deg.
@@ -299,8 +307,15 @@ entry says otherwise.
      - A circuit fault planted in a core file is invisible once the core is
        simulated from its layout.
      - serious
-     - The circuit fault is in the bank, which stays schematic. The layout
-       fault is a patch to the layout script.
+     - The circuit faults are in blocks that stay schematic. One is in the
+       bank and fails the notch row. The other narrows the replica's current
+       sink ten times, which the model reads from the buffer's block runs.
+       The loop's gain in B1dB on the model then falls from 5.2 to 6.5 dB to
+       2.2 dB at tt and 1.1 dB at ff_cold, under the project row's 3 dB. At
+       ss_hot and ss_cold the fit refuses the starved follower, whose
+       output-side compression no longer follows its gate-source form (about
+       30 % apart, against 1 to 4 % as built), so the row is not measured
+       and fails there too. The layout fault is a patch to the layout script.
      - faults check of both configurations
    * - R20
      - Resistors under one square cannot be built from a strip unit, and

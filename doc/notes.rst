@@ -216,6 +216,38 @@ one for each finger and strip. In the first whole run on it, with
 eight runs sharing the eight cores, the ss_cold blocker run took 1009 s and
 the ss_cold loop run 194 s. The whole run took 31.8 min.
 
+1.7 Model
+---------
+
+**Follower distortion counted twice.** The first buffer model gave gm and
+Ro a cubic term each, both fitted from the buffer's block runs. Together they
+counted the follower's gate-source distortion twice, and the model's IIP3 at
+tt came out near 0 dBm. The buffer now has one cubic term on its gate-source
+voltage, v_in - beta v_out, which reduces to the gm form with the output
+shorted and to the Ro form with the input shorted. The fit checks that the
+two measured coefficients agree with that form within 25 % (1 to 4 % over
+the corners in the model bench's runs).
+
+**Ro knob past unity gain.** Scaling the buffer's output conductance alone
+took the follower's voltage gain to 1.8. ``ro_scale`` now scales Ro at a
+fixed voltage gain, as the Thevenin buffer of the loop analysis does.
+
+**Loop-off buffer output floating.** With loop_en low the buffer output is
+held only by leakage, and ngspice found it at 0.95 or 0.22 V at ff_cold,
+depending on the order of the runs. The first ff_cold fit failed on it. The
+buffer block deck now finds the leakage balance with a DC sweep and holds the
+node there through 1 Gohm. The reject bench on the transistors lands on the
+same 0.218 V.
+
+**Input admittance loaded by outn.** Loading outn with the loop-off buffer
+input moved the core's input admittance by 13 % in the core block runs, so
+the core has a reverse term from outn to rfin. The model bench prints its
+share at every corner.
+
+**Two-tone levels.** Above -30 dBm a tone, higher-order terms show in the
+model's IM3. The IIP3 deck uses -35 and -30 dBm, and reads the tones from 40
+to 80 ns, because switching the tones on rings the loop near 915 MHz.
+
 2 Rows still open
 =================
 
@@ -263,8 +295,39 @@ that asks for g a near 9, where the loop margin is gone (15.7 deg at g a of
 With the core drawn and extracted, and the CG trim resistor at 0.6 um
 (section 1.3), the whole sign-off run reads 3.81 dB (ff_cold) to 4.88 dB
 (ss_hot) full range and 3.81 to 4.89 dB low power. This is a rerun of the
-built point, not a new attempt. The next attempt is to come from the
-frontier mapped on the fitted model.
+built point, not a new attempt.
+
+6. Frontier on the fitted model (``make frontier``,
+   ``results/rejection_frontier.csv``). The model is fitted at tt, ss_hot
+   and ff_cold from the block runs with the core extracted, and its least
+   loop margin agrees with the loop bench on the transistors within 0.9 deg
+   (64.0 against 63.1 deg at tt, 52.0 against 51.1 at ss_hot, 84.0 against
+   83.9 at ff_cold, same runs). The map covers 360 settings of g a (0.8 to
+   1.8 times), Rser (0.25 to 1.5 times), the buffer's Ro (0.5 to 1.5 times)
+   and the core's own share of the in-band conductance (0.5 to 1.5 times),
+   each with g a free and held at its tt value over the corners, and each
+   against the loop-off state as built and as repaired (R14). No setting
+   reaches 7 dB with 45 deg at every corner. The best with 45 deg holds g a
+   at 1.2 times its tt value (4.5), cuts Rser to 9.3 ohm and raises Ro by
+   half: 5.85, 5.50 and 5.19 dB at 47.8, 49.5 and 46.8 deg (tt, ss_hot,
+   ff_cold). With g a free the best is 4.32 dB. Against the repaired loop-off
+   state the same setting gives 0.12 to 0.16 dB less, so the repair does not
+   help the row. The cheapest setting that reaches 7 dB at every corner
+   leaves 23.6 deg of margin (g a held at 1.8 times, about 6.8).
+
+The rows are out of reach of this loop, because g a runs out first. Near the
+built point each knob buys rejection at the worst corner at these rates, in
+dB per degree of margin: g a 0.037, the core's in-band share 0.029, Rser
+0.024 and Ro 0.013. Along the held frontier each step of 0.2 in g a adds 0.5
+to 0.6 dB and costs 6 to 12 deg. The margin reaches 45 deg near g a of 4.5,
+while 7 dB needs about 7. Rser is at the floor of the map. In 54 single runs
+beyond the map, on the same fitted models and not recorded in the CSV,
+cutting Rser further to 1.9 ohm added 0.14 dB, and Ro of twice the built
+value with more g a reached 5.4 to 6.0 dB at 43 to 49 deg, still at least
+1 dB short. The best
+figure of the built circuit stays 3.81 dB (ff_cold), and the best of the map
+at 45 deg is 5.19 dB. Both rows stay in ``signoff/pending`` with these
+figures.
 
 2.3 Loop-off mode
 -----------------
@@ -361,3 +424,39 @@ core extracted, except the buffer figures, whose bench is schematic.
      - noise bench, tt
 
 The power rows still hold at tt (23.8 and 18.5 mW against 32 and 20 mW).
+
+4 Model against the closed form
+===============================
+
+``make model-sweep`` (``results/model_sweep.csv``) runs the fitted model at
+tt, ss_hot and ff_cold, with blockers and tone pairs from 20 to 300 MHz above
+and below the channel, beside the closed forms of the interferer-reflecting
+loop analysis ("Field-Programmable LNAs With Interferer-Reflecting Loop for
+Input Linearity Enhancement", IEEE JSSC 2015, Section III-D) with the same
+fitted values. B1dB agrees with eq. (14) within 0.5 dB at every offset and
+corner. The IIP3 of the model lies below eq. (13) by more than 3 dB at tt
+from 75 to 300 MHz above the channel (3.2 to 4.0 dB) and at ff_cold from 150
+to 300 MHz above (3.1 to 3.6 dB). At ss_hot the largest gap is 2.97 dB.
+
+Two assumptions of the closed form fail there. At 100 MHz above the channel
+at tt they account for the gap as follows.
+
+1. The closed form takes the loop as open at the channel. The built loop
+   supplies much of the in-band conductance, which lowers the channel's
+   voltage divider by 1.12 dB (0.87 to 1.35 dB over the corners). With the
+   buffer's cubic terms at zero the model gives 11.83 dBm, against 11.57 dBm
+   from eq. (13) less this divider.
+2. The buffer's distortion costs the model 3.2 dB (11.83 to 8.60 dBm), where
+   the closed form's buffer-limited IIP3 (21.8 dBm) costs 0.5 dB. The closed
+   form takes the follower's control voltage as the branch current times Ro.
+   In the fitted two-port, bout lags outn above the channel, and the control
+   voltage is 1.78 and 2.14 times v(rfin) at 1015 and 1115 MHz against 0.81
+   and 1.19 in the closed form. Below the channel the ratio reverses (0.50
+   against 1.00 at 815 MHz), so there the model lies above the closed form
+   by 1 to 2.3 dB from 150 to 300 MHz.
+
+The tank's phase near the channel is not the cause: at 20 and 30 MHz the
+gaps stay at 2.2 dB or less. One two-tone run on the transistors at tt, with
+the tones at 1015 and 1115 MHz, gave 9.5 dBm (IM3 slope 3.09) against the
+model bench's 7.99 dBm, so the model's IIP3 is about 1.5 dB pessimistic
+there. That run took 10 minutes and is not part of any target.

@@ -495,9 +495,14 @@ def main(argv=None):
     except (RawError, KeyError, ValueError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
+    return print_figures(values, "Error")
+
+
+def print_figures(values, failure):
+    """Print each figure as 'name = value' for signoff; 1 where one is not finite, after a message led by failure."""
     for name, value in values.items():
         if not math.isfinite(value):
-            print(f"Error: {name} is not a finite number", file=sys.stderr)
+            print(f"{failure}: {name} is not a finite number", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0

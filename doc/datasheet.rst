@@ -1,0 +1,452 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    datasheet of the leerx receive front-end
+.. ---------------------------------------------------------------------------
+
+===============
+leerx datasheet
+===============
+
+1 Description
+=============
+
+leerx is a receive front-end IP for 902 to 928 MHz radios in SKY130. A
+noise-canceling LNA core drives a differential output, its common-source
+path to outp and its common-gate path to outn, each through an inverter RF
+TIA. The core sits inside an interferer-reflecting loop. A class-AB source
+follower buffers outn and drives the notch node tka through a DC block (Cdc)
+and a series resistor (Rser). The notch is a parallel tank of an off-chip
+4 nH coil from tka to rfin and an on-chip 4-bit switched MIM bank. In band
+the tank resonates, the branch is near 330 ohm and the loop supplies most of
+the 50 ohm match. Out of band the branch impedance falls, the input
+impedance falls with it, and blockers are reflected at the antenna. The
+low-power range runs half of the common-source slices. The core is drawn in
+Magic and every bench that holds it simulates its extraction.
+
+The blocks of the top cell and the parts that the IP expects on the board
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Block
+     - Where
+     - Function
+   * - ``leerx_core``
+     - on chip, drawn
+     - complementary common-gate stage, eight cascoded common-source slices,
+       the CS and CG RF TIAs, input coupling and core bias
+   * - ``leerx_buffer``
+     - on chip
+     - class-AB source follower from outn to the branch, gates pulled to the
+       rails when loop_en is low
+   * - ``leerx_replica``
+     - on chip
+     - replica-bias loop that sets the follower's output DC
+   * - ``leerx_bias``
+     - on chip
+     - constant-gm reference with start-up, and the iref mirrors
+   * - ``leerx_bank``
+     - on chip
+     - 4-bit binary MIM bank with nfet switches, between tka and rfin
+   * - Cdc, Rser
+     - on chip
+     - 43 pF MIM DC block and res_high_po series resistor of the branch
+   * - notch coil
+     - board
+     - 4 nH from tka to rfin, Q of 15 at 915 MHz
+   * - choke
+     - board
+     - 6 nH from rfin to ground, Q of 15 at 915 MHz, which holds rfin at
+       0 V DC
+   * - pads
+     - board
+     - 0.2 pF on rfin and on tka
+   * - reference
+     - board
+     - 20 uA into iref through 1 Mohm
+   * - mixer
+     - board
+     - voltage-mode quad of four nfet_01v8 (4/0.15 um), AC-coupled through
+       1 pF, which is the load of outp and outn in every bench
+
+2 Pins
+======
+
+The pins of the top cell ``leerx`` are listed below in the order of its
+subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - inout
+     - supply, 1.71 to 1.89 V
+   * - vss
+     - inout
+     - ground
+   * - rfin
+     - inout
+     - RF input, at 0 V DC through the board choke
+   * - tka
+     - inout
+     - notch node, joined to rfin by the board coil
+   * - outp
+     - out
+     - CS path output, non-inverting
+   * - outn
+     - out
+     - CG path output, inverting, which also drives the loop buffer
+   * - iref
+     - in
+     - reference current, 20 uA into the pin
+   * - lp
+     - in
+     - high selects the low-power range
+   * - loop_en
+     - in
+     - high closes the reflecting loop, low opens it
+   * - bank3 to bank0
+     - in
+     - notch code, binary with bank3 the MSB, a higher code adds
+       capacitance and lowers the centre
+
+The xschem symbol ``xschem/leerx.sym`` carries these pins in the same order.
+It netlists to an ``.include`` of ``spice/leerx.spice`` with its absolute
+path, so no schematic of the top cell is needed. xschem must find the
+symbol as ``leerx.sym``, which holds when it is netlisted from ``xschem/``
+or with that folder on ``XSCHEM_LIBRARY_PATH``. The top netlist instantiates
+``leerx_core`` and the leaf cells, whose netlists must be included beside
+it, as the testbenches do. ``tests/test_symbol.py`` netlists a schematic
+that places the symbol and checks the pin order of the instance.
+
+3 Modes
+=======
+
+The pins select the modes below. lp and loop_en are static CMOS levels, and
+the bank code is a static setting.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Mode
+     - Pins
+     - Operation
+   * - full range
+     - lp low
+     - eight slices, CS TIA at its full-range feedback, 23.8 mW at tt
+   * - low power
+     - lp high
+     - slices 4 to 7 off, CS TIA feedback switched with them so that the CS
+       and CG paths stay balanced, 18.5 mW at tt
+   * - loop on
+     - loop_en high
+     - the normal mode, matched in band and reflecting out of band
+   * - loop off
+     - loop_en low
+     - buffer gates held at the rails, a weak LNA and the reference state of
+       the rejection rows (section 6)
+   * - bank code
+     - bank3 to bank0
+     - notch centre from 999 MHz at code 0 to 785 MHz at code 15 at tt,
+       14.3 MHz a code
+
+The powers are from the whole sign-off run with the core extracted, and the
+notch figures from the notch curve run on the schematic of the bank (section
+4.1). Every whole-circuit bench runs at the bank code of least \|S11\| at
+915 MHz, chosen at each corner and in each range, so a system must trim the
+code in the same way. At tt that code is 8 in both ranges (ac curve run, core
+extracted).
+
+4 Specification
+===============
+
+4.1 Runs
+--------
+
+The figures of this datasheet come from the runs below. In a run marked
+"core extracted", ``leerx_core`` is simulated from its extracted layout
+while the buffer, replica, bias and bank stay schematic, since they are not
+drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Run
+     - Command
+     - Netlist
+   * - whole sign-off run
+     - ``signoff run signoff/leerx.toml``
+     - core extracted, except the notch and replica benches, which hold no
+       core and are schematic
+   * - core sign-off run
+     - ``signoff run signoff/leerx_core.toml``
+     - core extracted, with DRC and LVS of the drawn core
+   * - ac curve run
+     - ``signoff sim scripts/datasheet.toml curves_ac --corner tt``
+     - core extracted
+   * - noise curve run
+     - ``signoff sim scripts/datasheet.toml curves_noise --corner tt``
+     - core extracted
+   * - notch curve run
+     - ``signoff sim scripts/datasheet.toml curves_notch --corner
+       tt,ss_hot,ff_cold``
+     - schematic, bank and coil only
+   * - blocker sweep
+     - ``make blocker-sweep``
+     - core extracted
+   * - model sweep
+     - ``make model-sweep``
+     - model fitted at tt, ss_hot and ff_cold
+   * - frontier
+     - ``make frontier``
+     - model fitted at tt, ss_hot and ff_cold
+   * - corner crossings
+     - ``make crossings``
+     - core extracted
+
+``make datasheet-curves`` makes the three curve runs in ``build/datasheet``
+in about one minute on one core, and ``make datasheet`` draws the curves and
+writes the table of section 4.3. Neither runs in CI. In the whole sign-off
+run the model bench fits the model at each corner from block runs of the
+cells, with the core extracted, and runs the reject bench on the model and
+on the transistors.
+
+4.2 Corners
+-----------
+
+Every row is judged at the four corners below, except the power rows,
+``function_typical`` and ``nf_full_typical``, which the specification sets at
+tt. The NF rows also run 16 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss_hot
+     - ss
+     - 1.71
+     - 85
+     - high
+   * - ss_cold
+     - ss
+     - 1.71
+     - -20
+     - high
+   * - ff_cold
+     - ff
+     - 1.89
+     - -20
+     - low
+
+4.3 Rows
+--------
+
+The table below gives every row of the specification with its worst value
+over the corners and samples, from the values of the whole and core
+sign-off runs. The source is "extracted" for a run with the core extracted,
+"schematic" for a bench that holds no core and "model" for the Verilog-A
+model. A pending row stands open on the sign-off's pending list with the
+reason given below the table, and a stretch row is printed but gates
+nothing. A row whose bench has not run yet reads "not run".
+
+.. include:: datasheet_table.rst
+
+The rejection rows are out of reach of the present loop. They are measured
+against the loop-off state, in which the coil and bank stay on rfin and
+leave it near the incident voltage at 1015 MHz (section 5.3). The frontier
+mapped on the fitted model finds at best 5.19 dB with 45 deg of loop margin
+at tt, ss_hot and ff_cold (section 8). The design notes, section 2.2, record
+each attempt. The row ``tia_pm_core`` is within
+its limit with the core extracted, but it stays pending while the buffer,
+replica and bias that load the core have no layout.
+
+The corner crossings ran each block's shortest bench, with the core
+extracted, at ss and ff beyond the locked corners. Every binding row held
+there. The low-power supply power reached 23.4 mW (ss, 1.71 V, 85 C, low
+passives) and 23.5 mW (ff, 1.71 V, 85 C, low passives), above the 20 mW that
+the specification sets at the typical corner.
+
+5 Curves
+========
+
+5.1 Match and gain
+------------------
+
+The ac curve run sweeps 600 MHz to 1.3 GHz at tt in both ranges with the core
+extracted, with the loop on and off at the bank code chosen with the loop on.
+With the loop on, \|S11\| is -18.8 dB at 915 MHz and at most -14.0 dB from
+902 to 928 MHz in the full range (-18.7 and -13.9 dB in low power). The gain
+to the differential output is 19.4 dB at 915 MHz in the full range and 19.5
+dB in low power, and it peaks near 897 MHz. With the loop on, the two ranges
+lie within 0.3 dB of each other on both curves.
+
+.. figure:: datasheet_s11.png
+
+   S11 at tt, both ranges, loop on and off (ac curve run, core extracted).
+
+.. figure:: datasheet_gain.png
+
+   Gain from the incident voltage to the differential output at tt (ac
+   curve run, core extracted).
+
+5.2 Noise figure
+----------------
+
+The noise curve run takes .noise at the differential output from 850 to 980
+MHz at tt with the core extracted, and with the port held at 290 K. With the
+loop on, the full-range NF is 4.98, 4.76 and 4.67 dB at 902, 915 and 928 MHz,
+and the low-power NF 6.46, 6.32 and 6.35 dB. With the loop off it is 5.52 and
+7.29 dB at 915 MHz.
+
+.. figure:: datasheet_nf.png
+
+   NF at tt against frequency, both ranges, loop on and off (noise curve
+   run, core extracted).
+
+5.3 Input voltage and reflection
+--------------------------------
+
+The input voltage \|v(rfin)\| over the incident voltage shows the
+reflection (ac curve run, core extracted). With the loop off it reads
+-0.11 dB at 1015 MHz, close to the incident voltage. With the loop on it
+reads -4.81 dB there, a rejection of 4.70 dB in the full range and 4.71 dB
+in low power, which agrees with the reject bench of the whole sign-off run
+at tt. The full-range rejection is 2.2 dB at 815 MHz and 5.2 dB at
+1115 MHz, 100 MHz either side of the channel.
+
+.. figure:: datasheet_input.png
+
+   Input voltage over the incident voltage at tt, loop on and off (ac curve
+   run, core extracted).
+
+5.4 Notch centre
+----------------
+
+The notch curve run sweeps every bank code at tt, ss_hot and ff_cold on the
+schematic of the bank with the board coil, and takes the centre where the
+phase of the tank impedance crosses zero. Code 0 reaches 948.7 MHz at ss_hot
+and code 15 reaches 834.7 MHz at ff_cold. These are the worst ends of the
+notch rows over the four corners of the whole sign-off run, which they
+match.
+
+.. figure:: datasheet_notch.png
+
+   Notch centre against bank code at tt, ss_hot and ff_cold (notch curve
+   run, schematic of the bank with the board coil).
+
+5.5 Blocker
+-----------
+
+The blocker sweep runs the blocker bench, a -40 dBm tone at 915 MHz with a
+blocker at 1015 MHz, for blocker levels from -18 to -8 dBm at tt and ss_hot
+in the full range, with the core extracted. At -12 dBm the tone loses
+0.10 dB at tt and 0.27 dB at ss_hot, and at -8 dBm 0.32 and 0.74 dB.
+
+.. figure:: datasheet_blocker.png
+
+   Gain loss of the 915 MHz tone against blocker level, full range (blocker
+   sweep, core extracted).
+
+6 Loop off
+==========
+
+With loop_en low the buffer gates are held at the rails by wide switches,
+and the buffer's coupling capacitors then short outn at RF. The IP is a
+weak LNA in this state, which is also the reference of the rejection rows.
+The table below gives its figures over the four corners from the whole
+sign-off run, with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop off
+     - Full range
+     - Low power
+   * - gain (dB)
+     - 15.6 to 17.7
+     - 16.1 to 17.8
+   * - worst S11, 902 to 928 MHz (dB)
+     - -9.4 to -10.6
+     - -9.4 to -10.6
+   * - NF at 915 MHz (dB)
+     - 4.9 to 6.3
+     - 6.5 to 8.2
+
+At tt the curve runs give a loop-off gain of 16.6 dB (full range) and
+17.0 dB (low power) at 915 MHz and an NF of 5.52 and 7.29 dB. Two repairs
+that keep the CG path working with the loop off were built and measured.
+Neither kept the loop margin within the 3 deg allowed at ss_hot, so neither
+was kept (design notes, section 2.3).
+
+7 Layout
+========
+
+The core is drawn by one Magic script with the kit's device generators. The
+slice row and the CG with its input coupling sit on the left, rfin enters on
+metal4 at the left edge, and the three RF TIAs and the core bias sit on the
+right, with outp and outn on the far edge. The core sign-off run found no
+DRC error in Magic or KLayout and an LVS match. It gives an area of
+40,907 um2 (333.1 by 122.8 um) and 3,112 fF of wiring capacitance, and the
+extraction holds 685 devices. The buffer, replica, bias and bank have no
+layout yet.
+
+.. figure:: leerx_core_layout.png
+
+   Drawn core (``make layout-png``, from the GDS of ``make layout``).
+
+8 Model
+=======
+
+The Verilog-A model holds the core as an input admittance and two paths,
+each with a cubic term and the poles that set its phase up to 5 GHz, the
+buffer as a two-port with gm and Ro and one cubic term on the follower's
+gate-source voltage, and the bank with the board coil, Rser and Cdc as R, L
+and C. It is fitted from block runs at each corner. The model sweeps B1dB and out-of-band
+IIP3 against blocker offset from 20 to 300 MHz beside the closed-form
+predictions of the interferer-reflecting loop ("Field-Programmable LNAs With
+Interferer-Reflecting Loop for Input Linearity Enhancement", IEEE JSSC 2015,
+Section III-D), and it maps the rejection that the loop can reach against
+its least loop margin.
+
+The model agrees with the transistors on the full-range rejection within
+0.054 dB at the four corners (model bench, whole sign-off run), and its least
+loop margin agrees with the loop bench within 0.9 deg at tt, ss_hot and
+ff_cold (frontier run). Its out-of-band IIP3 for tones at 1015 and 1115 MHz
+is 7.99 dBm at tt and 3.71 dBm at ss_cold, the worst corner. B1dB 100 MHz
+above the channel is -4.16 dBm at tt and -7.35 dBm at ss_hot, and the loop
+raises it by 5.2 to 6.5 dB over the loop-off state.
+
+Against blocker offset, B1dB follows the closed form of eq. (14) within
+0.5 dB. The IIP3 of the model lies up to 4.0 dB below eq. (13) above the
+channel, because the closed form takes the loop as open in band and the
+buffer's control voltage as the branch current times Ro. Below the channel
+the model lies up to 2.3 dB above it. The design notes, section 4, give the
+parts of the gap.
+
+.. figure:: model_sweep.png
+
+   B1dB and IIP3 against blocker offset, model and closed form at tt,
+   ss_hot and ff_cold (model sweep).
+
+.. figure:: rejection_frontier.png
+
+   Rejection at 1015 MHz against the least loop margin over 4,320 settings
+   of g a, Rser, Ro and the core's in-band share, with the frontier of each
+   corner (frontier run, model). No setting reaches 7 dB with 45 deg at every
+   corner.

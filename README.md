@@ -68,19 +68,32 @@ the range over the corners.
 | startup (us) | <= 10 | 2.90 | ss_cold | 1.70 to 2.90 | core extracted | met |
 | nf_full_mismatch (dB) | <= 5.5 | 4.96 | tt, sample 4 | 4.63 to 4.96 | core extracted | met |
 | nf_lowpower_mismatch (dB) | <= 7.5 | 6.49 | tt, sample 4 | 6.16 to 6.49 | core extracted | met |
-| model_rejection (dB) | <= 1.5 | | | | | model not built, open |
-| iip3_oob (dBm), stretch | >= 5 | | | | | model not built |
+| model_rejection (dB) | <= 1.5 | 0.054 | ss_hot | 0.0001 to 0.054 | model, core extracted | met |
+| iip3_oob (dBm), stretch | >= 5 | 3.71 | ss_cold | 3.71 to 9.76 | model | missed at ss_hot and ss_cold |
 | nf_full_typical (dB), stretch | <= 4.5 | 4.76 | tt | | core extracted | missed |
+
+The project adds two rows of its own on the model, at the same offset as the
+specification's blocker row (100 MHz above the channel).
+
+| Project row | Limit | Worst | At | Range | Netlist | Status |
+|---|---|---|---|---|---|---|
+| model_b1db (dBm) | >= -12 | -7.35 | ss_hot | -7.35 to -1.66 | model | met |
+| model_b1db_loop (dB) | >= 3 | 5.20 | ss_cold | 5.20 to 6.52 | model | met |
+
+The model rows come from the model bench, which fits the Verilog-A model at
+each corner from block runs of the cells (the core extracted) and runs the
+reject bench on the model and on the transistors. The IIP3 stretch row is
+taken on the model with tones at 1015 and 1115 MHz.
 
 The rejection rows are out of reach of the present loop. They are measured
 against the IP's own loop-off state, in which the coil and bank stay on rfin
-and leave it near the incident voltage at 1015 MHz, and the loop map
-(`results/loop_sweep.csv`) finds no point with both 7 dB and 45 deg of loop
-margin. The design notes record each attempt. The core's own row
-tia_pm_core is met with the core extracted, but signoff holds it open while
-the buffer, replica and bias that load the core have no layout.
-`signoff/pending` lists every open row and every part not built yet: the
-Verilog-A model with its rows and its planted fault.
+and leave it near the incident voltage at 1015 MHz. The frontier mapped on
+the fitted model (`make frontier`, `results/rejection_frontier.csv`) finds
+at best 5.19 dB with 45 deg of loop margin at tt, ss_hot and ff_cold, because
+g a runs out of margin near 4.5 while 7 dB needs about 7. The design notes
+record each attempt. The core's own row tia_pm_core is met with the core
+extracted, but signoff holds it open while the buffer, replica and bias that
+load the core have no layout. `signoff/pending` lists these open rows.
 
 Beside the rows, the benches print what a designer reads at each corner. At
 tt the closed loop has g a of 3.9 at -29 deg, a forward path (rfin to outn)
@@ -109,6 +122,14 @@ passive corners swapped. Every binding row held there. The low-power supply
 power reached 23.4 and 23.5 mW at the two hot crossings with low passives,
 above the 20 mW that the specification sets at the typical corner.
 
+The fitted model also sweeps B1dB and out-of-band IIP3 against blocker
+offset (`make model-sweep`, `results/model_sweep.csv`). B1dB follows the
+closed form of the interferer-reflecting loop within 0.5 dB. The model's
+IIP3 lies up to 4.0 dB below it above the channel, because the closed form
+takes the loop as open in band and the buffer's control voltage as the
+branch current times Ro (design notes, section 4). The datasheet,
+`doc/datasheet.rst`, gives the curves of both ranges with the loop on and off.
+
 ## 3 Layout of the core
 
 The core is drawn by one Magic script, `layout/leerx_core.tcl`, with the
@@ -136,12 +157,16 @@ in `signoff/`, as CI does (`.ci/run`). The last `.ci/run`, in a clean clone
 with an empty HOME on 8 cores, took 18.8 min, of which 17.6 min were the
 sign-off of `signoff/leerx.toml` and 1.1 min that of `signoff/leerx_core.toml`.
 `make layout` draws the core into `build/layout/`, and `make layout-png`
-remakes its picture. `make loop-sweep`, `make blocker-sweep` and `make
-crossings` run the longer design maps and write `results/`. The loop map
-runs on the schematic of the core.
+remakes its picture. `make model` compiles the Verilog-A model with OpenVAF.
+`make loop-sweep`, `make blocker-sweep`, `make crossings`, `make model-sweep`
+and `make frontier` run the longer design maps and write `results/`. The loop
+map runs on the schematic of the core, and the last two run on the model
+fitted at tt, ss_hot and ff_cold. `make datasheet-curves` runs the curve
+benches of the datasheet and `make datasheet` draws its plots and remakes
+its table from the last whole sign-off runs in `build/signoff/`.
 
-The project needs these tools on PATH: ngspice 45, xschem, Magic, Netgen,
-KLayout, GNU make, Python 3 with the packages of `requirements.txt`, and
+The project needs these tools on PATH: ngspice 45, OpenVAF, xschem, Magic,
+Netgen, KLayout, GNU make, Python 3 with the packages of `requirements.txt`, and
 `signoff`, the project's sign-off command. `signoff` judges every row of the
 specification at every corner, with DRC, LVS and extraction of the drawn
 core. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
@@ -155,14 +180,15 @@ The sources are laid out as follows.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the seven leaf cells, one schematic and symbol each |
+| `xschem/` | the seven leaf cells, one schematic and symbol each, and the symbol of the top cell `leerx` |
 | `spice/leerx_core.spice` | CG, eight slices, TIAs, input coupling and bias |
 | `spice/leerx.spice` | top level with buffer, replica, bias, bank, Rser and Cdc |
 | `layout/leerx_core.tcl` | Magic drawing of the core |
 | `board/board.spice` | port side parts, mixer load, LO and reference current |
-| `benches/` | one ngspice deck for each bench of the specification |
+| `benches/` | one ngspice deck for each bench of the specification, and the curve decks of the datasheet |
 | `leerx/measure.py` | raw-file reader and the RF figures of the benches |
-| `scripts/` | loop map, corner crossings and the layout picture |
+| `model/` | Verilog-A model, its block decks and fit, the model bench, closed form, sweeps and frontier |
+| `scripts/` | loop map, corner crossings, datasheet table and plots, and the layout picture |
 | `signoff/` | sign-off configurations, locked limits and open items |
-| `tests/` | measurement tests, their inputs and the planted faults |
-| `doc/` | design review, design notes and the layout picture |
+| `tests/` | tests of the measurement module, the fit, the closed form, the sweeps and the symbol, their inputs and the planted faults |
+| `doc/` | datasheet, design review, design notes and their pictures |
