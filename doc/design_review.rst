@@ -308,14 +308,18 @@ entry says otherwise.
        simulated from its layout.
      - serious
      - The circuit faults are in blocks that stay schematic. One is in the
-       bank and fails the notch row. The other narrows the replica's current
-       sink ten times, which the model reads from the buffer's block runs.
-       The loop's gain in B1dB on the model then falls from 5.2 to 6.5 dB to
-       2.2 dB at tt and 1.1 dB at ff_cold, under the project row's 3 dB. At
-       ss_hot and ss_cold the fit refuses the starved follower, whose
-       output-side compression no longer follows its gate-source form (about
-       30 % apart, against 1 to 4 % as built), so the row is not measured
-       and fails there too. The layout fault is a patch to the layout script.
+       bank and fails the notch row. The other draws the replica's current
+       sink at a third of its width, which the model reads from the
+       buffer's block runs. What the loop adds to B1dB on the model then
+       falls from 5.2 to 6.5 dB to 2.5 dB at tt, 2.5 dB at ss_hot and
+       -3.5 dB at ss_cold, under the project row's 3 dB. At ff_cold it stays
+       at 3.2 dB, so the fault is caught at three of the four corners. A
+       sink ten times too narrow fails ff_cold too (1.1 dB), but at ss_hot
+       and ss_cold the fit then refuses the starved follower, whose
+       output-side compression no longer follows its gate-source form (30 %
+       apart, against 1 to 4 % as built), and signoff counts a row that is
+       not measured as no catch. The layout fault is a patch to the layout
+       script.
      - faults check of both configurations
    * - R20
      - Resistors under one square cannot be built from a strip unit, and

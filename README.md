@@ -127,8 +127,9 @@ offset (`make model-sweep`, `results/model_sweep.csv`). B1dB follows the
 closed form of the interferer-reflecting loop within 0.5 dB. The model's
 IIP3 lies up to 4.0 dB below it above the channel, because the closed form
 takes the loop as open in band and the buffer's control voltage as the
-branch current times Ro (design notes, section 4). The datasheet,
-`doc/datasheet.rst`, gives the curves of both ranges with the loop on and off.
+branch current times Ro (design notes, section 4). The
+[datasheet](doc/datasheet.rst) gives the curves of both ranges with the loop
+on and off.
 
 ## 3 Layout of the core
 
