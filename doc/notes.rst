@@ -248,6 +248,32 @@ share at every corner.
 model's IM3. The IIP3 deck uses -35 and -30 dBm, and reads the tones from 40
 to 80 ns, because switching the tones on rings the loop near 915 MHz.
 
+**Planted fault on the model.** The fault must be a slip in a block that
+stays schematic, read by the fit, that moves a row of the model at every
+corner. Each slip below was run with ``signoff sim`` of the model bench on a
+copy of the project (the loop's gain in B1dB at tt, ss_hot, ss_cold and
+ff_cold, against the 3 dB floor, unless stated). None moves the row at every
+corner with a fit that holds, so the planted fault is the first of the list,
+caught at three corners.
+
+1. Replica sink MBS at 5 um in place of 15 um: 2.5, 2.5, -3.5 and 3.2 dB.
+2. Replica sink at 1.5 um, or the replica diode MBD ten times wider: 2.2 and
+   1.6 dB at tt, 1.1 and 0.8 dB at ff_cold. At ss_hot and ss_cold the fit
+   refuses the follower (its two cubic terms 30 % apart), and signoff does
+   not count a row without a value as a catch.
+3. Replica sink 4 or 5 um long: 3.4, 3.2, -1.2 and 3.9 dB, and 2.7, 2.6,
+   -2.4 and 3.4 dB.
+4. The bank's fixed capacitor at a quarter: 3.0, 3.4, 2.8 and 1.8 dB.
+5. The buffer's nfet follower at a tenth of its width: 3.7 and 3.3 dB at tt
+   and ff_cold, 0.2 dB at ss_cold, and the fit refuses the loop-off buffer
+   at ss_hot.
+6. The pfet follower's coupling capacitor at a hundredth: 4.3 dB at tt.
+7. In the bias, the cascode and slice currents at a tenth and ten times
+   (tt only, before the loop row was added): B1dB on the model -4.1 to
+   1.3 dBm, against -4.2 dBm as built, because the gain falls. The CG current at a
+   tenth or ten times, and the replica's reference divider at a tenth, make
+   the fit refuse the block at tt.
+
 2 Rows still open
 =================
 
