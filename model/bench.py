@@ -38,12 +38,6 @@ IIP3_WINDOW = (40e-9, 80e-9)
 # Blocker compression at the offset of the specification's blocker row
 B1DB_OFFSET = 100e6
 
-# ngspice log lines that void a run
-ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|failed!|"
-                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
-                    r"Unable to open input file|could not find a valid modelname|^Too (few|many) parameters",
-                    re.M)
-
 
 class BenchError(RuntimeError):
     """A simulation, fit, compile or measure that failed."""
@@ -99,7 +93,7 @@ def run_ngspice(deck, minutes=MINUTES):
     except subprocess.TimeoutExpired:
         raise BenchError(f"{deck} ran over {minutes} minutes") from None
     text = log.read_text(errors="replace")
-    found = ERRORS.search(text)
+    found = sweep.ERRORS.search(text)
     if found or done.returncode != 0:
         line = text[found.start():].split("\n", 1)[0].strip() if found else f"exit code {done.returncode}"
         raise BenchError(f"ngspice failed on {deck}: {line}")
@@ -261,9 +255,14 @@ def tone_levels(deck):
     return tuple(levels)
 
 
+def model_header(header, osdi):
+    """The corner's header text with the compiled model loaded ahead of the netlist."""
+    return Path(header).read_text() + f".control\npre_osdi {osdi}\n.endc\n"
+
+
 def b1db_figures(folder, header, osdi, parameters):
     """B1dB on the model 100 MHz above the channel, with the loop on and off, and what the loop gains."""
-    header_text = Path(header).read_text() + f".control\npre_osdi {osdi}\n.endc\n"
+    header_text = model_header(header, osdi)
     found = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {state: pool.submit(sweep.b1db, [parameters, NETLIST], header_text, Path(folder) / f"loop_{state}",

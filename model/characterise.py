@@ -345,10 +345,6 @@ def bind(folder, header, osdi, parameters):
 # Sweep
 # =============================================================================
 
-def model_header(header, osdi):
-    return Path(header).read_text() + f".control\npre_osdi {osdi}\n.endc\n"
-
-
 def sweep_comments(corner, notes):
     comments = [f"Written by python3 -m model.characterise sweep at {corner} under signoff.",
                 "Figures from the fitted Verilog-A model. The closed form is bound to the same fit."]
@@ -378,7 +374,7 @@ def run_sweep(header, netlist, folder, corner):
         return 1
 
     # sweep, then IIP3 with a linear buffer
-    text = model_header(header, osdi)
+    text = bench.model_header(header, osdi)
     rows = sweep.sweep([parameters, bench.NETLIST], {corner: text}, folder / "sweep", [1e6 * mhz for mhz in OFFSETS_MHZ],
                        sweep.SIDES, sweep.KINDS, predict=binding.predict, workers=WORKERS)
     linear = linear_buffer_iip3(parameters, text, folder)

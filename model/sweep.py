@@ -50,9 +50,10 @@ COLUMNS = ("corner", "kind", "side", "offset_mhz", "model_dbm", "closed_form_dbm
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
              f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
 
-ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+# ngspice log lines that void a run, a failed measure among them
+ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|failed!|"
                     r"timestep too small|no such command|is not a valid .* line|^undefined parameter|"
-                    r"unable to open|could not find|unknown subckt|too (few|many) parameters for subcircuit|"
+                    r"unable to open|could not find|unknown subckt|too (few|many) parameters|"
                     r"no such vector", re.I | re.M)
 
 

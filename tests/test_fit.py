@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +11,6 @@ import pytest
 from leerx import measure
 from model import bench, fit
 
-CASES = Path(__file__).parent / "cases"
 
 # =============================================================================
 # Cubic fit
@@ -90,22 +88,43 @@ def test_admittance_known_answer():
 # =============================================================================
 
 
-def test_passives_from_block_raw_files():
-    values = {parameter.name: parameter.value for parameter in fit.fit_passives(CASES)}
+def passives_results(folder, cdc=43.63e-12, rser=37.39, cpar=3.26e-15):
+    """The two ASCII raw files of passives.sp for a known Cdc, and Rser with cpar at each end."""
+    frequency = np.linspace(815e6, 1215e6, 5)
+    capacitor = 2j * np.pi * frequency * cdc
+    resistor = 1 / rser + 2j * np.pi * frequency * cpar
+    # source currents with the near end driven, then the far end
+    runs = {"near": (-capacitor, capacitor, -resistor, np.full(5, 1 / rser)),
+            "far": (capacitor, -capacitor, np.full(5, 1 / rser), -resistor)}
+    names = ("i(vc1)", "i(vc2)", "i(vr1)", "i(vr2)")
+    for run, currents in runs.items():
+        lines = ["Title: passives block", "Date: none", "Plotname: AC Analysis", "Flags: complex",
+                 "No. Variables: 5", "No. Points: 5", "Variables:", "\t0\tfrequency\tfrequency"]
+        lines += [f"\t{index}\t{name}\tcurrent" for index, name in enumerate(names, start=1)]
+        lines.append("Values:")
+        for point, hertz in enumerate(frequency):
+            lines.append(f" {point}\t{hertz:.10e},0.0")
+            lines += [f"\t{value.real:.10e},{value.imag:.10e}" for value in (column[point] for column in currents)]
+        (Path(folder) / f"passives_{run}.raw").write_text("\n".join(lines) + "\n")
+
+
+def test_passives_from_block_raw_files(tmp_path):
+    passives_results(tmp_path)
+    values = {parameter.name: parameter.value for parameter in fit.fit_passives(tmp_path)}
     assert values["cdc"] == pytest.approx(43.63e-12, rel=1e-3)
     assert values["rser"] == pytest.approx(37.39, rel=1e-3)
     assert values["cpar"] == pytest.approx(3.26e-15, rel=0.01)
 
 
 def test_missing_block_result_fails(tmp_path):
-    shutil.copy(CASES / "passives_near.raw", tmp_path)
+    passives_results(tmp_path)
+    (tmp_path / "passives_far.raw").unlink()
     with pytest.raises(fit.FitError, match="passives_far.raw"):
         fit.fit_passives(tmp_path)
 
 
 def test_garbled_block_result_fails(tmp_path):
-    for name in ("passives_near.raw", "passives_far.raw"):
-        shutil.copy(CASES / name, tmp_path)
+    passives_results(tmp_path)
     path = tmp_path / "passives_far.raw"
     path.write_text(path.read_text().replace("\t3\ti(vr1)\tcurrent", "\t3\ti(vr1)"))
     with pytest.raises(fit.FitError, match="garbled"):
@@ -113,8 +132,7 @@ def test_garbled_block_result_fails(tmp_path):
 
 
 def test_missing_vector_fails(tmp_path):
-    for name in ("passives_near.raw", "passives_far.raw"):
-        shutil.copy(CASES / name, tmp_path)
+    passives_results(tmp_path)
     path = tmp_path / "passives_far.raw"
     path.write_text(path.read_text().replace("i(vr1)", "i(vr9)"))
     with pytest.raises(fit.FitError, match="i\\(vr1\\)"):
