@@ -45,11 +45,11 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l22 sig_type=std_logic lab=psrc}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
 T {CG pfet, 48 units, trimmed to carry the M3 current} 1440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 220 0 0 {name=R1 L=27.7 model=res_high_po_0p35 spiceprefix=X mult=48}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 220 0 0 {name=R1[47:0] L=27.7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 190 0 0 {name=l24 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 200 250 0 0 {name=l25 sig_type=std_logic lab=psrc}
 C {devices/lab_pin.sym} 180 220 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {pfet source feed, 48 units of R2} 140 270 0 0 0.2 0.2 {}
+T {pfet source feed, 48 units of R2, one instance each: ngspice drops m on the 0p35 resistor} 140 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 220 0 0 {name=C1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 190 0 0 {name=l27 sig_type=std_logic lab=rfin}
 C {devices/lab_pin.sym} 460 250 0 0 {name=l28 sig_type=std_logic lab=psrc}
