@@ -15,7 +15,7 @@ CORE      := $(BUILD)/core/leerx_core.spice
 LAYOUT    := $(BUILD)/layout/leerx_core.gds
 
 .PHONY: all netlists core layout layout-png model test signoff characterise loop-sweep blocker-sweep crossings \
-        model-sweep frontier datasheet-curves datasheet clean
+        model-sweep frontier datasheet-curves datasheet nf-mismatch-ss-hot clean
 
 all: netlists core layout
 
@@ -71,7 +71,15 @@ $(BUILD)/model/leerx.osdi: model/leerx.va
 # Tests and sign-off
 # -----------------------------------------------------------------------------
 
-test: netlists
+# Python packages of the measurement module, the model fit and the plots
+REQUIREMENTS := $(BUILD)/requirements.stamp
+
+$(REQUIREMENTS): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r $<
+	@touch $@
+
+test: $(REQUIREMENTS) netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists core layout model
@@ -79,7 +87,7 @@ signoff: netlists core layout model
 
 # Every bench runs even where a row is missed. The target fails where a run
 # gave no value (a crash or a failed measure).
-characterise: netlists core layout
+characterise: $(REQUIREMENTS) netlists core layout
 	@rm -f $(BUILD)/characterise.log
 	@for bench in ac noise reject blocker loop replica tia startup notch function; do \
 	    signoff sim signoff/leerx.toml $$bench --corner tt --samples 0 \
@@ -98,6 +106,7 @@ blocker-sweep: netlists core layout
 	signoff sim signoff/leerx.toml blocker --corner tt,ss_hot --at emf_blocker=$(BLOCKER_EMF) -j $(BLOCKER_JOBS) \
 	    --out $(BUILD)/blocker-sweep > $(BUILD)/blocker-sweep.log || true
 	{ echo "# Written by make blocker-sweep; extracted core, signoff sim of the blocker bench."; \
+	  echo "# The netlist column reads schematic for every figure of this models configuration, although the core ran extracted."; \
 	  echo "# Every run's summary, failed runs too:"; \
 	  grep '^blocker ' $(BUILD)/blocker-sweep.log | sed 's/^/# /'; \
 	  cat $(BUILD)/blocker-sweep/spec/values.csv; } > results/blocker_sweep.csv
@@ -108,6 +117,19 @@ CROSSING_JOBS ?= 2
 
 crossings: netlists core layout
 	$(PYTHON) scripts/crossings.py --out $(BUILD)/crossings --csv results/crossings.csv --jobs $(CROSSING_JOBS)
+
+# The NF rows' 16 mismatch samples again at ss_hot, where the NF margin is
+# thinnest. Run once outside CI and recorded, failed samples too.
+MISMATCH_JOBS ?= 4
+
+nf-mismatch-ss-hot: netlists core layout
+	signoff sim signoff/leerx.toml noise --corner ss_hot --samples 16 -j $(MISMATCH_JOBS) \
+	    --out $(BUILD)/nf-mismatch-ss-hot > $(BUILD)/nf-mismatch-ss-hot.log 2>&1 || true
+	{ echo "# Written by make nf-mismatch-ss-hot (signoff sim signoff/leerx.toml noise --corner ss_hot --samples 16)."; \
+	  echo "# Core extracted, other blocks schematic; signoff's netlist column reads schematic for every figure of this models configuration."; \
+	  echo "# Row summaries, failed runs too:"; \
+	  grep '^row ' $(BUILD)/nf-mismatch-ss-hot.log | sed 's/^/# /'; \
+	  cat $(BUILD)/nf-mismatch-ss-hot/spec/values.csv; } > results/nf_mismatch_ss_hot.csv
 
 clean:
 	rm -rf $(BUILD)

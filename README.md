@@ -39,8 +39,12 @@ corners of the specification (tt, ss_hot, ss_cold, ff_cold) and 16 mismatch
 samples at tt. In every bench that holds the core, `leerx_core` is simulated
 from its extracted layout and the buffer, replica, bias and bank from their
 schematics ("core extracted" below). The replica and notch benches hold no
-core and are schematic only. The worst value and its corner are given with
-the range over the corners.
+core and are schematic only. signoff labels every figure of
+`signoff/leerx.toml` "schematic" (the netlist column of its `values.csv` and
+its "met on the schematic" notes), because the configuration is of kind
+models. The `cells.spice` of each run folder shows that the core ran from its
+extraction. The worst value and its corner are given with the range over the
+corners.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
