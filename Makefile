@@ -15,7 +15,7 @@ CORE      := $(BUILD)/core/leerx_core.spice
 LAYOUT    := $(BUILD)/layout/leerx_core.gds
 
 .PHONY: all netlists core layout layout-png model test signoff characterise loop-sweep blocker-sweep crossings \
-        model-sweep frontier datasheet-curves datasheet clean
+        model-sweep frontier datasheet-curves datasheet loop-budget clean
 
 all: netlists core layout
 
@@ -159,3 +159,23 @@ frontier: netlists core layout
 	    --log $(BUILD)/frontier.log --out results/rejection_frontier.csv \
 	    --made-by "make frontier (signoff sim scripts/model.toml model_frontier --corner $(MODEL_CORNERS) -j 3)"
 	$(PYTHON) scripts/frontier_plot.py results/rejection_frontier.csv doc/rejection_frontier.png
+
+# -----------------------------------------------------------------------------
+# Loop budget and the factors of g a
+# -----------------------------------------------------------------------------
+
+# Both benches run outside CI with the core extracted. Every ratio is taken
+# to tt, so the first run must hold it. A later run merges its corners into
+# both tables, as make loop-budget BUDGET_CORNERS=sf,fs does.
+BUDGET_CORNERS ?= tt,ss_hot,ff_cold
+BUDGET_JOBS    ?= 2
+BUDGET_RUNS    ?= $(BUILD)/loop-budget
+BUDGET_SIM     := signoff sim scripts/budget.toml budget budget_tia --corner $(BUDGET_CORNERS) --samples 0
+
+loop-budget: netlists core layout
+	@mkdir -p $(dir $(BUDGET_RUNS))
+	$(BUDGET_SIM) -j $(BUDGET_JOBS) --out $(BUDGET_RUNS) > $(BUDGET_RUNS).log 2>&1 \
+	    || { cat $(BUDGET_RUNS).log; exit 1; }
+	@cat $(BUDGET_RUNS).log
+	$(PYTHON) -m leerx.budget gather --runs $(BUDGET_RUNS) --corners $(BUDGET_CORNERS) \
+	    --made-by "make loop-budget BUDGET_CORNERS=$(BUDGET_CORNERS) ($(BUDGET_SIM))"

@@ -166,6 +166,11 @@ map runs on the schematic of the core, and the last two run on the model
 fitted at tt, ss_hot and ff_cold. `make datasheet-curves` runs the curve
 benches of the datasheet and `make datasheet` draws its plots and remakes
 its table from the last whole sign-off runs in `build/signoff/`.
+`make loop-budget` splits the loop gain into its segments at every unity
+crossing and at 915 and 1015 MHz, fits the CG TIA's poles and takes g a
+apart into its factors, with the core extracted, at tt, ss_hot and ff_cold
+(`results/loop_budget.csv`, `results/ga_factors.csv`).
+`make loop-budget BUDGET_CORNERS=sf,fs` adds the skewed corners to both tables.
 
 The project needs these tools on PATH: ngspice 45, OpenVAF, xschem, Magic,
 Netgen, KLayout, GNU make, Python 3 with the packages of `requirements.txt`, and
@@ -189,6 +194,7 @@ The sources are laid out as follows.
 | `board/board.spice` | port side parts, mixer load, LO and reference current |
 | `benches/` | one ngspice deck for each bench of the specification, and the curve decks of the datasheet |
 | `leerx/measure.py` | raw-file reader and the RF figures of the benches |
+| `leerx/budget.py` | loop gain by segments, the CG TIA's poles and the factors of g a |
 | `model/` | Verilog-A model, its block decks and fit, the model bench, closed form, sweeps and frontier |
 | `scripts/` | loop map, corner crossings, datasheet table and plots, and the layout picture |
 | `signoff/` | sign-off configurations, locked limits and open items |
