@@ -152,10 +152,18 @@ model-sweep: netlists core layout
 	    --made-by "make model-sweep (signoff sim scripts/model.toml model_sweep --corner $(MODEL_CORNERS) -j 3)"
 	$(PYTHON) scripts/model_sweep_plot.py results/model_sweep.csv doc/model_sweep.png
 
+# The held rows aim at the model's g a at tt, which model_ga reads from the
+# tt fit first and --at hands to every corner. The gather also fails where a
+# corner ran without that target. --at frontier_trial=1 trims the grid for a
+# trial run and is never set here.
 frontier: netlists core layout
-	signoff sim scripts/model.toml model_frontier --corner $(MODEL_CORNERS) -j 3 \
-	    --out $(BUILD)/frontier > $(BUILD)/frontier.log 2>&1 || true
+	signoff sim scripts/model.toml model_ga --corner tt -j 1 \
+	    --out $(BUILD)/frontier-ga > $(BUILD)/frontier-ga.log 2>&1 || true
+	@ga_tt=$$($(PYTHON) -m model.characterise target --runs $(BUILD)/frontier-ga) \
+	    || { cat $(BUILD)/frontier-ga.log; exit 1; }; \
+	run="signoff sim scripts/model.toml model_frontier --corner $(MODEL_CORNERS) --at ga_tt=$$ga_tt -j 3"; \
+	echo "$$run"; \
+	$$run --out $(BUILD)/frontier > $(BUILD)/frontier.log 2>&1; \
 	$(PYTHON) -m model.characterise gather frontier --runs $(BUILD)/frontier --corners $(MODEL_CORNERS) \
-	    --log $(BUILD)/frontier.log --out results/rejection_frontier.csv \
-	    --made-by "make frontier (signoff sim scripts/model.toml model_frontier --corner $(MODEL_CORNERS) -j 3)"
+	    --log $(BUILD)/frontier.log --out results/rejection_frontier.csv --made-by "make frontier ($$run)"
 	$(PYTHON) scripts/frontier_plot.py results/rejection_frontier.csv doc/rejection_frontier.png

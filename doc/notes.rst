@@ -248,6 +248,24 @@ share at every corner.
 model's IM3. The IIP3 deck uses -35 and -30 dBm, and reads the tones from 40
 to 80 ns, because switching the tones on rings the loop near 915 MHz.
 
+**Held g a target.** The frontier's held rows aimed at the model's g a at
+tt written into the code, which a change of the core would leave stale.
+``make frontier`` now runs the model_ga bench at tt first and hands its g a
+to every corner with ``--at ga_tt``. A corner run without it fails, and the
+gather fails unless every corner ran with one target that matches the tt
+corner's own g a within 0.5 %. The gather reports the held rows apart from
+those with g a as built, and only the as-built figures count, since the
+circuit does not hold g a over the corners.
+
+**Forward-lag knob.** ``cg_pole_scale`` moves every pole and the zero of
+the fitted CG path up by its value and rescales the CG gm so that g a at
+915 MHz stays as fitted. The frontier runs it at 1.5 and 2 along g a at the
+built point and at one other setting, to show what a faster forward path
+would buy at equal g a. The reject bench picks its bank code anew at each
+setting, and at the low end of g a the faster path moves it from 8 to 7,
+which gives less rejection, so each line is read along g a rather than
+point by point.
+
 **Planted fault on the model.** The fault must be a slip in a block that
 stays schematic, read by the fit, that moves a row of the model at every
 corner. Each slip below was run with ``signoff sim`` of the model bench on a

@@ -4,7 +4,9 @@
 
 import argparse
 import csv
+import itertools
 import math
+import os
 import re
 import sys
 import time
@@ -40,24 +42,41 @@ LINEAR_BUFFER = (".param buffer_c_gm = 0", ".param buffer_c_ro = 0")
 
 # Frontier grid of 360 knob settings. Each setting costs one loop run (1 to
 # 2 s on the model) and two reject runs (0.5 s each), and runs twice at
-# ss_hot and ff_cold (g a free and held), so a corner takes about 35 minutes
-# after its fit.
+# ss_hot and ff_cold (g a as built and held), so a corner takes about 35
+# minutes after its fit.
 GA_FACTORS  = (0.8, 1.0, 1.2, 1.4, 1.6, 1.8)
 RSER_SCALES = (0.25, 0.5, 0.75, 1.0, 1.5)
 RO_SCALES   = (0.5, 0.75, 1.0, 1.5)
 GIN_SCALES  = (0.5, 1.0, 1.5)
 LOOPOFF     = {0: "built", 1: "repaired"}
 
-# g a of the model at tt (full range, 915 MHz), the target of the held rows
-GA_TT        = 3.917
-GA_TOLERANCE = 0.005
+# Trial grid of 16 settings for trying the bench, never the map
+TRIAL_GRID     = ((1.0, 1.4), (0.25, 1.0), (1.0, 1.5), (1.0, 1.5))
+TRIAL_VARIABLE = "SIGNOFF_FRONTIER_TRIAL"
 
-MARGIN_DEG = 45.0
-CORNERS    = ("tt", "ss_hot", "ff_cold")
+# g a at each corner as built, held at the model's g a at tt, or pulled to
+# within 10 % of it. The tt value comes from the model_ga bench through
+# --at ga_tt, since the corners run side by side.
+GA_SPREAD       = 0.10
+GA_TOLERANCE    = 0.005
+TARGET_VARIABLE = "SIGNOFF_GA_TT"
+TT_CORNER       = "tt"
 
-FRONTIER_COLUMNS = ("corner", "ga_scale", "rser_scale", "ro_scale", "gin_scale", "loopoff", "ga_held",
-                    "rejection_db", "least_pm_deg", "status", "on_frontier", "ga_scale_applied", "ga",
-                    "ga_phase_deg", "yloop_re_ms", "pm_full_deg", "pm_lowpower_deg", "rezin_ohm", "bank_code")
+# Forward-lag study along g a, loop-off state as built, about 40 settings a
+# corner beyond the grid. The first point is the built one. The second
+# holds the Rser, Ro and gin scales of the best as-built setting of the
+# earlier map, and the gather says whether the new map still agrees.
+LAG_BASES       = ((1.0, 1.0, 1.0), (0.25, 1.5, 1.5))
+LAG_GA_FACTORS  = (1.0, 1.2, 1.4, 1.6, 1.8)
+LAG_POLE_SCALES = {"as_built": (1.0, 1.5, 2.0), "within_10_percent": (1.0, 2.0)}
+
+MARGINS_DEG = (45.0, 48.0)
+CORNERS     = ("tt", "ss_hot", "ff_cold")
+
+SETTING_COLUMNS  = ("study", "ga_mode", "ga_scale", "rser_scale", "ro_scale", "gin_scale", "cg_pole_scale", "loopoff")
+FRONTIER_COLUMNS = ("corner", *SETTING_COLUMNS, "rejection_db", "least_pm_deg", "status", "on_frontier",
+                    "ga_scale_applied", "ga", "ga_phase_deg", "yloop_re_ms", "pm_full_deg", "pm_lowpower_deg",
+                    "rezin_ohm", "bank_code")
 PARTS_COLUMNS = ("corner", "kind", "side", "offset_mhz", "core_dbm", "buffer_dbm", "rejection_first_db",
                  "rejection_second_db", "inband_loop_db", "model_linear_buffer_dbm", "status")
 
@@ -458,14 +477,15 @@ def loop_figures(folder):
 
 
 class Runner:
-    """Model reject and loop runs at knob settings, each setting run once."""
+    """Model reject and loop runs at knob settings (ga, rser, ro, gin, poles), each setting run once."""
 
     def __init__(self, folder, header, osdi, parameters):
         self.folder, self.header, self.osdi, self.parameters = folder, header, osdi, parameters
         self.loops, self.rejects = {}, {}
 
-    def knobs(self, ga, rser, ro, gin, loopoff=0):
-        return {"ga_scale": ga, "rser_scale": rser, "ro_scale": ro, "gin_scale": gin, "loopoff_repaired": loopoff}
+    def knobs(self, ga, rser, ro, gin, poles, loopoff=0):
+        return {"ga_scale": ga, "rser_scale": rser, "ro_scale": ro, "gin_scale": gin, "cg_pole_scale": poles,
+                "loopoff_repaired": loopoff}
 
     def loop(self, setting, name="loop"):
         if setting not in self.loops:
@@ -494,13 +514,59 @@ class Runner:
         return self.rejects[key]
 
 
-def grid():
-    return [(ga, rser, ro, gin) for ga in GA_FACTORS for rser in RSER_SCALES for ro in RO_SCALES for gin in GIN_SCALES]
+BUILT = (1.0, 1.0, 1.0, 1.0, 1.0)
 
 
-def frontier_row(corner, factor, applied, rser, ro, gin, loopoff, held, loop, reject):
-    row = {"corner": corner, "ga_scale": factor, "rser_scale": rser, "ro_scale": ro, "gin_scale": gin,
-           "loopoff": LOOPOFF[loopoff], "ga_held": "true" if held else "false", "ga_scale_applied": applied}
+def trial_grid():
+    """True where the run asks for the trial grid (--at frontier_trial=1)."""
+    text = os.environ.get(TRIAL_VARIABLE, "").strip()
+    if not text:
+        return False
+    if value(text) in (0.0, 1.0):
+        return value(text) == 1.0
+    raise Failed(f"{TRIAL_VARIABLE} is '{text}', not 0 or 1")
+
+
+def held_target():
+    """The model's g a at tt, which --at ga_tt hands to every corner."""
+    text = os.environ.get(TARGET_VARIABLE, "").strip()
+    if not text:
+        raise Failed(f"no held g a target: {TARGET_VARIABLE} is not set, so run with --at ga_tt=VALUE, "
+                     f"VALUE being ga_built of the model_ga bench at tt, as make frontier does")
+    try:
+        target = float(text)
+    except ValueError:
+        raise Failed(f"the held g a target {TARGET_VARIABLE} = '{text}' is not a number") from None
+    if not (math.isfinite(target) and target > 0):
+        raise Failed(f"the held g a target {TARGET_VARIABLE} = {text} is not a positive value")
+    return target
+
+
+def aimed_ga(mode, ga, target):
+    """The g a that a mode asks of this corner, whose built g a is ga."""
+    if mode == "held":
+        return target
+    if mode == "within_10_percent":
+        return target * min(max(ga / target, 1 - GA_SPREAD), 1 + GA_SPREAD)
+    return ga
+
+
+def plan(trial=False):
+    """Every point that a corner runs, as a dict of the setting columns with its loop-off states."""
+    axes = TRIAL_GRID if trial else (GA_FACTORS, RSER_SCALES, RO_SCALES, GIN_SCALES)
+    points = [{"study": "grid", "ga_mode": mode, "ga_scale": ga, "rser_scale": rser, "ro_scale": ro,
+               "gin_scale": gin, "cg_pole_scale": 1.0, "loopoffs": tuple(LOOPOFF)}
+              for ga, rser, ro, gin in itertools.product(*axes) for mode in ("as_built", "held")]
+    points += [{"study": "forward_lag", "ga_mode": mode, "ga_scale": ga, "rser_scale": rser, "ro_scale": ro,
+                "gin_scale": gin, "cg_pole_scale": poles, "loopoffs": (0,)}
+               for mode, scales in LAG_POLE_SCALES.items() for rser, ro, gin in LAG_BASES for poles in scales
+               for ga in LAG_GA_FACTORS]
+    return points
+
+
+def frontier_row(corner, point, loopoff, applied, loop, reject):
+    row = {"corner": corner, "loopoff": LOOPOFF[loopoff], "ga_scale_applied": applied}
+    row.update({column: point[column] for column in SETTING_COLUMNS if column != "loopoff"})
     missed = []
     for found in (reject, loop):
         if isinstance(found, str):
@@ -509,6 +575,13 @@ def frontier_row(corner, factor, applied, rser, ro, gin, loopoff, held, loop, re
             row.update(found)
     row["status"] = "failed: " + "; ".join(missed) if missed else "ok"
     return row
+
+
+def failed_rows(corner, points, reason):
+    rows = [frontier_row(corner, point, loopoff, math.nan, reason, {}) for point in points for loopoff in point["loopoffs"]]
+    for row in rows:
+        row["on_frontier"] = "false"
+    return rows
 
 
 def pareto(points):
@@ -523,10 +596,21 @@ def pareto(points):
     return best
 
 
+def group_of(row):
+    """Rows of one study, g a mode, pole scale and loop-off state share a frontier."""
+    return row["study"], row["ga_mode"], str(row["cg_pole_scale"]), row["loopoff"]
+
+
 def mark_frontier(rows):
-    """on_frontier of rows that all come from one corner."""
-    good = [index for index, row in enumerate(rows) if row["status"] == "ok"]
-    chosen = {good[index] for index in pareto([(rows[index]["rejection_db"], rows[index]["least_pm_deg"]) for index in good])}
+    """on_frontier of rows that all come from one corner, within each group."""
+    groups = {}
+    for index, row in enumerate(rows):
+        if row["status"] == "ok":
+            groups.setdefault(group_of(row), []).append(index)
+    chosen = set()
+    for members in groups.values():
+        points = [(rows[index]["rejection_db"], rows[index]["least_pm_deg"]) for index in members]
+        chosen |= {members[index] for index in pareto(points)}
     for index, row in enumerate(rows):
         row["on_frontier"] = "true" if index in chosen else "false"
 
@@ -543,37 +627,30 @@ def cell(value):
     return str(value)
 
 
-def run_frontier(header, netlist, folder, corner):
-    target = folder / CSV_NAMES["frontier"]
-    comments = [f"Written by python3 -m model.characterise frontier at {corner} under signoff.",
-                "Figures from the fitted Verilog-A model. on_frontier here is judged at this corner alone."]
-    try:
-        osdi, parameters, _ = fitted_model(folder, header, netlist, corner)
-        runner = Runner(folder, header, osdi, parameters)
-        built = (1.0, 1.0, 1.0, 1.0)
+def corner_best(rows, mode, margin):
+    """Best rejection at this corner of the grid rows of one g a mode, loop-off state as built."""
+    return max((row["rejection_db"] for row in rows if row["status"] == "ok" and row["study"] == "grid"
+                and row["ga_mode"] == mode and row["loopoff"] == LOOPOFF[0] and row["least_pm_deg"] >= margin),
+               default=math.nan)
 
-        # built point, model and transistors
-        start = time.monotonic()
-        reject = runner.reject(built, 0, "reject_built")
-        reject_seconds = time.monotonic() - start
-        start = time.monotonic()
-        model_loop = runner.loop(built, "loop_built")
-        loop_seconds = time.monotonic() - start
-        for found in (reject, model_loop):
-            if isinstance(found, str):
-                raise Failed(f"the built point on the model: {found}")
-        bench.run_ngspice(bench.transistor_deck(bench.BENCHES / "loop.sp", folder / "loop_transistors", header, netlist))
-        transistor_loop = loop_figures(folder / "loop_transistors")
-    except (bench.BenchError, Failed, measure.RawError, KeyError, ValueError, OSError) as error:
-        rows = [frontier_row(corner, factor, math.nan, rser, ro, gin, loopoff, held, f"{error}", {})
-                for factor, rser, ro, gin in grid() for loopoff in LOOPOFF for held in (False, True)]
-        for row in rows:
-            row["on_frontier"] = "false"
-        write_frontier(rows, target, comments)
-        print(f"frontier failed at {corner}: {error}", file=sys.stderr)
-        return 1
 
-    figures = {
+def built_point(runner, folder, header, netlist, corner, target):
+    """Built point on the model and the transistors, and the held target checked at tt."""
+    start = time.monotonic()
+    reject = runner.reject(BUILT, 0, "reject_built")
+    reject_seconds = time.monotonic() - start
+    start = time.monotonic()
+    model_loop = runner.loop(BUILT, "loop_built")
+    loop_seconds = time.monotonic() - start
+    for found in (reject, model_loop):
+        if isinstance(found, str):
+            raise Failed(f"the built point on the model: {found}")
+    if corner == TT_CORNER and abs(reject["ga"] / target - 1) > GA_TOLERANCE:
+        raise Failed(f"the held g a target {target:g} is not the model's g a at tt ({reject['ga']:.4f}) within "
+                     f"{GA_TOLERANCE:.1%}: pass ga_built of the model_ga bench at tt")
+    bench.run_ngspice(bench.transistor_deck(bench.BENCHES / "loop.sp", folder / "loop_transistors", header, netlist))
+    transistor_loop = loop_figures(folder / "loop_transistors")
+    return reject, {
         "pm_model_deg": model_loop["least_pm_deg"],
         "pm_transistor_deg": transistor_loop["least_pm_deg"],
         "pm_difference_deg": model_loop["least_pm_deg"] - transistor_loop["least_pm_deg"],
@@ -587,32 +664,106 @@ def run_frontier(header, netlist, folder, corner):
         "loop_run_s": loop_seconds,
     }
 
-    # grid, g a free and held at its tt value
-    held_scale = GA_TT / reject["ga"]
-    rows = []
-    for factor, rser, ro, gin in grid():
-        for held in (False, True):
-            applied = round(factor * held_scale, 3) if held else factor
-            setting = (applied, rser, ro, gin)
-            loop = runner.loop(setting)
-            for loopoff in LOOPOFF:
-                rows.append(frontier_row(corner, factor, applied, rser, ro, gin, loopoff, held, loop,
-                                         runner.reject(setting, loopoff)))
-    mark_frontier(rows)
-    comments.append(f"Held rows run at ga_scale_applied = ga_scale {GA_TT:g}/{reject['ga']:.4f}, the model's g a at tt "
-                    f"over its g a here.")
-    comments += [f"{name} = {value:.6g}" for name, value in figures.items()]
-    write_frontier(rows, target, comments)
 
+def run_frontier(header, netlist, folder, corner):
+    path = folder / CSV_NAMES["frontier"]
+    comments = [f"Written by python3 -m model.characterise frontier at {corner} under signoff.",
+                "Figures from the fitted Verilog-A model. on_frontier here is judged at this corner alone, "
+                "within each study, g a mode, pole scale and loop-off state."]
+    try:
+        trial = trial_grid()
+        points = plan(trial)
+        target = held_target()
+    except Failed as error:
+        write_frontier(failed_rows(corner, plan(), f"{error}"), path, comments)
+        print(f"frontier failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    comments.append(f"ga_target = {target:.6g}")
+    if trial:
+        count = len([point for point in points if point["study"] == "grid"]) // 2
+        comments.append(f"Trial grid of {count} settings (--at frontier_trial=1), not the map.")
+
+    try:
+        osdi, parameters, _ = fitted_model(folder, header, netlist, corner)
+        runner = Runner(folder, header, osdi, parameters)
+        reject, figures = built_point(runner, folder, header, netlist, corner, target)
+    except (bench.BenchError, Failed, measure.RawError, KeyError, ValueError, OSError) as error:
+        write_frontier(failed_rows(corner, points, f"{error}"), path, comments)
+        print(f"frontier failed at {corner}: {error}", file=sys.stderr)
+        return 1
+
+    # grid and forward-lag study
+    ga = reject["ga"]
+    rows = []
+    for point in points:
+        factor = point["ga_scale"]
+        applied = factor if point["ga_mode"] == "as_built" else round(factor * aimed_ga(point["ga_mode"], ga, target) / ga, 3)
+        setting = (applied, point["rser_scale"], point["ro_scale"], point["gin_scale"], point["cg_pole_scale"])
+        loop = runner.loop(setting)
+        for loopoff in point["loopoffs"]:
+            rows.append(frontier_row(corner, point, loopoff, applied, loop, runner.reject(setting, loopoff)))
+    mark_frontier(rows)
+    comments.append(f"Held rows run at ga_scale_applied = ga_scale {target:.6g}/{ga:.4f}, the model's g a at tt "
+                    f"over its g a here.")
+    comments.append(f"Rows within 10 percent run at ga_scale {aimed_ga('within_10_percent', ga, target):.4f}/{ga:.4f}, "
+                    f"this corner's g a pulled to within 10 % of the tt value.")
+    comments += [f"{name} = {figure:.6g}" for name, figure in figures.items()]
+    write_frontier(rows, path, comments)
+
+    # A best that no setting reaches at this corner is left out rather than printed as NaN.
     good = [row for row in rows if row["status"] == "ok"]
-    meeting = [row["rejection_db"] for row in good if row["least_pm_deg"] >= MARGIN_DEG]
-    figures["best_rejection_at_45deg_db"] = max(meeting, default=math.nan)
-    figures["grid_settings"] = len(runner.loops)
+    for mode in ("as_built", "held"):
+        for margin in MARGINS_DEG:
+            figures[f"best_{mode}_{margin:.0f}deg_db"] = corner_best(rows, mode, margin)
+    figures["ga_target"] = target
+    figures["settings"] = len(runner.loops)
     figures["rows"] = len(rows)
     figures["failed_points"] = len(rows) - len(good)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for name, figure in figures.items():
+        if math.isfinite(figure):
+            print(f"{name} = {figure:.6g}")
     return 0
+
+
+# =============================================================================
+# Held target
+# =============================================================================
+
+GA_FILE = "ga_built.txt"
+
+
+def run_ga(header, netlist, folder, corner):
+    """The model's g a at the built point, the held target of the frontier."""
+    try:
+        osdi, parameters, _ = fitted_model(folder, header, netlist, corner)
+        reject = Runner(folder, header, osdi, parameters).reject(BUILT, 0, "reject_built")
+        if isinstance(reject, str):
+            raise Failed(f"the built point on the model: {reject}")
+    except (bench.BenchError, Failed, measure.RawError, KeyError, ValueError, OSError) as error:
+        print(f"model g a failed at {corner}: {error}", file=sys.stderr)
+        return 1
+    (folder / GA_FILE).write_text(f"# Written by python3 -m model.characterise ga at {corner} under signoff.\n"
+                                  f"# g a of the fitted Verilog-A model at the built point, full range, 915 MHz.\n"
+                                  f"corner = {corner}\nga_built = {reject['ga']:.6g}\n")
+    print(f"ga_built = {reject['ga']:.6g}")
+    print(f"rejection_built_db = {reject['rejection_db']:.6g}")
+    return 0
+
+
+def read_target(runs):
+    """ga_built of the model_ga bench at tt in a signoff sim folder."""
+    files = sorted((Path(runs) / "spec" / "model_ga").glob(f"*/{GA_FILE}"))
+    found = {}
+    for path in files:
+        values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
+        if values.get("corner") == TT_CORNER:
+            found[path] = value(values.get("ga_built"))
+    if len(found) != 1:
+        raise Failed(f"{len(found)} results of model_ga at tt under {runs}, not one")
+    (path, ga), = found.items()
+    if not (math.isfinite(ga) and ga > 0):
+        raise Failed(f"{path} holds no positive ga_built")
+    return ga
 
 
 # =============================================================================
@@ -630,16 +781,22 @@ def read_rows(path):
 
 
 def corner_files(kind, runs, corners):
-    files, missing = {}, []
-    for corner in corners:
-        path = Path(runs) / "spec" / BENCH_NAMES[kind] / corner / CSV_NAMES[kind]
-        if path.is_file():
-            files[corner] = path
-        else:
-            missing.append(str(path))
+    """{corner: CSV} of one signoff sim run. A run folder's name carries the --at values too, so each CSV
+    is placed by the corner in its rows."""
+    folder = Path(runs) / "spec" / BENCH_NAMES[kind]
+    found = {}
+    for path in sorted(folder.glob(f"*/{CSV_NAMES[kind]}")):
+        names = {row["corner"] for row in read_rows(path)[1]}
+        if len(names) != 1:
+            raise Failed(f"{path} holds the rows of {len(names)} corners")
+        corner = names.pop()
+        if corner in found:
+            raise Failed(f"{found[corner]} and {path} both hold {corner}")
+        found[corner] = path
+    missing = [corner for corner in corners if corner not in found]
     if missing:
-        raise Failed(f"no CSV from {', '.join(missing)}")
-    return files
+        raise Failed(f"no CSV of {', '.join(missing)} under {folder}")
+    return {corner: found[corner] for corner in corners}
 
 
 def summaries(log, kind):
@@ -658,24 +815,127 @@ def value(text):
         return math.nan
 
 
-def worst_corner_frontier(rows, corners):
-    """on_frontier by the worst corner of each knob setting; a setting missing a good corner is off it."""
-    settings = {}
+def comment_figures(comments):
+    """{name: text} of the 'name = value' comments of one corner."""
+    return dict(found.groups() for found in (re.fullmatch(r"(\w+) = (\S+)", comment) for comment in comments) if found)
+
+
+def settings(rows):
+    """{setting: {corner: row}} over the setting columns."""
+    found = {}
     for row in rows:
-        key = tuple(row[column] for column in ("ga_scale", "rser_scale", "ro_scale", "gin_scale", "loopoff", "ga_held"))
-        settings.setdefault(key, {})[row["corner"]] = row
-    keys, points = [], []
-    for key, found in settings.items():
-        if set(found) != set(corners) or any(row["status"] != "ok" for row in found.values()):
-            continue
-        keys.append(key)
-        points.append((min(value(row["rejection_db"]) for row in found.values()),
-                       min(value(row["least_pm_deg"]) for row in found.values())))
-    chosen = {keys[index] for index in pareto(points)}
-    for key, found in settings.items():
+        found.setdefault(tuple(row[column] for column in SETTING_COLUMNS), {})[row["corner"]] = row
+    return found
+
+
+def worst(found, corners):
+    """(rejection, margin) of one setting at its worst corner, or None where a corner is missing or failed."""
+    if set(found) != set(corners) or any(row["status"] != "ok" for row in found.values()):
+        return None
+    return (min(value(found[corner]["rejection_db"]) for corner in corners),
+            min(value(found[corner]["least_pm_deg"]) for corner in corners))
+
+
+def worst_corner_frontier(rows, corners):
+    """on_frontier by the worst corner of each setting, within each study, g a mode, pole scale and loop-off
+    state; returns the number of settings on the frontiers."""
+    groups = {}
+    for key, found in settings(rows).items():
+        point = worst(found, corners)
+        if point is not None:
+            groups.setdefault(key[:2] + key[6:], []).append((key, point))
+    chosen = set()
+    for members in groups.values():
+        chosen |= {members[index][0] for index in pareto([point for _, point in members])}
+    for key, found in settings(rows).items():
         for row in found.values():
             row["on_frontier"] = "true" if key in chosen else "false"
-    return [(keys[index], points[index]) for index in pareto(points)]
+    return len(chosen)
+
+
+def best_setting(rows, corners, margin, study="grid", mode="as_built", poles="1", base=None):
+    """(rejection, key, {corner: row}) of the best worst-corner rejection with at least margin, loop-off
+    state as built, or None."""
+    best = None
+    for key, found in settings(rows).items():
+        if key[0] != study or key[1] != mode or value(key[6]) != value(poles) or key[7] != LOOPOFF[0]:
+            continue
+        if base is not None and tuple(value(text) for text in key[3:6]) != tuple(base):
+            continue
+        point = worst(found, corners)
+        if point is not None and point[1] >= margin and (best is None or point[0] > best[0]):
+            best = (point[0], key, found)
+    return best
+
+
+def scale(text):
+    return f"{value(text):g}"
+
+
+def describe(best, corners):
+    """One best setting in words, with its corners' rejections."""
+    rejection, key, found = best
+    each = ", ".join(f"{value(found[corner]['rejection_db']):.2f}" for corner in corners)
+    return (f"{rejection:.2f} dB (g a {scale(key[2])}, Rser {scale(key[3])}, Ro {scale(key[4])}, gin {scale(key[5])} "
+            f"times; {each} dB at {', '.join(corners)})")
+
+
+def lag_phase(rows, mode, base, poles):
+    """Phase of g a at 915 MHz at tt on a lag line at ga_scale 1, the lag that the line leaves."""
+    for row in rows:
+        if (row["corner"] == TT_CORNER and row["study"] == "forward_lag" and row["ga_mode"] == mode
+                and row["status"] == "ok" and value(row["ga_scale"]) == 1.0 and value(row["cg_pole_scale"]) == poles
+                and tuple(value(row[column]) for column in SETTING_COLUMNS[3:6]) == tuple(base)):
+            return value(row.get("ga_phase_deg"))
+    return math.nan
+
+
+def frontier_summary(rows, corners, target):
+    """Header lines of the gathered frontier: the best worst-corner rejections and the forward-lag table."""
+    lines = ["Only g a as built counts, because the circuit does not hold g a over the corners. The held rows "
+             f"set g a to the model's tt value ({target:.4g}) at every corner and show what holding it would give.",
+             "Best worst-corner rejection of the grid on the fitted model, loop-off state as built, with at least "
+             f"{' and '.join(f'{margin:g}' for margin in MARGINS_DEG)} deg of least margin at every corner:"]
+    found = {}
+    for mode, label in (("as_built", "g a as built, counts"), ("held", "g a held, does not count")):
+        words = []
+        for margin in MARGINS_DEG:
+            found[(mode, margin)] = best = best_setting(rows, corners, margin, mode=mode)
+            words.append(f"{margin:g} deg " + (describe(best, corners) if best else "none"))
+        lines.append(f"{label}: " + "; ".join(words) + ".")
+    for (mode, margin), best in found.items():
+        lines.append(f"best_{mode}_{margin:.0f}deg_db = " + (f"{best[0]:.3f}" if best else "none"))
+
+    # forward-lag table
+    lines.append("Forward-lag study on the fitted model, loop-off state as built: best worst-corner rejection "
+                 f"along g a {min(LAG_GA_FACTORS):g} to {max(LAG_GA_FACTORS):g} times, with the CG path's poles and "
+                 "zero moved up by cg_pole_scale at equal g a. ga_phase_tt_deg is the phase of g a at 915 MHz "
+                 "at tt and ga_scale 1. none means that no setting of the line has the margin, no_run that none "
+                 "ran at every corner.")
+    lines.append((f"{'ga_mode':<19}{'rser':<6}{'ro':<6}{'gin':<6}{'poles':<7}{'ga_phase_tt_deg':<17}"
+                  + "".join(f"{f'at_{margin:.0f}deg_db':<13}" for margin in MARGINS_DEG)).rstrip())
+    for mode, scales in LAG_POLE_SCALES.items():
+        for base in LAG_BASES:
+            for poles in scales:
+                figures = ["no_run"] * len(MARGINS_DEG)
+                if best_setting(rows, corners, -math.inf, "forward_lag", mode, str(poles), base):
+                    figures = []
+                    for margin in MARGINS_DEG:
+                        best = best_setting(rows, corners, margin, "forward_lag", mode, str(poles), base)
+                        figures.append(f"{best[0]:.2f}" if best else "none")
+                phase = lag_phase(rows, mode, base, poles)
+                lines.append(f"{mode:<19}" + "".join(f"{item:<6g}" for item in base) + f"{poles:<7g}"
+                             + (f"{phase:<17.1f}" if math.isfinite(phase) else f"{'no_run':<17}")
+                             + "".join(f"{figure:<13}" for figure in figures).rstrip())
+
+    best = found[("as_built", MARGINS_DEG[0])]
+    if best:
+        knobs = tuple(value(text) for text in best[1][3:6])
+        agrees = "holds" if knobs in [tuple(base) for base in LAG_BASES] else "does not hold"
+        lines.append(f"The lag study's second point (Rser {LAG_BASES[1][0]:g}, Ro {LAG_BASES[1][1]:g}, gin "
+                     f"{LAG_BASES[1][2]:g} times) {agrees} the other knobs of this map's best as-built setting with "
+                     f"{MARGINS_DEG[0]:g} deg.")
+    return lines
 
 
 def gather(kind, runs, corners, out, made_by, log):
@@ -683,9 +943,10 @@ def gather(kind, runs, corners, out, made_by, log):
     header = [f"Written by {made_by}.",
               "Every figure is from the fitted Verilog-A model (model/leerx.va), fitted at each corner from "
               "block runs of the transistor cells with the core extracted, not from the transistors themselves."]
-    notes, rows = [], []
+    notes, rows, figures = [], [], {}
     for corner, path in files.items():
         comments, found = read_rows(path)
+        figures[corner] = comment_figures(comments)
         notes += [f"{corner}: {comment}" for comment in comments
                   if not re.match(r"(?i)(written by|figures from|\w+ = )", comment)]
         rows += found
@@ -697,14 +958,16 @@ def gather(kind, runs, corners, out, made_by, log):
     else:
         header.append("rejection_db is the full-range rejection at 1015 MHz (reject bench on the model), "
                       "least_pm_deg the least loop margin of both ranges (loop bench on the model).")
-        header.append("on_frontier marks the knob settings that no other setting beats in both rejection "
-                      "and margin at its worst corner of " + ", ".join(corners) + ".")
-        check_held(rows)
-        best = worst_corner_frontier(rows, corners)
+        header.append("study is grid for the knob map and forward_lag for the CG path sped up by cg_pole_scale. "
+                      "ga_mode is as_built (one ga_scale at every corner), held (g a set to the tt value at every "
+                      "corner) or within_10_percent (each corner's g a pulled to within 10 % of the tt value).")
+        target = check_held(rows, figures, corners)
+        count = worst_corner_frontier(rows, corners)
+        header.append(f"on_frontier marks the {count} settings that no other setting of the same study, g a mode, "
+                      f"pole scale and loop-off state beats in both rejection and margin at its worst corner of "
+                      f"{', '.join(corners)}.")
+        header += frontier_summary(rows, corners, target)
         columns = FRONTIER_COLUMNS
-        rejection = max((point[0] for _, point in best if point[1] >= MARGIN_DEG), default=math.nan)
-        header.append(f"{len(best)} settings on the frontier; the best worst-corner rejection with "
-                      f"{MARGIN_DEG:g} deg is {rejection:.2f} dB.")
     header += [f"signoff: {line}" for line in summaries(log, kind)]
     failed = sum(row["status"] != "ok" for row in rows)
     header.append(f"{len(rows)} rows, {failed} failed.")
@@ -714,14 +977,41 @@ def gather(kind, runs, corners, out, made_by, log):
     return 0
 
 
-def check_held(rows):
-    """The held rows' g a at the built point must match its tt value at every corner."""
+def check_held(rows, figures, corners):
+    """The held target: one value at every corner, the model's g a at tt, and met at the built point; returns it."""
+    if TT_CORNER not in corners:
+        raise Failed(f"the held target is the model's g a at {TT_CORNER}, so {TT_CORNER} must be gathered too")
+    targets = {}
+    for corner in corners:
+        targets[corner] = value(figures[corner].get("ga_target"))
+        if not (math.isfinite(targets[corner]) and targets[corner] > 0):
+            raise Failed(f"{corner} ran with no held g a target (no ga_target): run the frontier with --at ga_tt "
+                         f"as make frontier does")
+    if len(set(targets.values())) != 1:
+        raise Failed(f"the corners ran with different held targets ({targets})")
+    target = targets[TT_CORNER]
+    built = value(figures[TT_CORNER].get("ga_built"))
+    if not math.isfinite(built):
+        raise Failed(f"{TT_CORNER} left no ga_built, so the held target cannot be checked against it")
+    if abs(built / target - 1) > GA_TOLERANCE:
+        raise Failed(f"the held target {target:g} is not the model's g a at {TT_CORNER} ({built:g}) within "
+                     f"{GA_TOLERANCE:.1%}: rerun make frontier")
+
+    checked = set()
     for row in rows:
-        built = all(value(row[column]) == 1.0 for column in ("ga_scale", "rser_scale", "ro_scale", "gin_scale"))
-        if built and row["ga_held"] == "true" and row["loopoff"] == "built" and row["status"] == "ok":
-            if abs(value(row["ga"]) / GA_TT - 1) > GA_TOLERANCE:
-                raise Failed(f"held g a at {row['corner']} is {row['ga']}, not {GA_TT:g} within "
-                             f"{GA_TOLERANCE:.1%}: set GA_TT to the model's g a at tt")
+        if not (row["study"] == "grid" and row["loopoff"] == LOOPOFF[0] and row["ga_mode"] == "held"
+                and all(value(row[column]) == 1.0 for column in SETTING_COLUMNS[2:7])):
+            continue
+        if row["status"] != "ok":
+            continue
+        if abs(value(row["ga"]) / target - 1) > GA_TOLERANCE:
+            raise Failed(f"held g a at {row['corner']} is {row['ga']}, not {target:g} within {GA_TOLERANCE:.1%}")
+        checked.add(row["corner"])
+    for corner in corners:
+        held = [row for row in rows if row["corner"] == corner and row["ga_mode"] == "held" and row["status"] == "ok"]
+        if held and corner not in checked:
+            raise Failed(f"{corner} has held rows but no good one at the built point, so its g a cannot be checked")
+    return target
 
 
 # =============================================================================
@@ -734,6 +1024,9 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("sweep", help="B1dB and IIP3 against offset, under signoff")
     commands.add_parser("frontier", help="rejection against least loop margin, under signoff")
+    commands.add_parser("ga", help="the model's g a at the built point, under signoff")
+    target = commands.add_parser("target", help="print the held g a target from a model_ga run at tt")
+    target.add_argument("--runs", required=True, help="the --out folder of signoff sim")
     collect = commands.add_parser("gather", help="join the corners' CSVs of one signoff sim run")
     collect.add_argument("kind", choices=sorted(CSV_NAMES))
     collect.add_argument("--runs", required=True, help="the --out folder of signoff sim")
@@ -749,6 +1042,13 @@ def main(argv=None):
         except (Failed, OSError, KeyError) as error:
             print(f"gather failed: {error}", file=sys.stderr)
             return 1
+    if args.command == "target":
+        try:
+            print(f"{read_target(args.runs):.6g}")
+            return 0
+        except (Failed, OSError) as error:
+            print(f"no held g a target: {error}", file=sys.stderr)
+            return 1
 
     try:
         header, netlist, folder, corner = bench.signoff_inputs()
@@ -756,7 +1056,8 @@ def main(argv=None):
         print(f"{args.command} failed: {error}", file=sys.stderr)
         return 1
     corner = corner or "this corner"
-    return (run_sweep if args.command == "sweep" else run_frontier)(header, netlist, folder, corner)
+    run = {"sweep": run_sweep, "frontier": run_frontier, "ga": run_ga}[args.command]
+    return run(header, netlist, folder, corner)
 
 
 if __name__ == "__main__":

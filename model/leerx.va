@@ -17,6 +17,7 @@
 // through its pole. Static pins (lp, loop_en, bank) are read against vdd/2.
 
 `include "disciplines.vams"
+`include "constants.vams"
 
 // =============================================================================
 // LNA core
@@ -30,6 +31,9 @@
 // The CS path drives outp and the CG path, with gain g towards outn, is
 // inverting. ga_scale scales the CG transconductance, and gin_scale adds a
 // flat conductance so that the real part of Yin at 915 MHz (gin) is scaled.
+// cg_pole_scale moves every pole and the zero of the CG path up in
+// frequency by its value, so H(s) becomes H(s/cg_pole_scale). The CG gm is
+// rescaled so that |gm H| at 915 MHz, and with it g a, stays as fitted.
 
 module leerx_core(rfin, outp, outn, lp, vdd, vss);
     inout rfin, outp, outn, lp, vdd, vss;
@@ -41,8 +45,9 @@ module leerx_core(rfin, outp, outn, lp, vdd, vss);
     parameter real tscale = 1e-9 from (0:inf);
 
     // knobs
-    parameter real ga_scale  = 1.0 from [0:inf);
-    parameter real gin_scale = 1.0 from [0:inf);
+    parameter real ga_scale      = 1.0 from [0:inf);
+    parameter real gin_scale     = 1.0 from [0:inf);
+    parameter real cg_pole_scale = 1.0 from (0:inf);
 
     // input admittance and reverse term
     parameter real yin_g_fr  = 0.0, yin_c_fr  = 0.0, yin_a1_fr  = 0.0, yin_a2_fr  = 0.0;
@@ -87,6 +92,18 @@ module leerx_core(rfin, outp, outn, lp, vdd, vss);
     real cg_gm, cg_k3, cg_tz, cg_tp, cg_tq, cg_a1, cg_a2;
     real ycg_g, ycg_c, ycg_a1, ycg_a2, ycg_t1, ycg_t2;
     real f_cs, f_cg;
+    real w_channel, cg_kept;
+
+    // |H(j w)| of the path cascade
+    analog function real cascade_gain;
+        input tz, tp, tq, a1, a2, w;
+        real tz, tp, tq, a1, a2, w;
+        begin
+            cascade_gain = sqrt((1.0 + (w * tz) * (w * tz))
+                                / ((1.0 + (w * tp) * (w * tp)) * (1.0 + (w * tq) * (w * tq))
+                                   * ((1.0 - w * w * a2) * (1.0 - w * w * a2) + (w * a1) * (w * a1))));
+        end
+    endfunction
 
     analog begin
         // range
@@ -128,6 +145,19 @@ module leerx_core(rfin, outp, outn, lp, vdd, vss);
         cg_tq = lowpower ? cg_tq_lp : cg_tq_fr;
         cg_a1 = lowpower ? cg_a1_lp : cg_a1_fr;
         cg_a2 = lowpower ? cg_a2_lp : cg_a2_fr;
+
+        // CG path sped up at its 915 MHz gain
+        if (cg_pole_scale != 1.0) begin
+            w_channel = 2.0 * `M_PI * 915e6;
+            cg_kept   = cascade_gain(cg_tz, cg_tp, cg_tq, cg_a1, cg_a2, w_channel);
+            cg_tz = cg_tz / cg_pole_scale;
+            cg_tp = cg_tp / cg_pole_scale;
+            cg_tq = cg_tq / cg_pole_scale;
+            cg_a1 = cg_a1 / cg_pole_scale;
+            cg_a2 = cg_a2 / (cg_pole_scale * cg_pole_scale);
+            cg_gm = cg_gm * cg_kept / cascade_gain(cg_tz, cg_tp, cg_tq, cg_a1, cg_a2, w_channel);
+        end
+
         ycg_g  = lowpower ? ycg_g_lp  : ycg_g_fr;
         ycg_c  = lowpower ? ycg_c_lp  : ycg_c_fr;
         ycg_a1 = lowpower ? ycg_a1_lp : ycg_a1_fr;

@@ -11,6 +11,7 @@
 .param rser_scale       = 1
 .param ro_scale         = 1
 .param gin_scale        = 1
+.param cg_pole_scale    = 1
 .param loopoff_repaired = 0
 
 * =============================================================================
@@ -51,7 +52,7 @@ xtop vdd vss rfin tka outp outn iref lp loop_en bank3 bank2 bank1 bank0 outn lee
 * =============================================================================
 
 .model leerx_core_model leerx_core
-+ ga_scale={ga_scale}  gin_scale={gin_scale}
++ ga_scale={ga_scale}  gin_scale={gin_scale}  cg_pole_scale={cg_pole_scale}
 + yin_g_fr={core_yin_g_fr}      yin_c_fr={core_yin_c_fr}      yin_a1_fr={core_yin_a1_fr}
 + yin_a2_fr={core_yin_a2_fr}    yin_t1_fr={core_yin_t1_fr}    yin_t2_fr={core_yin_t2_fr}
 + yin_g_lp={core_yin_g_lp}      yin_c_lp={core_yin_c_lp}      yin_a1_lp={core_yin_a1_lp}
