@@ -194,13 +194,15 @@ frontier: netlists core layout
 # Loop budget and the factors of g a
 # -----------------------------------------------------------------------------
 
-# Both benches run outside CI with the core extracted. Every ratio is taken
+# The benches run outside CI with the core extracted. Every ratio is taken
 # to tt, so the first run must hold it. A later run merges its corners into
-# both tables, as make loop-budget BUDGET_CORNERS=sf,fs does.
+# both tables, as make loop-budget BUDGET_CORNERS=sf,fs does. The loop bench
+# runs beside them because the gather holds the budget's least margin against
+# its pm_full_deg. It goes first, being the longest.
 BUDGET_CORNERS ?= tt,ss_hot,ff_cold
 BUDGET_JOBS    ?= 2
 BUDGET_RUNS    ?= $(BUILD)/loop-budget
-BUDGET_SIM     := signoff sim scripts/budget.toml budget budget_tia --corner $(BUDGET_CORNERS) --samples 0
+BUDGET_SIM     := signoff sim scripts/budget.toml loop budget budget_tia --corner $(BUDGET_CORNERS) --samples 0
 
 loop-budget: netlists core layout
 	@mkdir -p $(dir $(BUDGET_RUNS))

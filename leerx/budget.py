@@ -19,6 +19,10 @@ FACTORS = ("g", "zt", "gm", "a", "ga")
 LOOP_FACTORS = ("g", "a", "ga")
 SPOTS = (("at_915mhz", 915e6), ("at_1015mhz", 1015e6))
 
+# The budget repeats the loop bench's sources on its grid, so the two least
+# margins agree to well under a degree.
+MARGIN_AGREEMENT_DEG = 2.0
+
 # The CG TIA's second-order fit spans the loop's crossings and the band.
 # Above about 3 GHz further poles add lag that a two-pole section cannot hold.
 FIT_LOW = 10e6
@@ -103,20 +107,79 @@ def budget_points(frequency, loop):
     return points + list(SPOTS)
 
 
+def _segment_row(point, source, frequency, parts, hz, margin):
+    loop = at_frequency(frequency, parts["loop"], hz)
+    row = {"point": point, "source": source, "frequency_mhz": hz / 1e6, "t_mag": abs(loop), "t_deg": _degrees(loop),
+           "margin_deg": margin}
+    for name in SEGMENTS:
+        value = at_frequency(frequency, parts[name], hz)
+        row[f"{name}_mag"] = abs(value)
+        row[f"{name}_deg"] = _degrees(value)
+    return row
+
+
 def budget_rows(folder, label):
     """One row for each point of one range: the loop gain, its margin at a crossing, and each segment."""
     frequency, parts = loop_segments(_ac(folder, f"budget_{label}_v.raw"), _ac(folder, f"budget_{label}_i.raw"))
     rows = []
     for point, hz in budget_points(frequency, parts["loop"]):
         loop = at_frequency(frequency, parts["loop"], hz)
-        row = {"point": point, "frequency_mhz": hz / 1e6, "t_mag": abs(loop), "t_deg": _degrees(loop),
-               "margin_deg": 180 - abs(_degrees(loop)) if point.startswith("crossing") else None}
-        for name in SEGMENTS:
-            value = at_frequency(frequency, parts[name], hz)
-            row[f"{name}_mag"] = abs(value)
-            row[f"{name}_deg"] = _degrees(value)
-        rows.append(row)
+        margin = 180 - abs(_degrees(loop)) if point.startswith("crossing") else None
+        rows.append(_segment_row(point, 0, frequency, parts, hz, margin))
     return rows
+
+
+def source_segments(folder, label="full"):
+    """Frequency and segments of every source, the matched one as source 0.
+
+    The deck lists in budget_LABEL_phases.raw the frequencies at which it set
+    the reflection phases, one for each unity crossing of the matched source
+    or its peak where it has none. Sources 1 + 8 c to 8 + 8 c belong to
+    frequency c, as in the loop bench.
+    """
+    folder = Path(folder)
+    phases = read_raw(folder / f"budget_{label}_phases.raw")[-1]
+    frequencies = np.sort(np.atleast_1d(phases["phase_list"].real))
+    sources = {0: loop_segments(_ac(folder, f"budget_{label}_v.raw"), _ac(folder, f"budget_{label}_i.raw"))}
+    matched = phase_margins(sources[0][0], sources[0][1]["loop"])
+    if matched:
+        agree = len(matched) == len(frequencies) and all(
+            abs(at / hz - 1) < 1e-3 for (at, _), hz in zip(matched, frequencies))
+    else:
+        agree = len(frequencies) == 1
+    if not agree:
+        raise RawError(f"budget_{label}: the deck set {len(frequencies)} phase frequencies "
+                       f"for {len(matched)} crossings of the matched source")
+
+    for source in range(1, 1 + 8 * len(frequencies)):
+        sources[source] = loop_segments(_ac(folder, f"budget_{label}_{source}_v.raw"),
+                                        _ac(folder, f"budget_{label}_{source}_i.raw"))
+    return sources
+
+
+def least_margin(sources):
+    """(source, frequency, margin) at the least margin over every unity crossing of every source.
+
+    sources maps each source's number to its frequency and its parts, of
+    which only the loop gain is read. Of equal margins the lower source wins.
+    """
+    least = None
+    for source in sorted(sources):
+        frequency, parts = sources[source]
+        for hz, margin in phase_margins(frequency, parts["loop"]):
+            if least is None or margin < least[2]:
+                least = (source, hz, margin)
+    if least is None:
+        raise RawError("no source crosses unity, so no crossing sets a least margin")
+    return least
+
+
+def least_margin_rows(folder, label="full"):
+    """Segments of the source and crossing of least margin, then of the matched source at that frequency."""
+    sources = source_segments(folder, label)
+    source, hz, margin = least_margin(sources)
+    return [_segment_row("least_margin", source, *sources[source], hz, margin),
+            _segment_row("least_margin_matched", 0, *sources[0], hz, None)]
 
 
 def closed_loop_factors(folder, label, hz=915e6):
@@ -192,10 +255,13 @@ def ga_factors(folder):
 def post_budget(folder):
     out = {}
     for label in RANGES:
-        for row in budget_rows(folder, label):
+        rows = budget_rows(folder, label) + (least_margin_rows(folder, label) if label == "full" else [])
+        for row in rows:
             point = row["point"]
             if not point.startswith("at_"):
                 out[f"{point}_{label}_mhz"] = row["frequency_mhz"]
+            if point == "least_margin":
+                out[f"{point}_{label}_source"] = row["source"]
             out[f"t_{point}_{label}_mag"] = row["t_mag"]
             out[f"t_{point}_{label}_deg"] = row["t_deg"]
             if row["margin_deg"] is not None:
@@ -228,8 +294,9 @@ def post_tia(folder):
 # Gathered tables
 # =============================================================================
 
-LOOP_COLUMNS = (["corner", "vdd", "temp_c", "range", "bank_code", "point", "frequency_mhz", "t_mag", "t_deg",
-                 "margin_deg"] + [f"{name}_{part}" for name in SEGMENTS for part in ("mag", "deg")] + ["run"])
+LOOP_COLUMNS = (["corner", "vdd", "temp_c", "range", "bank_code", "point", "source", "frequency_mhz", "t_mag",
+                 "t_deg", "margin_deg", "loop_bench_margin_deg"]
+                + [f"{name}_{part}" for name in SEGMENTS for part in ("mag", "deg")] + ["run"])
 
 FACTOR_COLUMNS = (["corner", "vdd", "temp_c", "tia_z0_ohm", "tia_f0_mhz", "tia_q", "tia_fit_error_pct"]
                   + [f"{name}_{spot}_{part}" for spot, _ in SPOTS for name in FACTORS
@@ -238,11 +305,16 @@ FACTOR_COLUMNS = (["corner", "vdd", "temp_c", "tia_z0_ohm", "tia_f0_mhz", "tia_q
                   + ["run"])
 
 LOOP_NOTES = [
-    "Loop gain of leerx by segments, the matched 50 ohm source only, both injections of Tian's probe at bufin",
-    "(benches/budget.sp). forward = -v(outn)/v(rfin), buffer = v(bout)/v(bufin), branch = v(tka)/v(bout) and",
-    "node = v(rfin)/v(tka), all with the voltage injected. Their product is the voltage ratio -v(outn)/v(bufin),",
-    "and break = T/voltage closes it to Tian's loop gain T. margin_deg = 180 - |t_deg| at each unity crossing",
-    "of the matched source. The loop bench's margin is the least of it and of eight mismatched sources.",
+    "Loop gain of leerx by segments, both injections of Tian's probe at bufin (benches/budget.sp).",
+    "forward = -v(outn)/v(rfin), buffer = v(bout)/v(bufin), branch = v(tka)/v(bout) and node = v(rfin)/v(tka),",
+    "all with the voltage injected. Their product is the voltage ratio -v(outn)/v(bufin), and break = T/voltage",
+    "closes it to Tian's loop gain T. margin_deg = 180 - |t_deg| at a unity crossing.",
+    "Source 0 is the matched 50 ohm port, whose rows give each unity crossing and the spots at 915 and 1015 MHz.",
+    "In the full range the deck also runs the loop bench's mismatched sources, numbered as there: 150 ohm at the",
+    "end of an ideal 50 ohm line, eight line delays for each crossing of source 0 (or its peak where it has none).",
+    "least_margin is the crossing of least margin over every source and crossing, and least_margin_matched is",
+    "source 0 at the same frequency. loop_bench_margin_deg is pm_full_deg of the loop bench in the same run,",
+    "which the gather requires to lie within 2 deg of the least margin.",
     "Near 915 MHz the tank leaves little on rfin, so forward there also holds the probe's own drop on outn",
     "and break grows large. The factors table gives the CG path's own gain.",
 ]
@@ -260,9 +332,9 @@ NETLIST_NOTE = ("leerx_core from its Magic extraction, checked in each run's cel
                 "leerx_replica, leerx_bias and leerx_bank from their schematics with wire-load estimates.")
 
 
-def _printed(folder, name):
-    """A value the deck printed as 'name = number' in its run.log."""
-    log = Path(folder) / "run.log"
+def _printed(folder, name, log="run.log"):
+    """A value printed as 'name = number' in a run's log, by its deck or by its post step."""
+    log = Path(folder) / log
     if not log.is_file():
         raise RawError(f"{log}: no such log")
     found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log.read_text(errors="replace"), re.MULTILINE)
@@ -324,21 +396,36 @@ def _corner_order(rows):
     return sorted(rows, key=lambda row: (order.get(row["corner"], len(order)), row["corner"]))
 
 
+def least_against_bench(corner, budget, loop):
+    """The least-margin rows of the full range, the first holding the loop bench's pm_full_deg beside its own."""
+    rows = least_margin_rows(budget, "full")
+    least, bench = rows[0], _printed(loop, "pm_full_deg", log="post.log")
+    print(f"{corner}: least margin {least['margin_deg']:.1f} deg at {least['frequency_mhz']:.1f} MHz, "
+          f"source {least['source']}; loop bench pm_full_deg {bench:.1f} deg")
+    if abs(least["margin_deg"] - bench) > MARGIN_AGREEMENT_DEG:
+        raise ValueError(f"{corner}: the budget's least margin, {least['margin_deg']:.2f} deg, and the loop bench's "
+                         f"pm_full_deg, {bench:.2f} deg, differ by more than {MARGIN_AGREEMENT_DEG:g} deg")
+    least["loop_bench_margin_deg"] = bench
+    return rows
+
+
 def gather(runs, corners, made_by, loop_csv, factors_csv):
     """Rows of the given corners from a signoff sim folder, merged into both tables over their old rows."""
     runs = Path(runs) / "spec"
     loop_rows, factor_rows = [], []
     for corner in corners:
-        budget, tia = runs / "budget" / corner, runs / "budget_tia" / corner
-        for folder in (budget, tia):
+        budget, tia, loop = (runs / bench / corner for bench in ("budget", "budget_tia", "loop"))
+        for folder in (budget, tia, loop):
             _check_extracted(folder)
         vdd, temp = _printed(budget, "corner_vdd"), _printed(budget, "corner_temp")
-        if (vdd, temp) != (_printed(tia, "corner_vdd"), _printed(tia, "corner_temp")):
-            raise RawError(f"{corner}: the two benches ran at different supplies or temperatures")
+        for folder in (tia, loop):
+            if (vdd, temp) != (_printed(folder, "corner_vdd"), _printed(folder, "corner_temp")):
+                raise RawError(f"{corner}: {folder.parent.name} ran at another supply or temperature than budget")
         common = {"corner": corner, "vdd": vdd, "temp_c": temp, "run": made_by}
         for label in RANGES:
             code = _printed(budget, f"bank_code_{label}")
-            for row in budget_rows(budget, label):
+            rows = budget_rows(budget, label) + (least_against_bench(corner, budget, loop) if label == "full" else [])
+            for row in rows:
                 loop_rows.append({**common, "range": label, "bank_code": f"{code:.0f}", **row})
 
         factors = ga_factors(tia)
@@ -377,7 +464,7 @@ def main(argv=None):
     for name in ("loop", "tia"):
         commands.add_parser(name, help=f"figures of the {'budget' if name == 'loop' else 'budget_tia'} bench").add_argument("folder")
     table = commands.add_parser("gather", help="write both tables from a signoff sim folder")
-    table.add_argument("--runs", required=True, help="the folder given to signoff sim --out")
+    table.add_argument("--runs", required=True, help="the folder given to signoff sim --out, with the loop bench")
     table.add_argument("--corners", required=True, help="corners, with commas between them")
     table.add_argument("--made-by", required=True, help="the command that made the runs")
     table.add_argument("--loop-csv", default="results/loop_budget.csv")

@@ -28,6 +28,10 @@ def ideal_loop(frequency, forward_gain):
             "voltage": voltage, "break": loop / voltage, "loop": loop}
 
 
+# forward gain of each mismatched source of the ideal deck, source 1 first
+SOURCE_GAINS = (6.5, 7, 7.5, 8, 8.5, 9, 9.5, 10, 5, 5.5, 12, 4.5, 11, 6, 7, 8)
+
+
 def unity_crossings(forward_gain):
     fine = np.logspace(7, 10, 600001)
     level = np.log(np.abs(ideal_loop(fine, forward_gain)["loop"]))
@@ -79,6 +83,67 @@ def test_closed_loop_factors(loop_folder):
     assert_close(factors["g"], 6 / (1 + s * 300e-12), 1e-6)
     assert_close(factors["a"], 0.8 / (1 + s * 40e-12), 1e-6)
     assert_close(factors["ga"], 4.8 / ((1 + s * 300e-12) * (1 + s * 40e-12)), 1e-6)
+
+
+# =============================================================================
+# Least margin over the sources
+# =============================================================================
+
+
+def test_least_margin_picks_the_source_and_crossing(loop_folder):
+    least, matched = budget.least_margin_rows(loop_folder, "full")
+    gain = max(SOURCE_GAINS)
+    hz = unity_crossings(gain)[-1]
+    expected = ideal_loop(least["frequency_mhz"] * 1e6, gain)
+    assert (least["point"], least["source"], matched["point"], matched["source"]) == \
+        ("least_margin", SOURCE_GAINS.index(gain) + 1, "least_margin_matched", 0)
+    assert least["frequency_mhz"] == pytest.approx(hz / 1e6, rel=1e-4)
+    assert least["margin_deg"] == pytest.approx(180 - abs(math.degrees(np.angle(expected["loop"]))), abs=0.05)
+    assert least["margin_deg"] == pytest.approx(71.96, abs=0.05)
+    assert matched["frequency_mhz"] == least["frequency_mhz"]
+    assert matched["margin_deg"] is None
+    for row, gain in ((least, gain), (matched, 6.0)):
+        expected = ideal_loop(row["frequency_mhz"] * 1e6, gain)
+        for name in budget.SEGMENTS:
+            value = row[f"{name}_mag"] * np.exp(1j * math.radians(row[f"{name}_deg"]))
+            assert_close(value, expected[name], 1e-3)
+
+
+@pytest.mark.parametrize("gains", [(6, 12, 8, 10), (12, 10, 8, 6), (6, 8, 10, 12)])
+def test_least_of_several_sources_in_either_order(gains):
+    frequency = np.logspace(7, 10, 601)
+    sources = {source: (frequency, ideal_loop(frequency, gain)) for source, gain in enumerate(gains)}
+    source, hz, margin = budget.least_margin(sources)
+    assert gains[source] == 12
+    assert hz == pytest.approx(unity_crossings(12.0)[-1], rel=1e-4)
+    assert margin == pytest.approx(71.96, abs=0.05)
+
+
+def test_least_margin_follows_its_files(loop_folder, tmp_path):
+    for raw in loop_folder.glob("budget_full_*.raw"):
+        shutil.copy(raw, tmp_path)
+    for injection in ("v", "i"):
+        least, other = (tmp_path / f"budget_full_{source}_{injection}.raw" for source in (11, 3))
+        least.rename(tmp_path / "swap.raw")
+        other.rename(least)
+        (tmp_path / "swap.raw").rename(other)
+    least, _ = budget.least_margin_rows(tmp_path, "full")
+    assert least["source"] == 3
+    assert least["margin_deg"] == pytest.approx(71.96, abs=0.05)
+
+
+def test_missing_source_fails(loop_folder, tmp_path):
+    for raw in loop_folder.glob("budget_full_*.raw"):
+        shutil.copy(raw, tmp_path)
+    (tmp_path / "budget_full_16_i.raw").unlink()
+    with pytest.raises(measure.RawError):
+        budget.least_margin_rows(tmp_path, "full")
+
+
+def test_no_crossing_anywhere_fails():
+    frequency = np.logspace(7, 10, 601)
+    with pytest.raises(measure.RawError):
+        budget.least_margin({0: (frequency, ideal_loop(frequency, 1.0)), 1: (frequency, ideal_loop(frequency, 2.0))})
 
 
 # =============================================================================
@@ -145,18 +210,20 @@ def test_tia_without_its_path_run_fails(tia_folder, tmp_path):
 # =============================================================================
 
 
-def fake_runs(root, loop_folder, tia_folder, corners, extracted=True):
+def fake_runs(root, loop_folder, tia_folder, corners, extracted=True, bench_margin=72.5):
     marker = budget.EXTRACTED_CORE if extracted else "* leerx_core"
     for corner in corners:
         for bench, source, pattern, printed in (
                 ("budget", loop_folder, "budget_[fl]*.raw", ["bank_code_full = 3", "bank_code_lowpower = 4"]),
-                ("budget_tia", tia_folder, "budget_tia_*.raw", [])):
+                ("budget_tia", tia_folder, "budget_tia_*.raw", []),
+                ("loop", loop_folder, "", [])):
             folder = root / "spec" / bench / corner
             folder.mkdir(parents=True)
-            for raw in source.glob(pattern):
+            for raw in source.glob(pattern) if pattern else []:
                 shutil.copy(raw, folder)
             (folder / "cells.spice").write_text(f"{marker}\n.subckt leerx_core\n.ends\n* leerx_bank\n")
             (folder / "run.log").write_text("\n".join(printed + ["corner_vdd = 1.8", "corner_temp = 27", ""]))
+        (root / "spec" / "loop" / corner / "post.log").write_text(f"pm_full_deg = {bench_margin}\n")
 
 
 def read_rows(path):
@@ -176,8 +243,28 @@ def test_gather_merges_corners_over_tt(loop_folder, tia_folder, tmp_path):
     assert [row["run"] for row in factors] == ["first command", "second command"]
     assert float(factors[1]["gm_at_915mhz_ratio"]) == pytest.approx(1.0)
     assert float(factors[0]["gm_at_915mhz_ms"]) == pytest.approx(10.0, rel=1e-5)
-    assert len(loop) == 2 * (4 + 3)
+    assert len(loop) == 2 * (4 + 2 + 3)
     assert {row["bank_code"] for row in loop if row["range"] == "lowpower"} == {"4"}
+    least = [row for row in loop if row["point"] == "least_margin"]
+    assert [(row["corner"], row["source"], row["range"]) for row in least] == [("tt", "11", "full"), ("sf", "11", "full")]
+    assert float(least[0]["margin_deg"]) == pytest.approx(71.96, abs=0.05)
+    assert float(least[0]["loop_bench_margin_deg"]) == 72.5
+    assert {row["source"] for row in loop if row["point"] != "least_margin"} == {"0"}
+
+
+def test_gather_fails_where_the_loop_bench_disagrees(loop_folder, tia_folder, tmp_path, capsys):
+    fake_runs(tmp_path, loop_folder, tia_folder, ["tt"], bench_margin=69.5)
+    with pytest.raises(ValueError, match="differ by more than 2 deg"):
+        budget.gather(tmp_path, ["tt"], "command", tmp_path / "loop.csv", tmp_path / "factors.csv")
+    assert "least margin 72.0 deg" in capsys.readouterr().out
+    assert not (tmp_path / "loop.csv").exists()
+
+
+def test_gather_without_the_loop_bench_fails(loop_folder, tia_folder, tmp_path):
+    fake_runs(tmp_path, loop_folder, tia_folder, ["tt"])
+    (tmp_path / "spec" / "loop" / "tt" / "post.log").unlink()
+    with pytest.raises(measure.RawError):
+        budget.gather(tmp_path, ["tt"], "command", tmp_path / "loop.csv", tmp_path / "factors.csv")
 
 
 def test_gather_without_tt_fails(loop_folder, tia_folder, tmp_path):

@@ -173,7 +173,10 @@ its table from the last whole sign-off runs in `build/signoff/`.
 `make loop-budget` splits the loop gain into its segments at every unity
 crossing and at 915 and 1015 MHz, fits the CG TIA's poles and takes g a
 apart into its factors, with the core extracted, at tt, ss_hot and ff_cold
-(`results/loop_budget.csv`, `results/ga_factors.csv`).
+(`results/loop_budget.csv`, `results/ga_factors.csv`). It also runs the loop
+bench's mismatched sources and splits the loop gain at the source and
+crossing of least margin, beside the matched source at that frequency, and
+fails where that margin and the loop bench's differ by more than 2 deg.
 `make loop-budget BUDGET_CORNERS=sf,fs` adds the skewed corners to both tables.
 
 The project needs these tools on PATH: ngspice 45, OpenVAF, xschem, Magic,
