@@ -21,20 +21,20 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=l2 lab=gn}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=out}
 T {deep n-well in layout, body on source. lvt keeps vgn 0.2 V below vdd at ss_cold} 120 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MP W=800 L=0.35 nf=160 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MP W=400 L=0.35 nf=160 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=gp}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=out}
-T {own n-well, body on source. wide for gm, Ro near 30 ohm} 320 45 0 0 0.15 0.15 {}
+T {own n-well, body on source. 2.5 um fingers, kept narrow to load outn lightly} 320 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CN W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l9 lab=in}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l10 lab=gn}
 T {6 pF, gate divider above 0.97} 520 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 0 0 0 {name=CP W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 0 0 0 {name=CP W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 760 -30 0 0 {name=l11 lab=in}
 C {devices/lab_pin.sym} 760 30 0 0 {name=l12 lab=gp}
-T {10 pF, gate divider above 0.97} 720 45 0 0 0.15 0.15 {}
+T {5 pF, scaled with MP so the gate divider holds} 720 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 0 0 0 {name=RN L=40 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l13 lab=vgn}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l14 lab=gn}

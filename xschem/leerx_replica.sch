@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 140 0 0 0 {name=l2 lab=vgn}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=mid}
 T {1/32 of buffer MN, follower} 120 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MRP W=25 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MRP W=12.5 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=vgp}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vgp}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 lab=mid}
