@@ -93,7 +93,7 @@ set bias_cap_w    20      ;# bias decoupling MIM caps
 set bias_cap_l    20
 
 # CG trim
-set back_rfb_l    0.6
+set back_rfb_l    0.85
 
 # =============================================================================
 # Slice row, common gate and input coupling

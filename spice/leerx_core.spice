@@ -72,11 +72,11 @@ Xtiacs1 vdd vss tincs outp fbcs lp ibcg leerx_tia
 
 Xcg vdd vss rfin tincg ibcg leerx_cg
 
-* one TIA cell with lp tied low (R1 || R2), plus a series resistor of 235 ohm
+* one TIA cell with lp tied low (R1 || R2), plus a series trim resistor
 * The CG drives the TIA without a mirror, and the series resistor trims the
-* CG gain to g a of about 3.9 at tt. The slow corners run about 16 % higher,
-* and above g a of about 5 the loop margin falls below 45 deg.
+* CG gain to g a of about 4.0 at tt. The slow corners run about 14 % higher,
+* which leaves 48 deg of loop margin at ss_hot with the core extracted.
 Xtiacg vdd vss tincg outn fbcgr vss ibcg leerx_tia
-XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.6 mult=1 m=1
+XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.85 mult=1 m=1
 
 .ends leerx_core
