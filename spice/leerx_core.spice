@@ -77,6 +77,6 @@ Xcg vdd vss rfin tincg ibcg leerx_cg
 * CG gain to g a of about 4.0 at tt. The slow corners run about 14 % higher,
 * which leaves 48 deg of loop margin at ss_hot with the core extracted.
 Xtiacg vdd vss tincg outn fbcgr vss ibcg leerx_tia
-XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.85 mult=1 m=1
+XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.85 mult=1 m=1  $ 240 ohm at tt
 
 .ends leerx_core

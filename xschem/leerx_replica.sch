@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 780 -30 0 0 {name=l13 lab=vgp}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l14 lab=ibrep}
 C {devices/lab_pin.sym} 780 30 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l16 lab=vss}
-T {49 uA, wide for 0.15 V margin at ss_cold} 720 45 0 0 0.15 0.15 {}
+T {49 uA, wide for 0.12 V margin at ss_cold} 720 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MOD W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l17 lab=ibota}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l18 lab=ibota}
