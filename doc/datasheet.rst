@@ -139,11 +139,11 @@ the bank code is a static setting.
      - Operation
    * - full range
      - lp low
-     - eight slices, CS TIA at its full-range feedback, 23.8 mW at tt
+     - eight slices, CS TIA at its full-range feedback, 23.6 mW at tt
    * - low power
      - lp high
      - slices 4 to 7 off, CS TIA feedback switched with them so that the CS
-       and CG paths stay balanced, 18.5 mW at tt
+       and CG paths stay balanced, 18.4 mW at tt
    * - loop on
      - loop_en high
      - the normal mode, matched in band and reflecting out of band
@@ -200,7 +200,7 @@ drawn.
      - schematic, bank and coil only
    * - blocker sweep
      - ``make blocker-sweep``
-     - core extracted
+     - core extracted, design before attempt 7 (design notes, section 2.2)
    * - model sweep
      - ``make model-sweep``
      - model fitted at tt, ss_hot and ff_cold
@@ -209,7 +209,7 @@ drawn.
      - model fitted at tt, ss_hot and ff_cold
    * - corner crossings
      - ``make crossings``
-     - core extracted
+     - core extracted, design before attempt 7
 
 ``make datasheet-curves`` makes the three curve runs in ``build/datasheet``
 in about one minute on one core, and ``make datasheet`` draws the curves and
@@ -270,14 +270,16 @@ nothing. A row whose bench has not run yet reads "not run".
 The rejection rows are out of reach of the present loop. They are measured
 against the loop-off state, in which the coil and bank stay on rfin and
 leave it near the incident voltage at 1015 MHz (section 5.3). The frontier
-mapped on the fitted model finds at best 5.19 dB with 45 deg of loop margin
-at tt, ss_hot and ff_cold (section 8). The design notes, section 2.2, record
-each attempt. The row ``tia_pm_core`` is within
+mapped on the fitted model finds at best 4.53 dB with 45 deg of loop margin
+at tt, ss_hot and ff_cold with g a as built, and 5.46 dB if g a were held at
+its tt value over the corners (section 8). The design notes, section 2.2,
+record each attempt. The row ``tia_pm_core`` is within
 its limit with the core extracted, but it stays pending while the buffer,
 replica and bias that load the core have no layout.
 
 The corner crossings ran each block's shortest bench, with the core
-extracted, at ss and ff beyond the locked corners. Every binding row held
+extracted, at ss and ff beyond the locked corners, on the design before the
+seventh attempt on rejection. Every binding row held
 there. The low-power supply power reached 23.4 mW (ss, 1.71 V, 85 C, low
 passives) and 23.5 mW (ff, 1.71 V, 85 C, low passives), above the 20 mW that
 the specification sets at the typical corner.
@@ -291,8 +293,8 @@ the specification sets at the typical corner.
 The ac curve run sweeps 600 MHz to 1.3 GHz at tt in both ranges with the core
 extracted, with the loop on and off at the bank code chosen with the loop on.
 With the loop on, \|S11\| is -18.8 dB at 915 MHz and at most -14.0 dB from
-902 to 928 MHz in the full range (-18.7 and -13.9 dB in low power). The gain
-to the differential output is 19.4 dB at 915 MHz in the full range and 19.5
+902 to 928 MHz in the full range (-18.6 and -13.9 dB in low power). The gain
+to the differential output is 19.6 dB at 915 MHz in the full range and 19.7
 dB in low power, and it peaks near 897 MHz. With the loop on, the two ranges
 lie within 0.3 dB of each other on both curves.
 
@@ -310,9 +312,9 @@ lie within 0.3 dB of each other on both curves.
 
 The noise curve run takes .noise at the differential output from 850 to 980
 MHz at tt with the core extracted, and with the port held at 290 K. With the
-loop on, the full-range NF is 4.98, 4.76 and 4.67 dB at 902, 915 and 928 MHz,
-and the low-power NF 6.46, 6.32 and 6.35 dB. With the loop off it is 5.52 and
-7.29 dB at 915 MHz.
+loop on, the full-range NF is 4.99, 4.76 and 4.67 dB at 902, 915 and 928 MHz,
+and the low-power NF 6.45, 6.30 and 6.32 dB. With the loop off it is 5.51 and
+7.20 dB at 915 MHz.
 
 .. figure:: datasheet_nf.png
 
@@ -324,11 +326,11 @@ and the low-power NF 6.46, 6.32 and 6.35 dB. With the loop off it is 5.52 and
 
 The input voltage \|v(rfin)\| over the incident voltage shows the
 reflection (ac curve run, core extracted). With the loop off it reads
--0.11 dB at 1015 MHz, close to the incident voltage. With the loop on it
-reads -4.81 dB there, a rejection of 4.70 dB in the full range and 4.71 dB
-in low power, which agrees with the reject bench of the whole sign-off run
-at tt. The full-range rejection is 2.2 dB at 815 MHz and 5.2 dB at
-1115 MHz, 100 MHz either side of the channel.
++0.08 dB at 1015 MHz, close to the incident voltage. With the loop on it
+reads -4.83 dB there, a rejection of 4.91 dB in both ranges, which agrees
+with the reject bench of the whole sign-off run at tt. The full-range
+rejection is 1.8 dB at 815 MHz and 5.5 dB at 1115 MHz, 100 MHz either side
+of the channel.
 
 .. figure:: datasheet_input.png
 
@@ -355,13 +357,15 @@ match.
 
 The blocker sweep runs the blocker bench, a -40 dBm tone at 915 MHz with a
 blocker at 1015 MHz, for blocker levels from -18 to -8 dBm at tt and ss_hot
-in the full range, with the core extracted. At -12 dBm the tone loses
-0.10 dB at tt and 0.27 dB at ss_hot, and at -8 dBm 0.32 and 0.74 dB.
+in the full range, with the core extracted. It ran on the design before the
+seventh attempt on rejection, whose blocker row read 0.27 dB at ss_hot
+against 0.22 dB now. At -12 dBm the tone lost 0.10 dB at tt and 0.27 dB at
+ss_hot, and at -8 dBm 0.32 and 0.74 dB.
 
 .. figure:: datasheet_blocker.png
 
    Gain loss of the 915 MHz tone against blocker level, full range (blocker
-   sweep, core extracted).
+   sweep, core extracted, design before attempt 7).
 
 6 Loop off
 ==========
@@ -379,17 +383,17 @@ sign-off run, with the core extracted.
      - Full range
      - Low power
    * - gain (dB)
-     - 15.6 to 17.7
-     - 16.1 to 17.8
+     - 15.7 to 17.8
+     - 16.3 to 17.9
    * - worst S11, 902 to 928 MHz (dB)
-     - -9.4 to -10.6
-     - -9.4 to -10.6
+     - -9.1 to -10.2
+     - -9.1 to -10.3
    * - NF at 915 MHz (dB)
      - 4.9 to 6.3
-     - 6.5 to 8.2
+     - 6.4 to 8.2
 
-At tt the curve runs give a loop-off gain of 16.6 dB (full range) and
-17.0 dB (low power) at 915 MHz and an NF of 5.52 and 7.29 dB. Two repairs
+At tt the curve runs give a loop-off gain of 16.7 dB (full range) and
+17.1 dB (low power) at 915 MHz and an NF of 5.51 and 7.20 dB. Two repairs
 that keep the CG path working with the loop off were built and measured.
 Neither kept the loop margin within the 3 deg allowed at ss_hot, so neither
 was kept (design notes, section 2.3).
@@ -425,18 +429,18 @@ Section III-D), and it maps the rejection that the loop can reach against
 its least loop margin.
 
 The model agrees with the transistors on the full-range rejection within
-0.054 dB at the four corners (model bench, whole sign-off run), and its least
-loop margin agrees with the loop bench within 0.9 deg at tt, ss_hot and
+0.052 dB at the four corners (model bench, whole sign-off run), and its least
+loop margin agrees with the loop bench within 1.4 deg at tt, ss_hot and
 ff_cold (frontier run). Its out-of-band IIP3 for tones at 1015 and 1115 MHz
-is 7.99 dBm at tt and 3.71 dBm at ss_cold, the worst corner. B1dB 100 MHz
-above the channel is -4.16 dBm at tt and -7.35 dBm at ss_hot, and the loop
-raises it by 5.2 to 6.5 dB over the loop-off state.
+is 6.63 dBm at tt and 2.37 dBm at ss_cold, the worst corner. B1dB 100 MHz
+above the channel is -4.39 dBm at tt and -7.62 dBm at ss_hot, and the loop
+raises it by 5.0 to 6.4 dB over the loop-off state.
 
 Against blocker offset, B1dB follows the closed form of eq. (14) within
-0.5 dB. The IIP3 of the model lies up to 4.0 dB below eq. (13) above the
+0.5 dB. The IIP3 of the model lies up to 4.6 dB below eq. (13) above the
 channel, because the closed form takes the loop as open in band and the
 buffer's control voltage as the branch current times Ro. Below the channel
-the model lies up to 2.3 dB above it. The design notes, section 4, give the
+the model lies up to 3.1 dB above it. The design notes, section 4, give the
 parts of the gap.
 
 .. figure:: model_sweep.png
@@ -446,7 +450,8 @@ parts of the gap.
 
 .. figure:: rejection_frontier.png
 
-   Rejection at 1015 MHz against the least loop margin over 4,320 settings
-   of g a, Rser, Ro and the core's in-band share, with the frontier of each
-   corner (frontier run, model). No setting reaches 7 dB with 45 deg at every
-   corner.
+   Worst-corner rejection at 1015 MHz against the least loop margin, over
+   the grid of g a, Rser, Ro and the core's in-band share with g a as built
+   and held (left), and with the CG path's poles moved up at equal g a
+   (right) (frontier run, model). No setting with g a as built reaches 7 dB
+   with 45 deg at every corner.

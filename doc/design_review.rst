@@ -279,9 +279,11 @@ entry says otherwise.
        built and repaired. No point reaches 7 dB with 45 deg at every
        corner. The best is 5.19 dB (ff_cold) with 46.8 deg, with g a held
        at 4.5, so the rows are out of reach of this loop (design notes,
-       section 2.2). Both stay pending with their figures.
+       section 2.2). Both stay pending with their figures. After the
+       seventh attempt the refitted frontier gives 4.53 dB with 45 deg and
+       g a as built, the figure that counts (R22).
      - model bench at every corner; ``make frontier``
-       (``results/rejection_frontier.csv``, 4,320 points)
+       (``results/rejection_frontier.csv``)
    * - R17
      - The loop-off repair and the extraction share the margin at ss_hot.
        Each was given at most 3 deg.
@@ -290,7 +292,9 @@ entry says otherwise.
        from 56.6 deg on the schematic to 44.9 deg, with g a up 6 % and
        7 deg more lag at tt. The CG trim resistor was cut from 0.8 to
        0.6 um, which gives 51.1 deg. The loop-off repair then cost 4.4 deg
-       and was not kept.
+       and was not kept. That schematic held one of the CG pfet's 48 source
+       resistors (design notes, section 1.3). With all 48, the extraction
+       costs 11.3 deg at ss_hot, most of it in the wiring on tincg.
      - loop bench at every corner on the extracted core
    * - R18
      - A drawn core would merge the TIA break nets, its configuration could
@@ -338,3 +342,79 @@ entry says otherwise.
        periods of both tones. Where Newton fails, ngspice goes straight to
        source stepping, which took the ff_cold runs from minutes to seconds.
      - run times in the design notes, section 1.6; CI time in the README
+
+4 Review of the plan for attempt 7, every block drawn and the N-path mode
+=========================================================================
+
+The plan for the seventh attempt on rejection, for drawing the remaining
+blocks and for the N-path notch was reviewed in the same way. The table
+below carries each finding. R24 to R26 belong to work that is not built yet,
+so their runs have not been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The frontier's 5.19 dB held g a at one value over the corners, while
+       the circuit spreads it by a ratio of 1.37 (3.32 at ff_cold to 4.53
+       at ss_hot). With g a as built the best point was 4.32 dB.
+     - serious
+     - The spread was split into its factors. The CG TIA's transimpedance
+       moves from 0.80 to 1.22 of its tt value with the res_high_po corner
+       (0.84 and 1.15 from the passive corner alone at tt), the CG's
+       effective transconductance offsets a little of it (0.94 to 1.05),
+       and the buffer gain moves under 0.5 %. At sf and fs g a moves by
+       -2.3 and +2.0 %. Every resistor of the loop and of the constant-gm
+       bias is res_high_po, so no lever within the plan holds g a within
+       10 %. A feedback capacitor that flattens the transimpedance to
+       5 % costs 40 to 50 deg of forward lag. As built after attempt 7,
+       g a runs from 3.42 (ff_cold) to 4.58 (ss_hot), 0.85 to 1.14 of tt.
+       The frontier now reports g a as built and held apart, and only the
+       as-built figure counts.
+     - ``make loop-budget`` (``results/ga_factors.csv``, tt, ss_hot,
+       ff_cold, sf, fs); ``make frontier``
+   * - R23
+     - A plain pfet_01v8 follower at 0.15 um needs about 0.2 V more gate
+       drive than the lvt device, and the replica's sink already had only
+       0.15 V at ss_cold.
+     - serious
+     - That lever was dropped. outn's load was cut with the lvt pfet
+       follower at half its width (400 um) and its coupling capacitor at
+       5 pF, the replica diode scaled with it. At ss_cold vgp sits at
+       0.222 V and the sink keeps 0.117 V, and the replica margin is 82.6
+       to 85.5 deg over the corners.
+     - replica bench at every corner, printing vgp and the sink margin at
+       ss_cold
+   * - R24
+     - In N-path mode the out-of-band floor is Ro + Rser + 2 Ron, and 1 mW
+       of clock power leaves 2 Ron near 50 to 60 ohm, no better than the LC
+       notch.
+     - serious
+     - N-path mode in the full range only, its switches sized from the
+       rejection target.
+     - N-path reject bench with the switch width swept at ff_cold, and
+       N-path power at tt; not yet run, since the mode is not built
+   * - R25
+     - A notch clock at the channel leaks into rfin as an in-channel tone
+       for a low-IF receiver.
+     - serious
+     - The mode serves a zero-IF receiver whose LO also clocks the notch,
+       so the leak mixes to DC.
+     - N-path function bench with no RF input and with a tone a few MHz
+       off the notch, over mismatch samples; not yet run
+   * - R26
+     - An extraction writes a device per finger, so drawing the bank's
+       switches and the buffer in narrow fingers would about double the
+       whole circuit's devices and bring the ff_cold function run near
+       30 minutes.
+     - serious
+     - Static switches as few wide fingers, and each configuration's time
+       recorded.
+     - device count of each extraction and CI time per configuration in
+       the README; not yet run, since those blocks are not drawn

@@ -126,6 +126,51 @@ which the schematic estimates from formulas. That split was not measured.
 The CG trim resistor was cut from 0.8 to 0.6 um, which gives 51.1 deg at
 ss_hot with the core extracted and every other met row still met.
 
+**CG pfet starved in the schematic.** The CG pfet's source feed R1 was one
+instance of the kit's fixed-width resistor res_high_po_0p35 with m = 48,
+and ngspice ignores m on that wrapper, so the schematic held one strip
+where the layout draws 48. The pfet then carried about the replica's
+current, a 48th of its share, and the tia bench at tt read a CG path gain of
+2.58 on the schematic against 4.12 extracted. LVS matched, because netgen
+merges parallel devices. R1 is now a vector instance of 48 resistors. With
+it the schematic reads 3.94 (tia bench at tt) and a loop margin of 62.4 deg
+at ss_hot (``signoff sim`` of the loop bench with ``--schematic``), so the
+56.6 deg quoted above came from the starved pfet, and the extraction costs
+11.3 deg at ss_hot.
+
+**Where the extraction's margin goes.** The loop bench of the whole run at
+ss_hot (51.1 deg) was rerun in ngspice on copies of its extracted netlist
+with groups of the 624 wiring capacitors removed. This is a study on copies,
+not a netlist of the product. The least margin became the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring capacitors removed
+     - Margin at ss_hot (deg)
+   * - none
+     - 51.1
+   * - all
+     - 64.2
+   * - every one on tincg, fbcg, fbcgr and the CG TIA's pfet gate (43)
+     - 66.7
+   * - tincg to the CG pfet source, rfin and tincs (35 fF)
+     - 56.0
+   * - tincg to the supplies, ibcg and the CG bias, and the fbcg side (43 fF)
+     - 55.3
+   * - the CG TIA's pfet gate (9)
+     - 52.2
+   * - rfin (10)
+     - 52.1
+   * - outn and the CG TIA's switch node (20)
+     - 48.4
+
+Most of the cost is the wiring on tincg, the CG TIA's input, which runs
+from the CG at the rfin edge through the channel to the TIAs on the far side,
+on a bus at 0.8 um pitch beside tincs and outn. outn's own wiring, mostly
+30 fF to the switch node of R2, adds margin. A shorter tincg route with
+room on both sides is the first change for the next drawing of the core.
+
 1.4 Board
 ---------
 
@@ -373,6 +418,175 @@ figure of the built circuit stays 3.81 dB (ff_cold), and the best of the map
 at 45 deg is 5.19 dB. Both rows stay in ``signoff/pending`` with these
 figures.
 
+7. Forward-path lag and g a's spread. The map of attempt 6 held the forward
+   path's poles as fitted and reached 5.19 dB only with g a held over the
+   corners. This attempt measured where the loop's phase goes and what
+   spreads g a, then worked on both. It ends below 7 dB, as the rest of
+   this section shows.
+
+**Budget before the change.** ``make loop-budget`` splits the loop gain of
+the whole run's loop bench into its segments with the core extracted. The
+least margin is never at a crossing of the matched source, whose margins are
+115 to 180 deg. It sits where a source of reflection 0.5 lifts the loop gain
+to unity again near 1.4 to 1.7 GHz. The phases at that crossing are listed
+below, in degrees, the CG stage with its TIA being the forward segment times
+the break factor of Tian's probe.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Crossing (MHz)
+     - Margin (deg)
+     - CG stage and TIA
+     - Buffer
+     - Branch
+     - rfin node
+   * - tt
+     - 1618
+     - 63.1
+     - -75
+     - -15
+     - -41
+     - +14
+   * - ss_hot
+     - 1448
+     - 51.1
+     - -85
+     - -15
+     - -43
+     - +13
+   * - ff_cold
+     - 1648
+     - 83.9
+     - -56
+     - -15
+     - -38
+     - +13
+
+The CG TIA's closed-loop transimpedance, fitted as one second-order section
+(``results/ga_factors.csv``), has its poles at 2.13 GHz with a Q of 0.90 at
+tt, 1.77 GHz and 0.94 at ss_hot, and 2.60 GHz and 0.86 at ff_cold. So the
+crossing that sets the margin lies just under the TIA's own resonance, and
+the CG stage spends most of the phase there.
+
+The factors of g a at 915 MHz, as ratios to tt, are the CG TIA's
+transimpedance 1.22 and 0.80 (ss_hot, ff_cold), the CG's effective
+transconductance 0.94 and 1.05, and the buffer gain within 0.5 %. The
+passive corner alone moves the transimpedance by 1.15 and 0.84 at tt, and
+sf and fs move g a by only -2.3 and +2.0 %. The spread is therefore the
+res_high_po corner acting on the TIA's feedback and trim resistors. The
+CG's device gm follows 1/R as the constant-gm bias intends (0.86 and 1.13
+of tt), but its effective transconductance at 915 MHz does not, because
+the pfet half is coupled through C1 and the TIA peaks below its
+resonance (the CG path gain at tt rises from 2.4 at 100 MHz to 3.9 at
+915 MHz, schematic).
+
+**Levers.** Each lever was run with ``signoff sim`` of the reject, loop and
+ac benches at tt, ss_hot and ff_cold, on the extraction where only sizes
+changed and on the schematic otherwise. Because every lever trades margin
+for rejection, each was re-trimmed with the CG trim resistor to the same
+margin at ss_hot, and its gain is the worst-corner rejection against the
+trim curve of the unchanged circuit at that margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Netlist
+     - Rejection at equal margin (dB)
+   * - buffer pfet follower at half width (400 um), CP 5 pF, replica scaled
+     - extracted
+     - +0.18
+   * - the same follower at 300 um, CP 3.7 pF
+     - schematic
+     - +0.30, sink margin 0.09 V at ss_cold
+   * - CG TIA nfet at 12 um in place of 24 um, CG TIA alone
+     - schematic
+     - +0.29 to +0.40
+   * - both of the above at 400 um and 12 um
+     - schematic
+     - +0.45 to +0.51
+   * - CG TIA nfet at 16 um, or at L = 0.25 to 0.35 um
+     - schematic
+     - +0.09 to +0.13
+   * - CG TIA nfet at 36 or 48 um, or its pfet at 1.5 times the current
+     - schematic
+     - -0.10 to -0.38
+   * - TIA pfet gate coupling C1 at 10 x 10 or 16 x 16 um
+     - schematic
+     - +0.17 and +0.08
+   * - CG TIA without its always-on R2 switch
+     - schematic, and the extraction with the switch removed
+     - +0.05 to +0.08 (ss_hot margin 52.1 against 51.1 deg extracted)
+   * - capacitor across the whole CG feedback, 30 or 100 fF
+     - schematic
+     - +0.06 and -0.05
+   * - capacitor across the trim, 300 fF, trim re-set
+     - schematic
+     - +0.07, with more lag at 915 MHz
+   * - trim resistor moved to the TIA input
+     - schematic
+     - none, g a falls to 1.3 to 1.7
+   * - input coupling MIMs XCIN and XCIP smaller
+     - schematic
+     - 0.00
+   * - 1 pF less on rfin (``cin_extra``)
+     - schematic
+     - +0.46, mostly from a different bank code at ff_cold
+
+A capacitor across the CG feedback flattens g a over the corners (2.33,
+2.34 and 2.20 at tt, ss_hot and ff_cold with 400 fF, tia bench, schematic)
+but adds 40 to 50 deg of lag at 915 MHz, since the transimpedance then
+falls with frequency. No lever holds g a within 10 % of tt without such
+lag.
+
+**Built.** The buffer's pfet follower is 400 um wide in 2.5 um fingers with
+CP at 5 pF and the replica's pfet diode at 12.5 um, and the CG trim is
+0.85 um long (240 ohm at tt). The narrower follower loads outn less and
+raises the TIA's poles by 2 to 3 %. The whole sign-off run with the core
+extracted reads 4.05 dB (ff_cold) to 5.08 dB full range and 4.05 to 5.09 dB
+low power, with 48.1 deg of loop margin at ss_hot, and every met row stays
+met. g a runs from 3.42 (ff_cold) to 4.58 (ss_hot), 0.85 to 1.14 of its tt
+value. The buffer runs at 1.48 mA at tt, its Ro is 30 ohm at tt and 37 ohm
+at ss_cold, and the replica's sink keeps 0.117 V at ss_cold. The
+out-of-band IIP3 on the model, a stretch row, fell from 3.71 to 2.37 dBm
+at ss_cold with the smaller follower. The nfet of the CG TIA is shared with
+both CS TIAs in one cell, and the core's script does not draw it at 12 um
+without breaking its straps, so that lever stays on the schematic.
+
+**Budget after the change.** The least margin at ss_hot is now 48.1 deg at
+1530 MHz, where the CG stage and its TIA lag 86 deg, the buffer 17 deg, the
+branch 43 deg, and the rfin node leads 14 deg. The TIA's poles lie at 2.18,
+1.82 and 2.65 GHz (tt, ss_hot, ff_cold) with a Q of 0.88, 0.91 and 0.85.
+
+**Frontier after the change.** ``make frontier`` refitted the model at tt,
+ss_hot and ff_cold from the changed blocks, with the core extracted. Its
+least loop margin agrees with the loop bench within 0.8, 1.4 and 0.3 deg
+(62.7 against 61.9 deg at tt, 49.5 against 48.1 at ss_hot, 83.0 against
+82.6 at ff_cold), and its rejection with the reject bench within 0.06 dB.
+Over the 360 settings of g a, Rser, Ro and the core's in-band share, the best
+worst-corner rejection with g a as built is 4.53 dB with 45 deg of margin
+(g a 1.2 times, Rser a quarter, Ro and the in-band share 1.5 times) and
+4.36 dB with 48 deg. With g a held at its tt value over the corners, which
+the circuit does not do and which therefore does not count, it is 5.46 and
+5.19 dB. The forward-lag study moves the CG path's fitted poles and zero up
+at equal g a. At the best as-built setting, poles 1.5 and 2 times faster
+give 4.58 and 5.11 dB with 48 deg, and with g a also pulled within 10 % of
+tt at every corner, 5.31 dB. At the built point the same speed-up gives
+4.12 dB, because the margin there is held by the loop's other segments.
+
+The rows stay out of reach. The budget puts the least margin just under the
+CG TIA's own resonance, where the branch and the buffer already lag 60 deg,
+so a faster forward path buys margin only in part, and no lever of the
+circuit doubles the TIA's poles within the power left (a 1.5 times larger
+TIA current lost 0.38 dB at equal margin). g a's spread follows the
+res_high_po corner through the TIA's transimpedance, and holding it within
+10 % adds 0.2 dB on the model. Even a forward path twice as fast with g a
+held within 10 % stops near 5.3 dB, 1.7 dB short. The best figure of the
+built circuit is 4.05 dB (ff_cold), with 48.1 deg of margin. Both rows stay
+in ``signoff/pending`` with these figures.
+
 2.3 Loop-off mode
 -----------------
 
@@ -448,11 +662,12 @@ core extracted, except the buffer figures, whose bench is schematic.
      - ac bench, four corners
    * - buffer Ro
      - at most 30 ohm
-     - 28 ohm at tt, 32 to 34 ohm at ss_hot and ss_cold
+     - 30 ohm at tt, 34 and 37 ohm at ss_hot and ss_cold, with the pfet
+       follower at half width (section 2.2)
      - replica bench, four corners
    * - buffer current
      - 1.3 mA
-     - 1.57 mA at tt
+     - 1.48 mA at tt
      - replica bench, tt
    * - CS TIA current
      - 3.0 mA
@@ -477,30 +692,38 @@ tt, ss_hot and ff_cold, with blockers and tone pairs from 20 to 300 MHz above
 and below the channel, beside the closed forms of the interferer-reflecting
 loop analysis ("Field-Programmable LNAs With Interferer-Reflecting Loop for
 Input Linearity Enhancement", IEEE JSSC 2015, Section III-D) with the same
-fitted values. B1dB agrees with eq. (14) within 0.5 dB at every offset and
-corner. The IIP3 of the model lies below eq. (13) by more than 3 dB at tt
-from 75 to 300 MHz above the channel (3.2 to 4.0 dB) and at ff_cold from 150
-to 300 MHz above (3.1 to 3.6 dB). At ss_hot the largest gap is 2.97 dB.
+fitted values. The figures below are from its run on the design after the
+seventh attempt on rejection. B1dB agrees with eq. (14) within 0.5 dB at
+every offset and corner. The IIP3 of the model lies below eq. (13) by more
+than 3 dB from 50 to 300 MHz above the channel at tt (3.6 to 4.6 dB) and
+ss_hot (3.2 to 3.7 dB), and from 100 to 300 MHz at ff_cold (3.5 to
+4.2 dB).
 
 Two assumptions of the closed form fail there. At 100 MHz above the channel
 at tt they account for the gap as follows.
 
 1. The closed form takes the loop as open at the channel. The built loop
    supplies much of the in-band conductance, which lowers the channel's
-   voltage divider by 1.12 dB (0.87 to 1.35 dB over the corners). With the
-   buffer's cubic terms at zero the model gives 11.83 dBm, against 11.57 dBm
+   voltage divider by 1.14 dB (0.89 to 1.38 dB over the corners). With the
+   buffer's cubic terms at zero the model gives 11.81 dBm, against 11.54 dBm
    from eq. (13) less this divider.
-2. The buffer's distortion costs the model 3.2 dB (11.83 to 8.60 dBm), where
-   the closed form's buffer-limited IIP3 (21.8 dBm) costs 0.5 dB. The closed
+2. The buffer's distortion costs the model 4.5 dB (11.81 to 7.32 dBm), where
+   the closed form's buffer-limited IIP3 (18.9 dBm) costs 0.9 dB. The closed
    form takes the follower's control voltage as the branch current times Ro.
-   In the fitted two-port, bout lags outn above the channel, and the control
-   voltage is 1.78 and 2.14 times v(rfin) at 1015 and 1115 MHz against 0.81
-   and 1.19 in the closed form. Below the channel the ratio reverses (0.50
-   against 1.00 at 815 MHz), so there the model lies above the closed form
-   by 1 to 2.3 dB from 150 to 300 MHz.
+   In the fitted two-port, bout lags outn above the channel, so the control
+   voltage is larger than that. On the fit of the design before the seventh
+   attempt it was 1.78 and 2.14 times v(rfin) at 1015 and 1115 MHz against
+   0.81 and 1.19 in the closed form. Below the channel the ratio reverses,
+   and there the model lies above the closed form by up to 3.1 dB from 100
+   to 300 MHz.
 
-The tank's phase near the channel is not the cause: at 20 and 30 MHz the
-gaps stay at 2.2 dB or less. One two-tone run on the transistors at tt, with
-the tones at 1015 and 1115 MHz, gave 9.5 dBm (IM3 slope 3.09) against the
-model bench's 7.99 dBm, so the model's IIP3 is about 1.5 dB pessimistic
-there. That run took 10 minutes and is not part of any target.
+The half-width pfet follower of the seventh attempt raised the buffer's
+share: at the design before it the buffer cost 3.2 dB at tt, and the model's
+IIP3 for tones at 1015 and 1115 MHz was 7.99 dBm at tt and 3.71 dBm at
+ss_cold (model bench), against 6.63 and 2.37 dBm now. The tank's phase near
+the channel is not the cause of the gap: at 20 and 30 MHz it stays at 3 dB
+or less. One two-tone run on the transistors at tt, on the design before the
+seventh attempt and with the tones at 1015 and 1115 MHz, gave 9.5 dBm (IM3
+slope 3.09) against that model bench's 7.99 dBm, so the model's IIP3 was
+about 1.5 dB pessimistic there. That run took 10 minutes and is not part of
+any target.

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from leerx.measure import RawError, phase_margins, plot_named, print_figures, read_raw, tian_loop_gain
+from leerx.measure import (RawError, check_phase_frequencies, phase_margins, plot_named, print_figures, read_raw,
+                           tian_loop_gain)
 
 RANGES = ("full", "lowpower")
 SEGMENTS = ("forward", "buffer", "branch", "node", "voltage", "break")
@@ -142,14 +143,7 @@ def source_segments(folder, label="full"):
     frequencies = np.sort(np.atleast_1d(phases["phase_list"].real))
     sources = {0: loop_segments(_ac(folder, f"budget_{label}_v.raw"), _ac(folder, f"budget_{label}_i.raw"))}
     matched = phase_margins(sources[0][0], sources[0][1]["loop"])
-    if matched:
-        agree = len(matched) == len(frequencies) and all(
-            abs(at / hz - 1) < 1e-3 for (at, _), hz in zip(matched, frequencies))
-    else:
-        agree = len(frequencies) == 1
-    if not agree:
-        raise RawError(f"budget_{label}: the deck set {len(frequencies)} phase frequencies "
-                       f"for {len(matched)} crossings of the matched source")
+    check_phase_frequencies(f"budget_{label}", matched, frequencies)
 
     for source in range(1, 1 + 8 * len(frequencies)):
         sources[source] = loop_segments(_ac(folder, f"budget_{label}_{source}_v.raw"),

@@ -351,6 +351,18 @@ def _least_real(frequency, impedance, low, high):
     return float(np.min(impedance.real[band]))
 
 
+def check_phase_frequencies(name, matched, frequencies):
+    """The reflection phases must sit at the matched source's crossings, or at its one peak without any."""
+    if matched:
+        agree = len(matched) == len(frequencies) and all(
+            abs(at / frequency - 1) < 1e-3 for (at, _), frequency in zip(matched, frequencies))
+    else:
+        agree = len(frequencies) == 1
+    if not agree:
+        raise RawError(f"{name}: the deck set {len(frequencies)} phase frequencies "
+                       f"for {len(matched)} crossings of the matched source")
+
+
 def post_loop(folder):
     """Least margin over every crossing of every source, with the source sets the deck chose.
 
@@ -364,14 +376,7 @@ def post_loop(folder):
         phases = read_raw(Path(folder) / f"loop_{label}_phases.raw")[-1]
         frequencies = np.sort(np.atleast_1d(phases["phase_list"].real))
         matched = _loop_margins(folder, label, 0)
-        if matched:
-            agree = len(matched) == len(frequencies) and all(
-                abs(at / frequency - 1) < 1e-3 for (at, _), frequency in zip(matched, frequencies))
-        else:
-            agree = len(frequencies) == 1
-        if not agree:
-            raise RawError(f"loop_{label}: the deck set {len(frequencies)} phase frequencies "
-                           f"for {len(matched)} crossings of the matched source")
+        check_phase_frequencies(f"loop_{label}", matched, frequencies)
 
         # A loop gain under one everywhere has no crossing, so no margin to lose.
         least, crossings = min([180.0] + [margin for _, margin in matched]), len(matched)

@@ -82,10 +82,11 @@ def grid_panel(axis, points):
         found = best(points, "as_built", margin)
         if found:
             labels.setdefault(found, []).append(f"{margin:g}")
-    for (rejection, at), margins in labels.items():
+    # labels stacked downwards, so that two close points stay readable
+    for order, ((rejection, at), margins) in enumerate(sorted(labels.items(), reverse=True)):
         axis.plot([at], [rejection], "*", color="k", markersize=9, zorder=5)
         axis.annotate(f"best as built with {' and '.join(margins)} deg: {rejection:.2f} dB", (at, rejection),
-                      xytext=(5, -9), textcoords="offset points", fontsize=7)
+                      xytext=(12, 6 - 12 * order), textcoords="offset points", fontsize=7)
     axis.set_title("Knob grid, loop-off state as built", fontsize=9)
 
 
