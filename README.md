@@ -174,9 +174,10 @@ Two commands set up and check the design on a new machine of this kind:
 
 `make signoff` draws the core and runs `signoff run` on every configuration
 in `signoff/`, as CI does (`.ci/run`). The last `.ci/run`, in a clean clone
-with an empty HOME on 8 cores, took 25.0 min. In the sign-off of
-`signoff/leerx.toml` the benches took 20.4 min and the planted faults
-3.3 min, and the sign-off of `signoff/leerx_core.toml` took under 2 min.
+with an empty HOME on 8 cores, took 23.4 min and 157 CPU minutes (user
+time). In the sign-off of `signoff/leerx.toml` the benches took 18.8 min
+and the planted faults 3.1 min, and the sign-off of
+`signoff/leerx_core.toml` took under 2 min.
 `make layout` draws the core into `build/layout/`, and `make layout-png`
 remakes its picture. `make model` compiles the Verilog-A model with OpenVAF.
 `make loop-sweep`, `make blocker-sweep`, `make crossings`, `make model-sweep`
