@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from leerx.measure import (RawError, check_phase_frequencies, phase_margins, plot_named, print_figures, read_raw,
-                           tian_loop_gain)
+from leerx.measure import (RawError, ac_plot, ac_point, check_phase_frequencies, phase_margins, print_figures,
+                           read_raw, tian_loop_gain)
 
 RANGES = ("full", "lowpower")
 SEGMENTS = ("forward", "buffer", "branch", "node", "voltage", "break")
@@ -36,10 +36,6 @@ EXTRACTED_CORE = "* leerx_core, extracted by Magic"
 # Loop segments
 # =============================================================================
 
-def _ac(folder, name):
-    return plot_named(read_raw(Path(folder) / name), "AC")
-
-
 def _finite(name, values):
     values = np.asarray(values)
     if not np.all(np.isfinite(values)):
@@ -48,10 +44,7 @@ def _finite(name, values):
 
 
 def _points(plot, names, hz):
-    index = int(np.argmin(np.abs(plot.scale.real - hz)))
-    if abs(plot.scale.real[index] - hz) > 1e-6 * hz:
-        raise RawError(f"plot '{plot.name}' has no point at {hz:g} Hz")
-    return [complex(plot[name][index]) for name in names]
+    return [complex(ac_point(plot, name, hz)) for name in names]
 
 
 def _degrees(value):
@@ -121,7 +114,7 @@ def _segment_row(point, source, frequency, parts, hz, margin):
 
 def budget_rows(folder, label):
     """One row for each point of one range: the loop gain, its margin at a crossing, and each segment."""
-    frequency, parts = loop_segments(_ac(folder, f"budget_{label}_v.raw"), _ac(folder, f"budget_{label}_i.raw"))
+    frequency, parts = loop_segments(ac_plot(folder, f"budget_{label}_v.raw"), ac_plot(folder, f"budget_{label}_i.raw"))
     rows = []
     for point, hz in budget_points(frequency, parts["loop"]):
         loop = at_frequency(frequency, parts["loop"], hz)
@@ -141,13 +134,13 @@ def source_segments(folder, label="full"):
     folder = Path(folder)
     phases = read_raw(folder / f"budget_{label}_phases.raw")[-1]
     frequencies = np.sort(np.atleast_1d(phases["phase_list"].real))
-    sources = {0: loop_segments(_ac(folder, f"budget_{label}_v.raw"), _ac(folder, f"budget_{label}_i.raw"))}
+    sources = {0: loop_segments(ac_plot(folder, f"budget_{label}_v.raw"), ac_plot(folder, f"budget_{label}_i.raw"))}
     matched = phase_margins(sources[0][0], sources[0][1]["loop"])
     check_phase_frequencies(f"budget_{label}", matched, frequencies)
 
     for source in range(1, 1 + 8 * len(frequencies)):
-        sources[source] = loop_segments(_ac(folder, f"budget_{label}_{source}_v.raw"),
-                                        _ac(folder, f"budget_{label}_{source}_i.raw"))
+        sources[source] = loop_segments(ac_plot(folder, f"budget_{label}_{source}_v.raw"),
+                                        ac_plot(folder, f"budget_{label}_{source}_i.raw"))
     return sources
 
 
@@ -178,7 +171,7 @@ def least_margin_rows(folder, label="full"):
 
 def closed_loop_factors(folder, label, hz=915e6):
     """g, a and g a of the closed loop, as the reject bench reads g a (-v(bout)/v(rfin))."""
-    plot = _ac(folder, f"budget_{label}_closed.raw")
+    plot = ac_plot(folder, f"budget_{label}_closed.raw")
     rfin, outn, bout = _points(plot, ["v(rfin)", "v(outn)", "v(xdut.bout)"], hz)
     values = {"g": -outn / rfin, "a": bout / outn, "ga": -bout / rfin}
     for name, value in values.items():
@@ -227,9 +220,9 @@ def ga_factors(folder):
     Zt is -v(outn) for 1 A into the CG TIA's input with its loop closed, so
     that Zt and Gm are positive where the stage has no lag.
     """
-    sweep = _ac(folder, "budget_tia_zt.raw")
+    sweep = ac_plot(folder, "budget_tia_zt.raw")
     out = second_order_fit(sweep.scale, -sweep["v(outn)"])
-    points, path = _ac(folder, "budget_tia_zt_points.raw"), _ac(folder, "budget_tia_path.raw")
+    points, path = ac_plot(folder, "budget_tia_zt_points.raw"), ac_plot(folder, "budget_tia_path.raw")
     for spot, hz in SPOTS:
         (outn_injected,) = _points(points, ["v(outn)"], hz)
         rfin, outn, bout = _points(path, ["v(rfin)", "v(outn)", "v(bout)"], hz)

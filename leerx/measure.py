@@ -260,7 +260,7 @@ def settle_time(time, signal, tolerance, end=None, target=None):
 # Bench post-processing
 # =============================================================================
 
-def _ac_point(plot, node, frequency):
+def ac_point(plot, node, frequency):
     scale = plot.scale.real
     index = int(np.argmin(np.abs(scale - frequency)))
     if abs(scale[index] - frequency) > 1e-6 * frequency:
@@ -268,26 +268,26 @@ def _ac_point(plot, node, frequency):
     return plot[node][index]
 
 
-def _ac(folder, name):
+def ac_plot(folder, name):
     return plot_named(read_raw(Path(folder) / name), "AC")
 
 
 def _path_gains(plot):
     """CS and CG path gains from rfin to outp and to -outn at 915 MHz."""
-    rfin, outp, outn = (_ac_point(plot, name, 915e6) for name in ("v(rfin)", "v(outp)", "v(outn)"))
+    rfin, outp, outn = (ac_point(plot, name, 915e6) for name in ("v(rfin)", "v(outp)", "v(outn)"))
     return outp / rfin, -outn / rfin
 
 
 def _gain_db(plot):
     """Gain from the incident voltage (half the EMF) to the differential output at 915 MHz."""
-    differential = _ac_point(plot, "v(outp)", 915e6) - _ac_point(plot, "v(outn)", 915e6)
-    return float(db(differential / (_ac_point(plot, "v(emf)", 915e6) / 2)))
+    differential = ac_point(plot, "v(outp)", 915e6) - ac_point(plot, "v(outn)", 915e6)
+    return float(db(differential / (ac_point(plot, "v(emf)", 915e6) / 2)))
 
 
 def post_ac(folder):
     out = {}
     for label in ("full", "lowpower"):
-        plot = _ac(folder, f"ac_{label}.raw")
+        plot = ac_plot(folder, f"ac_{label}.raw")
         out[f"s11_{label}_db"] = worst_s11_db(plot.scale, plot["v(rfin)"], plot["v(emf)"], 902e6, 928e6)
         out[f"gain_{label}_db"] = _gain_db(plot)
         common_source, common_gate = _path_gains(plot)
@@ -297,7 +297,7 @@ def post_ac(folder):
         out[f"forward_phase_{label}_deg"] = float(np.degrees(np.angle(common_gate)))
 
         # loop_en low, same code
-        plot = _ac(folder, f"ac_{label}_loopoff.raw")
+        plot = ac_plot(folder, f"ac_{label}_loopoff.raw")
         out[f"s11_{label}_loopoff_db"] = worst_s11_db(plot.scale, plot["v(rfin)"], plot["v(emf)"], 902e6, 928e6)
         out[f"gain_{label}_loopoff_db"] = _gain_db(plot)
         out[f"cg_gain_{label}_loopoff"] = float(abs(_path_gains(plot)[1]))
@@ -313,7 +313,7 @@ def post_noise(folder):
         out[f"nf_{label}_loopoff_db"] = float(np.max(noise_figure_db(plot["inoise_spectrum"])))
 
         # CS/CG balance at 915 MHz
-        common_source, common_gate = (abs(gain) for gain in _path_gains(_ac(folder, f"paths_{label}.raw")))
+        common_source, common_gate = (abs(gain) for gain in _path_gains(ac_plot(folder, f"paths_{label}.raw")))
         out[f"cs_path_gain_{label}"] = float(common_source)
         out[f"cg_path_gain_{label}"] = float(common_gate)
         out[f"cs_over_cg_{label}"] = float(common_source / common_gate)
@@ -323,22 +323,22 @@ def post_noise(folder):
 def post_reject(folder):
     out = {}
     for label in ("full", "lowpower"):
-        on, off = _ac(folder, f"reject_{label}_on.raw"), _ac(folder, f"reject_{label}_off.raw")
-        out[f"rejection_{label}_db"] = rejection_db(_ac_point(off, "v(rfin)", 1015e6), _ac_point(on, "v(rfin)", 1015e6))
-        on_off = [1 / input_impedance(_ac_point(plot, "v(rfin)", 915e6), _ac_point(plot, "v(emf)", 915e6)) for plot in (on, off)]
+        on, off = ac_plot(folder, f"reject_{label}_on.raw"), ac_plot(folder, f"reject_{label}_off.raw")
+        out[f"rejection_{label}_db"] = rejection_db(ac_point(off, "v(rfin)", 1015e6), ac_point(on, "v(rfin)", 1015e6))
+        on_off = [1 / input_impedance(ac_point(plot, "v(rfin)", 915e6), ac_point(plot, "v(emf)", 915e6)) for plot in (on, off)]
         loop = on_off[0] - on_off[1]
         out[f"yloop_re_{label}_ms"] = float(1e3 * loop.real)
         out[f"yloop_im_{label}_ms"] = float(1e3 * loop.imag)
         # g a is the gain from rfin through the CG path and the buffer.
-        forward = -_ac_point(on, "v(xdut.xtop.bout)", 915e6) / _ac_point(on, "v(rfin)", 915e6)
+        forward = -ac_point(on, "v(xdut.xtop.bout)", 915e6) / ac_point(on, "v(rfin)", 915e6)
         out[f"ga_{label}"] = float(abs(forward))
         out[f"ga_phase_{label}_deg"] = float(np.degrees(np.angle(forward)))
     return out
 
 
 def _loop_margins(folder, label, source):
-    voltage = _ac(folder, f"loop_{label}_{source}_v.raw")
-    current = _ac(folder, f"loop_{label}_{source}_i.raw")
+    voltage = ac_plot(folder, f"loop_{label}_{source}_v.raw")
+    current = ac_plot(folder, f"loop_{label}_{source}_i.raw")
     if not np.allclose(voltage.scale.real, current.scale.real):
         raise RawError(f"loop_{label}_{source}: the two injections ran on different frequencies")
     return phase_margins(voltage.scale, tian_loop_gain(voltage["v(bufin)"], voltage["v(outn)"], current["i(vt)"]))
@@ -394,7 +394,7 @@ def post_loop(folder):
         out[f"crossings_{label}"] = float(crossings)
         out[f"sources_{label}"] = float(1 + 8 * len(frequencies))
 
-        zin = _ac(folder, f"zin_{label}.raw")
+        zin = ac_plot(folder, f"zin_{label}.raw")
         scale = zin.scale.real
         impedance = input_impedance(zin["v(rfin)"], zin["v(emf)"])
         out[f"rezin_{label}_ohm"] = _least_real(scale, impedance, 10e6, 10e9)
