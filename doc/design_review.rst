@@ -348,8 +348,10 @@ entry says otherwise.
 
 The plan for the seventh attempt on rejection, for drawing the remaining
 blocks and for the N-path notch was reviewed in the same way. The table
-below carries each finding. R24 to R26 belong to work that is not built yet,
-so their runs have not been made.
+below carries each finding. Its figures come from the whole sign-off run
+and ``make loop-budget``, both with the core extracted, and from the tia
+bench on the schematic where the entry says so. R24 to R26 belong to work
+that is not built yet, so their runs have not been made.
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +375,7 @@ so their runs have not been made.
        -2.3 and +2.0 %. Every resistor of the loop and of the constant-gm
        bias is res_high_po, so no lever within the plan holds g a within
        10 %. A feedback capacitor that flattens the transimpedance to
-       5 % costs 40 to 50 deg of forward lag. As built after attempt 7,
+       5 % costs 40 to 50 deg of forward lag (tia bench, schematic). As built after attempt 7,
        g a runs from 3.42 (ff_cold) to 4.58 (ss_hot), 0.85 to 1.14 of tt.
        The frontier now reports g a as built and held apart, and only the
        as-built figure counts.
