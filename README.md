@@ -174,9 +174,9 @@ Two commands set up and check the design on a new machine of this kind:
 
 `make signoff` draws the core and runs `signoff run` on every configuration
 in `signoff/`, as CI does (`.ci/run`). The last `.ci/run`, in a clean clone
-with an empty HOME on 8 cores, took 23.4 min and 157 CPU minutes (user
-time). In the sign-off of `signoff/leerx.toml` the benches took 18.8 min
-and the planted faults 3.1 min, and the sign-off of
+with an empty HOME on 8 cores, took 22.6 min and 151 CPU minutes (user
+time). In the sign-off of `signoff/leerx.toml` the benches took 17.7 min
+and the planted faults 3.2 min, and the sign-off of
 `signoff/leerx_core.toml` took under 2 min.
 `make layout` draws the core into `build/layout/`, and `make layout-png`
 remakes its picture. `make model` compiles the Verilog-A model with OpenVAF.
