@@ -12,7 +12,11 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE      := $(BUILD)/core/leerx_core.spice
-LAYOUT    := $(BUILD)/layout/leerx_core.gds
+
+# Every script in layout/ but the primitives draws one cell. The macro
+# leerx_open places the others, so it is drawn last.
+DRAWN     := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS   := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlists core layout layout-png model test signoff characterise loop-sweep blocker-sweep crossings \
         model-sweep frontier datasheet-curves datasheet loop-budget nf-mismatch-ss-hot clean
@@ -47,15 +51,22 @@ $(CORE): $(BUILD)/xschem/leerx_cg.spice $(BUILD)/xschem/leerx_slice.spice \
 # Layout of the core
 # -----------------------------------------------------------------------------
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/leerx_core.tcl
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
-	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+# Each cell is drawn in an empty folder of its own, since a .mag left from an
+# earlier run would be loaded with its old labels.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 < /dev/null
+	@test -s $(BUILD)/layout/$*/$*.gds || { tail -20 $(BUILD)/layout/$*/magic.log; exit 1; }
+	mv $(BUILD)/layout/$*/$*.gds $@
 
-layout-png: $(LAYOUT)
-	$(PYTHON_EXE) scripts/layout_png.py $(LAYOUT) doc/leerx_core_layout.png
+$(BUILD)/layout/leerx_open.gds: $(filter-out $(BUILD)/layout/leerx_open.gds,$(LAYOUTS))
+
+layout-png: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+	    $(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Verilog-A model

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# layout_png.py    small PNG of the drawn core
+# layout_png.py    small PNG of a drawn cell
 # -----------------------------------------------------------------------------
 
 import argparse
