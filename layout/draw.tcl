@@ -100,7 +100,7 @@ proc draw::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc drawlabel {name layer x1 y1 x2 y2} {
+proc draw::netlabel {name layer x1 y1 x2 y2} {
     draw::area $x1 $y1 $x2 $y2
     label $name FreeSans 0.3um 0 0 0 c $layer
 }
