@@ -2,6 +2,8 @@
 # leerx_core.tcl    Magic drawing of the leerx core
 # =============================================================================
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # =============================================================================
 # Device sizes, from the schematics
 # =============================================================================
@@ -100,226 +102,147 @@ set back_rfb_l    0.85
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Drawing primitives
-# -----------------------------------------------------------------------------
-
-proc front_snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc front_rect {layer x1 y1 x2 y2} {
-    box [front_snap $x1]um [front_snap $y1]um [front_snap $x2]um [front_snap $y2]um
-    paint $layer
-}
-
-proc front_crect {layer x y width height} {
-    front_rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
-}
-
-# Metal pads go down before the cut, since paint over a contact can split it.
-proc front_mcon {x y} {
-    front_crect m1 $x $y 0.29 0.29
-    front_crect mcon $x $y 0.17 0.17
-}
-
-proc front_via1 {x y {m1dir v} {m2dir h}} {
-    if {$m1dir eq "v"} {front_crect m1 $x $y 0.26 0.32} else {front_crect m1 $x $y 0.32 0.26}
-    if {$m2dir eq "v"} {front_crect m2 $x $y 0.26 0.32} else {front_crect m2 $x $y 0.32 0.26}
-    front_crect via1 $x $y 0.26 0.26
-}
-
-proc front_via2 {x y {m2dir h}} {
-    if {$m2dir eq "v"} {front_crect m2 $x $y 0.28 0.37} else {front_crect m2 $x $y 0.37 0.28}
-    front_crect m3 $x $y 0.33 0.33
-    front_crect via2 $x $y 0.28 0.28
-}
-
-proc front_via3 {x y {m3dir h}} {
-    if {$m3dir eq "v"} {front_crect m3 $x $y 0.32 0.38} else {front_crect m3 $x $y 0.38 0.32}
-    front_crect m4 $x $y 0.33 0.33
-    front_crect via3 $x $y 0.32 0.32
-}
-
-# li ring to m1 and m2, cuts kept apart along the ring side
-proc front_tie {x y dx dy} {
-    front_rect m1 [expr {min($x, $x + $dx) - 0.16}] [expr {min($y, $y + $dy) - 0.16}] \
-        [expr {max($x, $x + $dx) + 0.16}] [expr {max($y, $y + $dy) + 0.16}]
-    front_crect mcon [expr {$x + $dx}] [expr {$y + $dy}] 0.17 0.17
-    front_via1 $x $y
-}
-
-# p-tap guard ring on the centre line x1 y1 x2 y2, with m1 over the sides
-# named in m1sides (bottom, left, right, top)
-proc front_ring {x1 y1 x2 y2 {m1sides {}}} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        front_rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        front_rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        front_rect psc [expr {$a + 0.395}] [expr {$b - 0.085}] [expr {$c - 0.395}] [expr {$d + 0.085}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        front_rect psd [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        front_rect li [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-        front_rect psc [expr {$a - 0.085}] [expr {$b + 0.395}] [expr {$c + 0.085}] [expr {$d - 0.395}]
-    }
-    foreach side $m1sides {
-        switch $side {
-            bottom {set box [list [expr {$x1 + 0.4}] $y1 [expr {$x2 - 0.4}] $y1]}
-            top    {set box [list [expr {$x1 + 0.4}] $y2 [expr {$x2 - 0.4}] $y2]}
-            left   {set box [list $x1 [expr {$y1 + 0.4}] $x1 [expr {$y2 - 0.4}]]}
-            right  {set box [list $x2 [expr {$y1 + 0.4}] $x2 [expr {$y2 - 0.4}]]}
-        }
-        lassign $box a b c d
-        front_rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
-        front_rect mcon [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
-    }
-}
-
-proc front_label {name layer x1 y1 x2 y2} {
-    box [front_snap $x1]um [front_snap $y1]um [front_snap $x2]um [front_snap $y2]um
-    label $name c $layer
-    port make
-}
-
-# The generators draw at the origin of the edit cell, so each device is drawn
-# in a scratch cell, placed, and flattened into the cell being built.
-set front_device_count 0
-
-proc front_device {type x y params} {
-    global front_device_count
-    set target [cellname list self]
-    incr front_device_count
-    set scratch front_device_$front_device_count
-    load $scratch
-    box values 0 0 0 0
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
-    load $target
-    getcell $scratch child 0 0 parent [front_snap $x]um [front_snap $y]um
-    flatten -doinplace
-    select clear
-    cellname delete $scratch
-}
-
-# -----------------------------------------------------------------------------
-# Generator geometry
+# Finger pattern
 # -----------------------------------------------------------------------------
 
 # Offsets are those of the kit generators for L 0.15 and 0.3 with a guard
 # ring: contact pitch, gate contact row and ring centre line.
-proc front_pitch {l nf} {
+proc pitch {l nf} {
     if {$nf > 1 && $l < 0.185} {set l 0.185}
     return [expr {$l + 0.29}]
 }
 
-proc front_sd {x l nf i} {
-    return [expr {$x + ($i - $nf / 2.0) * [front_pitch $l $nf]}]
+proc strip_x {x l nf i} {
+    return [expr {$x + ($i - $nf / 2.0) * [pitch $l $nf]}]
 }
 
-proc front_finger {x l nf j} {
-    return [expr {$x + ($j - ($nf - 1) / 2.0) * [front_pitch $l $nf]}]
+proc finger_x {x l nf j} {
+    return [expr {$x + ($j - ($nf - 1) / 2.0) * [pitch $l $nf]}]
 }
 
-proc front_pad {type w} {
+proc gate_row {type w} {
     if {$type eq "p"} {return [expr {$w / 2.0 + 0.32}]}
     return [expr {$w / 2.0 + 0.275}]
 }
 
-proc front_ringx {l nf} {
-    return [expr {$nf / 2.0 * [front_pitch $l $nf] + 0.57}]
+proc ring_dx {l nf} {
+    return [expr {$nf / 2.0 * [pitch $l $nf] + 0.57}]
 }
 
-proc front_ringy {type w} {
+proc ring_dy {type w} {
     if {$type eq "p"} {return [expr {$w / 2.0 + 0.83}]}
     return [expr {$w / 2.0 + 0.785}]
 }
 
-# Multi-finger device at L 0.15, both source/drain sets on m2 bars and the
-# alternating gate contacts joined by two m1 bars and a connector over the
-# right ring side.  Returns the connector x.
-proc front_fingers {type x y w nf evenbar oddbar evenspan oddspan} {
+proc fet {type} {
+    return [expr {$type eq "p" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+}
+
+# via1 with pads 0.26 across the metal1 strip and 0.32 along it, the metal2
+# pad lying along h or v. The 0.38 square pads of draw::via crowd the next
+# strip at finger pitch and stand out of 0.3 bars.
+proc narrow_via {x y {m2 h}} {
+    draw::crect m1 $x $y 0.26 0.32
+    if {$m2 eq "h"} {
+        draw::crect m2 $x $y 0.32 0.26
+    } else {
+        draw::crect m2 $x $y 0.26 0.32
+    }
+    draw::crect via1 $x $y 0.26 0.26
+}
+
+# Tap of a ring side up to metal2, with the contact and the via kept apart
+# along the side
+proc ring_tie {x y dx dy} {
+    draw::rect m1 [expr {min($x, $x + $dx) - 0.16}] [expr {min($y, $y + $dy) - 0.16}] \
+        [expr {max($x, $x + $dx) + 0.16}] [expr {max($y, $y + $dy) + 0.16}]
+    draw::via [expr {$x + $dx}] [expr {$y + $dy}] li m1
+    draw::via $x $y m1 m2
+}
+
+# Multi-finger device at L 0.15 centred at x y, both source/drain sets on
+# metal2 bars and the alternating gate contacts joined by two metal1 bars
+# and a connector over the right ring side. Returns the connector x.
+proc fingers {type x y w nf evenbar oddbar evenspan oddspan} {
     set l 0.15
-    set gen sky130_fd_pr__nfet_01v8
-    if {$type eq "p"} {set gen sky130_fd_pr__pfet_01v8}
-    front_device $gen $x $y [list w $w l $l nf $nf]
+    draw::device [fet $type] [list w $w l $l nf $nf] $x $y
 
     # source and drain bars
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [front_sd $x $l $nf $i]
-        if {$i % 2 == 0} {front_via1 $sx [expr {$y + $evenbar}]} else {front_via1 $sx [expr {$y + $oddbar}]}
+        set bar [expr {$i % 2 == 0 ? $evenbar : $oddbar}]
+        narrow_via [strip_x $x $l $nf $i] [expr {$y + $bar}]
     }
-    front_rect m2 [lindex $evenspan 0] [expr {$y + $evenbar - 0.15}] [lindex $evenspan 1] [expr {$y + $evenbar + 0.15}]
-    front_rect m2 [lindex $oddspan 0] [expr {$y + $oddbar - 0.15}] [lindex $oddspan 1] [expr {$y + $oddbar + 0.15}]
+    draw::rect m2 [lindex $evenspan 0] [expr {$y + $evenbar - 0.15}] [lindex $evenspan 1] [expr {$y + $evenbar + 0.15}]
+    draw::rect m2 [lindex $oddspan 0] [expr {$y + $oddbar - 0.15}] [lindex $oddspan 1] [expr {$y + $oddbar + 0.15}]
 
     # gate bars and connector
-    set pad [front_pad $type $w]
-    set connect [expr {$x + [front_ringx $l $nf]}]
-    set left_bottom [expr {[front_finger $x $l $nf 0] - 0.145}]
-    set left_top [expr {[front_finger $x $l $nf 1] - 0.145}]
-    front_rect m1 $left_bottom [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y - $pad + 0.115}]
-    front_rect m1 $left_top [expr {$y + $pad - 0.115}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
-    front_rect m1 [expr {$connect - 0.15}] [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
+    set pad [gate_row $type $w]
+    set connect [expr {$x + [ring_dx $l $nf]}]
+    set left_bottom [expr {[finger_x $x $l $nf 0] - 0.145}]
+    set left_top [expr {[finger_x $x $l $nf 1] - 0.145}]
+    draw::rect m1 $left_bottom [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y - $pad + 0.115}]
+    draw::rect m1 $left_top [expr {$y + $pad - 0.115}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
+    draw::rect m1 [expr {$connect - 0.15}] [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
     return $connect
 }
 
-# Single-finger device.  Both gate contacts are enlarged to clear the m1
-# minimum area, since often only one of them is wired.
-proc front_single {type x y w} {
-    set gen sky130_fd_pr__nfet_01v8
-    if {$type eq "p"} {set gen sky130_fd_pr__pfet_01v8}
-    front_device $gen $x $y [list w $w l 0.15 nf 1]
-    set pad [front_pad $type $w]
-    front_rect m1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] [expr {$x + 0.145}] [expr {$y + $pad + 0.185}]
-    front_rect m1 [expr {$x - 0.145}] [expr {$y - $pad - 0.185}] [expr {$x + 0.145}] [expr {$y - $pad + 0.115}]
+# Single finger centred at x y. Both gate contacts are enlarged to clear the
+# metal1 minimum area, since often only one of them is wired.
+proc single {type x y w} {
+    draw::device [fet $type] [list w $w l 0.15 nf 1] $x $y
+    set pad [gate_row $type $w]
+    draw::rect m1 [expr {$x - 0.145}] [expr {$y + $pad - 0.115}] [expr {$x + 0.145}] [expr {$y + $pad + 0.185}]
+    draw::rect m1 [expr {$x - 0.145}] [expr {$y - $pad - 0.185}] [expr {$x + 0.145}] [expr {$y - $pad + 0.115}]
 }
 
 # -----------------------------------------------------------------------------
 # Slice
 # -----------------------------------------------------------------------------
 
-# The slice is a column of fixed pitch.  Every shared net is an m2 bus across
-# the full width, so slices placed side by side join without wiring.  The
+# The slice is a column of fixed pitch. Every shared net is an m2 bus across
+# the full width, so slices placed side by side join without wiring. The
 # pitch keeps each C2 bottom plate (cp, a net of its own) 1.34 um from the
 # cap layer of the next slice.
 set slice_width      13.0
 set slice_height     26.3
 
-# Centre lines of the four big devices in a slice.  The nfet wells abut, the
+# Centre lines of the four big devices in a slice. The nfet wells abut, the
 # pfet wells are joined by a fill, and the pfets sit 0.6 um above the nfets.
-proc front_slice_rows {} {
+proc slice_rows {} {
     global slice_m1_w slice_m2_w slice_m3_w slice_m4_w
     set y1 3.26
-    set y2 [expr {$y1 + [front_ringy n $slice_m1_w] + 0.265 + [front_ringy n $slice_m2_w] + 0.265}]
-    set y3 [expr {$y2 + [front_ringy n $slice_m2_w] + 0.265 + 0.6 + [front_ringy p $slice_m3_w] + 0.265}]
-    set y4 [expr {$y3 + [front_ringy p $slice_m3_w] + [front_ringy p $slice_m4_w] + 0.73}]
+    set y2 [expr {$y1 + [ring_dy n $slice_m1_w] + 0.265 + [ring_dy n $slice_m2_w] + 0.265}]
+    set y3 [expr {$y2 + [ring_dy n $slice_m2_w] + 0.265 + 0.6 + [ring_dy p $slice_m3_w] + 0.265}]
+    set y4 [expr {$y3 + [ring_dy p $slice_m3_w] + [ring_dy p $slice_m4_w] + 0.73}]
     return [list $y1 $y2 $y3 $y4]
 }
 
 # Heights of the m2 buses in a slice
-proc front_slice_buses {} {
+proc slice_buses {} {
     global slice_m1_w slice_m4_w
-    lassign [front_slice_rows] y1 y2 y3 y4
+    lassign [slice_rows] y1 y2 y3 y4
     return [dict create \
         vss  [expr {$y1 - 0.44}] \
-        gn   [expr {$y1 - [front_pad n $slice_m1_w] - 0.045}] \
+        gn   [expr {$y1 - [gate_row n $slice_m1_w] - 0.045}] \
         vcp  5.6 \
         out  [expr {$y3 - 1.25}] \
         vcn  17.5 \
-        gp   [expr {$y4 - [front_pad p $slice_m4_w] - 0.045}] \
-        vdd  [expr {$y4 + [front_ringy p $slice_m4_w]}]]
+        gp   [expr {$y4 - [gate_row p $slice_m4_w] - 0.045}] \
+        vdd  [expr {$y4 + [ring_dy p $slice_m4_w]}]]
 }
 
 # Cascode gate track: a metal1 riser at x joined on metal2 to the switch
 # drains at xd (stub and high rows) and to the cascode gate connector.
-proc front_gate_track {x xd stub high gate ygate} {
-    front_rect m1 [expr {$x - 0.15}] [expr {$stub - 0.16}] [expr {$x + 0.15}] [expr {$high + 0.16}]
+proc gate_track {x xd stub high gate ygate} {
+    draw::wire m1 $x [expr {$stub - 0.16}] $x [expr {$high + 0.16}] 0.3
     foreach y [list $stub $high] {
-        front_via1 [expr {$xd + 0.22}] $y v v
-        front_rect m2 [expr {$xd + 0.09}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-        front_via1 $x $y
+        narrow_via [expr {$xd + 0.22}] $y v
+        draw::rect m2 [expr {$xd + 0.09}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        draw::via $x $y m1 m2
     }
-    front_via1 $gate $ygate
-    front_rect m2 [expr {$gate - 0.16}] [expr {$ygate - 0.13}] [expr {$x + 0.16}] [expr {$ygate + 0.13}]
-    front_via1 $x $ygate
+    draw::via $gate $ygate m1 m2
+    draw::wire m2 [expr {$gate - 0.19}] $ygate [expr {$x + 0.19}] $ygate 0.4
+    draw::via $x $ygate m1 m2
 }
 
 proc draw_slice {} {
@@ -327,89 +250,85 @@ proc draw_slice {} {
     global slice_m1_w slice_m2_w slice_m3_w slice_m4_w slice_m5_w
     global slice_m6_w slice_m7_w slice_m8_w slice_m9_w slice_m10_w
     global slice_m1_nf slice_m2_nf slice_m3_nf slice_m4_nf
-    load leerx_slice
+    draw::new leerx_slice
     set width $slice_width
 
     # big devices, one column
     set x 3.0
-    lassign [front_slice_rows] y1 y2 y3 y4
-    set buses [front_slice_buses]
+    lassign [slice_rows] y1 y2 y3 y4
+    set buses [slice_buses]
     set rail [dict get $buses vdd]
     set riser 6.1
 
-    set sd1 [front_sd $x $slice_l $slice_m1_nf 1]
-    set sd0 [front_sd $x $slice_l $slice_m1_nf 0]
-    set sdn [front_sd $x $slice_l $slice_m1_nf $slice_m1_nf]
-    front_fingers n $x $y1 $slice_m1_w $slice_m1_nf -0.44 0.44 [list 0 $width] \
+    set sd1 [strip_x $x $slice_l $slice_m1_nf 1]
+    set sd0 [strip_x $x $slice_l $slice_m1_nf 0]
+    set sdn [strip_x $x $slice_l $slice_m1_nf $slice_m1_nf]
+    fingers n $x $y1 $slice_m1_w $slice_m1_nf -0.44 0.44 [list 0 $width] \
         [list [expr {$sd1 - 0.16}] [expr {$riser + 0.16}]]
-    set sd0_2 [front_sd $x $slice_l $slice_m2_nf 0]
-    set sd1_2 [front_sd $x $slice_l $slice_m2_nf 1]
-    set gate2 [front_fingers n $x $y2 $slice_m2_w $slice_m2_nf -0.9 0.9 \
+    set sd0_2 [strip_x $x $slice_l $slice_m2_nf 0]
+    set sd1_2 [strip_x $x $slice_l $slice_m2_nf 1]
+    set gate2 [fingers n $x $y2 $slice_m2_w $slice_m2_nf -0.9 0.9 \
         [list [expr {$sd0_2 - 0.16}] [expr {$riser + 0.16}]] \
         [list [expr {$sd1_2 - 0.16}] [expr {$riser + 0.16}]]]
-    set gate3 [front_fingers p $x $y3 $slice_m3_w $slice_m3_nf 1.25 -1.25 \
+    set gate3 [fingers p $x $y3 $slice_m3_w $slice_m3_nf 1.25 -1.25 \
         [list [expr {$sd0 - 0.16}] [expr {$riser + 0.16}]] [list 0 $width]]
-    front_fingers p $x $y4 $slice_m4_w $slice_m4_nf 1.25 -1.25 \
+    fingers p $x $y4 $slice_m4_w $slice_m4_nf 1.25 -1.25 \
         [list 0.36 [expr {$sdn + 0.16}]] [list [expr {$sd1 - 0.16}] [expr {$riser + 0.16}]]
 
     # gate buses on the bottom gate bars
     set gn [dict get $buses gn]
     set gp [dict get $buses gp]
-    front_rect m2 0 [expr {$gn - 0.145}] $width [expr {$gn + 0.145}]
-    front_rect m2 0 [expr {$gp - 0.145}] $width [expr {$gp + 0.145}]
+    draw::wire m2 0 $gn $width $gn 0.29
+    draw::wire m2 0 $gp $width $gp 0.29
     for {set j 0} {$j < $slice_m1_nf} {incr j 2} {
-        front_via1 [front_finger $x $slice_l $slice_m1_nf $j] $gn
-        front_via1 [front_finger $x $slice_l $slice_m4_nf $j] $gp
+        narrow_via [finger_x $x $slice_l $slice_m1_nf $j] $gn
+        draw::via [finger_x $x $slice_l $slice_m4_nf $j] $gp m1 m2
     }
-    set gate1 [expr {$x + [front_ringx $slice_l $slice_m1_nf]}]
-    front_via1 $gate1 $gn
-    front_via1 $gate1 $gp
+    set gate1 [expr {$x + [ring_dx $slice_l $slice_m1_nf]}]
+    draw::via $gate1 $gn m1 m2
+    draw::via $gate1 $gp m1 m2
 
     # source risers between the stacked devices
-    front_rect m1 [expr {$riser - 0.15}] [expr {$y1 + 0.28}] [expr {$riser + 0.15}] [expr {$y2 - 0.74}]
-    front_via1 $riser [expr {$y1 + 0.44}]
-    front_via1 $riser [expr {$y2 - 0.9}]
-    front_rect m1 [expr {$riser - 0.15}] [expr {$y2 + 0.74}] [expr {$riser + 0.15}] [expr {$y3 - 1.09}]
-    front_via1 $riser [expr {$y2 + 0.9}]
-    front_via1 $riser [expr {$y3 - 1.25}]
-    front_rect m1 [expr {$riser - 0.15}] [expr {$y3 + 1.09}] [expr {$riser + 0.15}] [expr {$y4 - 1.09}]
-    front_via1 $riser [expr {$y3 + 1.25}]
-    front_via1 $riser [expr {$y4 - 1.25}]
+    foreach {bottom top} [list $y1 $y2 $y2 $y3 $y3 $y4] drop {0.44 0.9 1.25} rise {0.9 1.25 1.25} {
+        draw::wire m1 $riser [expr {$bottom + $drop - 0.16}] $riser [expr {$top - $rise + 0.16}] 0.3
+        draw::via $riser [expr {$bottom + $drop}] m1 m2
+        draw::via $riser [expr {$top - $rise}] m1 m2
+    }
 
     # supply spines over the left ring sides
-    set spine [expr {$x - [front_ringx $slice_l $slice_m1_nf]}]
+    set spine [expr {$x - [ring_dx $slice_l $slice_m1_nf]}]
     set vss [dict get $buses vss]
-    front_rect m1 [expr {$spine - 0.15}] [expr {$vss - 0.58}] [expr {$spine + 0.15}] [expr {$y2 - 1.325}]
-    front_tie $spine $vss 0 -0.42
-    set ring2 [expr {$x - [front_ringx $slice_l $slice_m2_nf]}]
-    front_rect m1 [expr {$spine - 0.15}] [expr {$y2 - 1.645}] [expr {$ring2 + 0.16}] [expr {$y2 - 1.325}]
-    front_mcon $ring2 [expr {$y2 - 1.485}]
-    front_rect m1 [expr {$spine - 0.15}] [expr {$y3 - 0.38}] [expr {$spine + 0.15}] [expr {$rail + 0.16}]
-    front_mcon $spine [expr {$y3 + 0.52}]
-    front_mcon $spine [expr {$y4 + 0.53}]
-    front_via1 $spine [expr {$y4 + 1.25}]
-    front_via1 $spine $rail
-    front_rect m2 0 [expr {$rail - 0.15}] $width [expr {$rail + 0.15}]
+    draw::wire m1 $spine [expr {$vss - 0.58}] $spine [expr {$y2 - 1.325}] 0.3
+    ring_tie $spine $vss 0 -0.42
+    set ring2 [expr {$x - [ring_dx $slice_l $slice_m2_nf]}]
+    draw::rect m1 [expr {$spine - 0.15}] [expr {$y2 - 1.645}] [expr {$ring2 + 0.16}] [expr {$y2 - 1.325}]
+    draw::via $ring2 [expr {$y2 - 1.485}] li m1
+    draw::wire m1 $spine [expr {$y3 - 0.38}] $spine [expr {$rail + 0.16}] 0.3
+    draw::via $spine [expr {$y3 + 0.52}] li m1
+    draw::via $spine [expr {$y4 + 0.53}] li m1
+    draw::via $spine [expr {$y4 + 1.25}] m1 m2
+    draw::via $spine $rail m1 m2
+    draw::wire m2 0 $rail $width $rail 0.3
 
     # full-width buses for the cascode gate bias
     set vcp [dict get $buses vcp]
     set vcn [dict get $buses vcn]
-    front_rect m2 0 [expr {$vcp - 0.15}] $width [expr {$vcp + 0.15}]
-    front_rect m2 0 [expr {$vcn - 0.15}] $width [expr {$vcn + 0.15}]
+    draw::wire m2 0 $vcp $width $vcp 0.3
+    draw::wire m2 0 $vcn $width $vcn 0.3
 
     # switches, two columns of single-finger devices sharing ring sides
     set xp 7.6
     set xq 10.3
-    set low [expr {$vss + [front_ringy n $slice_m6_w]}]
-    set high [expr {$rail - [front_ringy p $slice_m5_w]}]
-    set m9y [expr {$low + [front_ringy n $slice_m7_w] + [front_ringy n $slice_m9_w]}]
-    set m10y [expr {$high - [front_ringy p $slice_m8_w] - [front_ringy p $slice_m10_w]}]
-    front_single n $xp $low $slice_m6_w
-    front_single n $xq $low $slice_m7_w
-    front_single n $xq $m9y $slice_m9_w
-    front_single p $xp $high $slice_m5_w
-    front_single p $xq $high $slice_m8_w
-    front_single p $xq $m10y $slice_m10_w
+    set low [expr {$vss + [ring_dy n $slice_m6_w]}]
+    set high [expr {$rail - [ring_dy p $slice_m5_w]}]
+    set m9y [expr {$low + [ring_dy n $slice_m7_w] + [ring_dy n $slice_m9_w]}]
+    set m10y [expr {$high - [ring_dy p $slice_m8_w] - [ring_dy p $slice_m10_w]}]
+    single n $xp $low $slice_m6_w
+    single n $xq $low $slice_m7_w
+    single n $xq $m9y $slice_m9_w
+    single p $xp $high $slice_m5_w
+    single p $xq $high $slice_m8_w
+    single p $xq $m10y $slice_m10_w
     set ringp [expr {$xp - 0.79}]
     set ringq [expr {$xq - 0.79}]
     set ringr [expr {$xq + 0.79}]
@@ -418,57 +337,57 @@ proc draw_slice {} {
     set stub [expr {$low - 0.205}]
 
     # switch supply ties
-    front_tie $ringp $vss 0 0.38
-    front_tie $ringq $vss 0 0.38
-    front_tie $ringp $rail 0 -0.4
-    front_tie $ringq $rail 0 -0.4
-    front_rect m1 [expr {$ringp - 0.15}] [expr {$low - 0.15}] [expr {$xp - 0.22}] [expr {$low + 0.15}]
-    front_mcon $ringp $low
-    front_rect m1 [expr {$xq + 0.22}] [expr {$m9y - 0.15}] [expr {$ringr + 0.15}] [expr {$m9y + 0.15}]
-    front_mcon $ringr $m9y
-    front_rect m1 [expr {$xq + 0.22}] [expr {$m10y - 0.15}] [expr {$ringr + 0.15}] [expr {$m10y + 0.15}]
-    front_mcon $ringr $m10y
-    front_rect m1 [expr {$ringq - 0.15}] [expr {$high - 0.15}] [expr {$xq - 0.22}] [expr {$high + 0.15}]
-    front_mcon $ringq $high
-    front_rect m1 [expr {$ringq - 0.15}] [expr {$high - 0.15}] [expr {$ringq + 0.15}] [expr {$rail + 0.16}]
+    ring_tie $ringp $vss 0 0.38
+    ring_tie $ringq $vss 0 0.38
+    ring_tie $ringp $rail 0 -0.4
+    ring_tie $ringq $rail 0 -0.4
+    draw::rect m1 [expr {$ringp - 0.15}] [expr {$low - 0.15}] [expr {$xp - 0.22}] [expr {$low + 0.15}]
+    draw::via $ringp $low li m1
+    draw::rect m1 [expr {$xq + 0.22}] [expr {$m9y - 0.15}] [expr {$ringr + 0.15}] [expr {$m9y + 0.15}]
+    draw::via $ringr $m9y li m1
+    draw::rect m1 [expr {$xq + 0.22}] [expr {$m10y - 0.15}] [expr {$ringr + 0.15}] [expr {$m10y + 0.15}]
+    draw::via $ringr $m10y li m1
+    draw::rect m1 [expr {$ringq - 0.15}] [expr {$high - 0.15}] [expr {$xq - 0.22}] [expr {$high + 0.15}]
+    draw::via $ringq $high li m1
+    draw::wire m1 $ringq [expr {$high - 0.15}] $ringq [expr {$rail + 0.16}] 0.3
 
     # cn and cp tracks
     set cngate 10.0
     set cpgate 15.0
-    front_gate_track $cn $xp $stub $high $gate2 $cngate
-    front_gate_track $cp $xq $stub $high $gate3 $cpgate
+    gate_track $cn $xp $stub $high $gate2 $cngate
+    gate_track $cp $xq $stub $high $gate3 $cpgate
 
     # vcp and vcn taps
     set tap 9.0
-    front_via1 [expr {$xq - 0.22}] $stub v v
-    front_rect m2 [expr {$tap - 0.16}] [expr {$stub - 0.13}] [expr {$xq - 0.09}] [expr {$stub + 0.13}]
-    front_via1 $tap $stub
-    front_rect m1 [expr {$tap - 0.15}] [expr {$stub - 0.16}] [expr {$tap + 0.15}] [expr {$vcp + 0.16}]
-    front_via1 $tap $vcp
-    front_via1 [expr {$xp - 0.22}] $high v v
-    front_rect m2 [expr {$ringp - 0.16}] [expr {$high - 0.13}] [expr {$xp - 0.09}] [expr {$high + 0.13}]
-    front_via1 $ringp $high
-    front_rect m1 [expr {$ringp - 0.15}] [expr {$vcn - 0.16}] [expr {$ringp + 0.15}] [expr {$high + 0.16}]
-    front_via1 $ringp $vcn
+    narrow_via [expr {$xq - 0.22}] $stub v
+    draw::rect m2 [expr {$tap - 0.16}] [expr {$stub - 0.13}] [expr {$xq - 0.09}] [expr {$stub + 0.13}]
+    draw::via $tap $stub m1 m2
+    draw::wire m1 $tap [expr {$stub - 0.16}] $tap [expr {$vcp + 0.16}] 0.3
+    draw::via $tap $vcp m1 m2
+    narrow_via [expr {$xp - 0.22}] $high v
+    draw::rect m2 [expr {$ringp - 0.16}] [expr {$high - 0.13}] [expr {$xp - 0.09}] [expr {$high + 0.13}]
+    draw::via $ringp $high m1 m2
+    draw::wire m1 $ringp [expr {$vcn - 0.16}] $ringp [expr {$high + 0.16}] 0.3
+    draw::via $ringp $vcn m1 m2
 
     # enb, from the inverter drains to the gates of M5 and M6
-    set padn [front_pad n $slice_m6_w]
-    set padp [front_pad p $slice_m5_w]
-    front_rect m1 [expr {$xp - 0.15}] [expr {$low + $padn - 0.115}] [expr {$xp + 0.15}] [expr {$high - $padp + 0.115}]
+    set padn [gate_row n $slice_m6_w]
+    set padp [gate_row p $slice_m5_w]
+    draw::wire m1 $xp [expr {$low + $padn - 0.115}] $xp [expr {$high - $padp + 0.115}] 0.3
     foreach y [list $m9y $m10y] {
-        front_via1 [expr {$xq - 0.22}] $y v v
-        front_rect m2 [expr {$xp - 0.16}] [expr {$y - 0.13}] [expr {$xq - 0.09}] [expr {$y + 0.13}]
-        front_via1 $xp $y
+        narrow_via [expr {$xq - 0.22}] $y v
+        draw::rect m2 [expr {$xp - 0.16}] [expr {$y - 0.13}] [expr {$xq - 0.09}] [expr {$y + 0.13}]
+        draw::via $xp $y m1 m2
     }
 
     # en, through the gates of column q to the top edge
     set stops [list \
-        [expr {$low + $padn - 0.115}] [expr {$m9y - [front_pad n $slice_m9_w] + 0.115}] \
-        [expr {$m9y + [front_pad n $slice_m9_w] - 0.115}] [expr {$m10y - [front_pad p $slice_m10_w] + 0.115}] \
-        [expr {$m10y + [front_pad p $slice_m10_w] - 0.115}] [expr {$high - $padp + 0.115}] \
+        [expr {$low + $padn - 0.115}] [expr {$m9y - [gate_row n $slice_m9_w] + 0.115}] \
+        [expr {$m9y + [gate_row n $slice_m9_w] - 0.115}] [expr {$m10y - [gate_row p $slice_m10_w] + 0.115}] \
+        [expr {$m10y + [gate_row p $slice_m10_w] - 0.115}] [expr {$high - $padp + 0.115}] \
         [expr {$high + $padp - 0.115}] $slice_height]
     foreach {bottom top} $stops {
-        front_rect m1 [expr {$xq - 0.15}] $bottom [expr {$xq + 0.15}] $top
+        draw::wire m1 $xq $bottom $xq $top 0.3
     }
 
     # decoupling capacitors, bottom plates reached from the right margin
@@ -476,43 +395,41 @@ proc draw_slice {} {
     set c2top [expr {$rail - 0.25 - 1.4}]
     set island [expr {$c2top - $slice_c_l - 1.4 - 0.25}]
     set c1top [expr {$island - 0.25 - 1.4}]
-    set c1y [expr {$c1top - $slice_c_l / 2.0}]
-    set c2y [expr {$c2top - $slice_c_l / 2.0}]
-    front_device sky130_fd_pr__cap_mim_m3_1 $cx $c1y [list w $slice_c_w l $slice_c_l]
-    front_device sky130_fd_pr__cap_mim_m3_1 $cx $c2y [list w $slice_c_w l $slice_c_l]
+    set corner [expr {$cx - ($slice_c_w + 1.86) / 2.0}]
+    draw::cap $slice_c_w $slice_c_l $corner [expr {$c1top - $slice_c_l - 0.2}]
+    draw::cap $slice_c_w $slice_c_l $corner [expr {$c2top - $slice_c_l - 0.2}]
     set margin [expr {$cx + $slice_c_w / 2.0 - 0.2}]
-    front_via2 $margin $vss
-    front_via2 $margin $cpgate
+    draw::via $margin $vss m2 m3
+    draw::via $margin $cpgate m2 m3
 
     # C1 top plate to cn, C2 top plate to vdd, each through an m3 island
     # kept 1.4 um from the cap layer
-    front_via1 $cn $island
-    front_rect m2 [expr {$cn - 0.69}] [expr {$island - 0.14}] [expr {$cn + 0.16}] [expr {$island + 0.14}]
-    front_via2 [expr {$cn - 0.5}] $island
-    front_rect m3 [expr {$cn - 1.24}] [expr {$island - 0.25}] [expr {$cn - 0.24}] [expr {$island + 0.25}]
-    front_via3 [expr {$cn - 1.0}] $island
-    front_rect m4 [expr {$cn - 1.17}] [expr {$c1top - 0.195}] [expr {$cn - 0.83}] [expr {$island + 0.165}]
-    front_via2 [expr {$x - 0.3}] $rail
-    front_rect m3 [expr {$x - 0.55}] [expr {$rail - 0.25}] [expr {$x + 0.55}] [expr {$rail + 0.25}]
-    front_via3 [expr {$x + 0.3}] $rail
-    front_rect m4 [expr {$x + 0.13}] [expr {$c2top - 0.195}] [expr {$x + 0.47}] [expr {$rail + 0.165}]
+    draw::via $cn $island m1 m2
+    draw::wire m2 [expr {$cn - 0.7}] $island [expr {$cn + 0.19}] $island 0.4
+    draw::via [expr {$cn - 0.5}] $island m2 m3
+    draw::rect m3 [expr {$cn - 1.24}] [expr {$island - 0.25}] [expr {$cn - 0.24}] [expr {$island + 0.25}]
+    draw::via [expr {$cn - 1.0}] $island m3 m4
+    draw::rect m4 [expr {$cn - 1.17}] [expr {$c1top - 0.195}] [expr {$cn - 0.83}] [expr {$island + 0.165}]
+    draw::via [expr {$x - 0.3}] $rail m2 m3
+    draw::rect m3 [expr {$x - 0.55}] [expr {$rail - 0.25}] [expr {$x + 0.55}] [expr {$rail + 0.25}]
+    draw::via [expr {$x + 0.3}] $rail m3 m4
+    draw::rect m4 [expr {$x + 0.13}] [expr {$c2top - 0.195}] [expr {$x + 0.47}] [expr {$rail + 0.165}]
 
     # one well over the pfets
     set top [expr {$rail + 0.265}]
-    front_rect nwell [expr {$x - 2.755}] [expr {$y3 + 3.5}] [expr {$x + 2.755}] [expr {$y4 - 3.5}]
-    front_rect nwell [expr {$x + 2.7}] [expr {$high - 1.595}] [expr {$xq + 1.055}] $top
-    front_rect nwell [expr {$xq - 1.055}] [expr {$m10y - 1.515}] [expr {$xq + 1.055}] $top
+    draw::rect nwell [expr {$x - 2.755}] [expr {$y3 + 3.5}] [expr {$x + 2.755}] [expr {$y4 - 3.5}]
+    draw::rect nwell [expr {$x + 2.7}] [expr {$high - 1.595}] [expr {$xq + 1.055}] $top
+    draw::rect nwell [expr {$xq - 1.055}] [expr {$m10y - 1.515}] [expr {$xq + 1.055}] $top
 
     # pins
-    front_label vdd m2 0 [expr {$rail - 0.15}] 0.3 [expr {$rail + 0.15}]
-    front_label vss m2 0 [expr {$vss - 0.15}] 0.3 [expr {$vss + 0.15}]
-    front_label gn m2 0 [expr {$gn - 0.145}] 0.3 [expr {$gn + 0.145}]
-    front_label gp m2 0 [expr {$gp - 0.145}] 0.3 [expr {$gp + 0.145}]
-    front_label out m2 0 [expr {$y3 - 1.4}] 0.3 [expr {$y3 - 1.1}]
-    front_label vcn m2 0 [expr {$vcn - 0.15}] 0.3 [expr {$vcn + 0.15}]
-    front_label vcp m2 0 [expr {$vcp - 0.15}] 0.3 [expr {$vcp + 0.15}]
-    front_label en m1 [expr {$xq - 0.15}] [expr {$slice_height - 0.3}] [expr {$xq + 0.15}] $slice_height
-    save leerx_slice
+    draw::pin vdd m2 0 [expr {$rail - 0.15}] 0.3 [expr {$rail + 0.15}]
+    draw::pin vss m2 0 [expr {$vss - 0.15}] 0.3 [expr {$vss + 0.15}]
+    draw::pin gn m2 0 [expr {$gn - 0.145}] 0.3 [expr {$gn + 0.145}]
+    draw::pin gp m2 0 [expr {$gp - 0.145}] 0.3 [expr {$gp + 0.145}]
+    draw::pin out m2 0 [expr {$y3 - 1.4}] 0.3 [expr {$y3 - 1.1}]
+    draw::pin vcn m2 0 [expr {$vcn - 0.15}] 0.3 [expr {$vcn + 0.15}]
+    draw::pin vcp m2 0 [expr {$vcp - 0.15}] 0.3 [expr {$vcp + 0.15}]
+    draw::pin en m1 [expr {$xq - 0.15}] [expr {$slice_height - 0.3}] [expr {$xq + 0.15}] $slice_height
 }
 
 # -----------------------------------------------------------------------------
@@ -520,8 +437,8 @@ proc draw_slice {} {
 # -----------------------------------------------------------------------------
 
 # Eight columns, each with 6 source strips, 6 pfet units and 5 nfet units,
-# so every unit of M3, M4 and R1 shares the same gradients.  The replica
-# (R2, M2, M0, M1) takes the middle column.  C1 sits over the strips and C3
+# so every unit of M3, M4 and R1 shares the same gradients. The replica
+# (R2, M2, M0, M1) takes the middle column. C1 sits over the strips and C3
 # to the right; C2 sits above the devices.
 set cg_width         86.0
 set cg_height        87.0
@@ -529,7 +446,7 @@ set cg_height        87.0
 proc draw_cg {} {
     global cg_n_w cg_n_l cg_n_units cg_p_w cg_p_l cg_p_units cg_r_l cg_r_units
     global cg_c1_w cg_c1_l cg_c2_w cg_c2_l cg_c3_w cg_c3_l cg_width
-    load leerx_cg
+    draw::new leerx_cg
     set columns 8
     set pnf [expr {$cg_p_units / $columns}]
     set nnf [expr {$cg_n_units / $columns}]
@@ -539,33 +456,33 @@ proc draw_cg {} {
     # source strips, one array with R2 in the middle
     set x 22.6
     set yr 17.2
-    front_device sky130_fd_pr__res_high_po_0p35 $x $yr [list l $cg_r_l nx $strips]
+    draw::device sky130_fd_pr__res_high_po_0p35 [list l $cg_r_l nx $strips] $x $yr
     set low [expr {$yr - $cg_r_l / 2.0 - 1.0}]
     set high [expr {$yr + $cg_r_l / 2.0 + 1.0}]
     for {set k 0} {$k < $strips} {incr k} {
         set sx [expr {$x + ($k - $middle) * 0.83}]
-        front_via1 $sx [expr {$low - 0.5}]
-        front_via1 $sx [expr {$low + 0.5}]
+        draw::via $sx [expr {$low - 0.5}] m1 m2
+        draw::via $sx [expr {$low + 0.5}] m1 m2
         if {$k != $middle} {
-            front_via1 $sx [expr {$high - 0.55}]
+            draw::via $sx [expr {$high - 0.55}] m1 m2
         }
-        front_via1 $sx [expr {$high + 0.5}]
+        draw::via $sx [expr {$high + 0.5}] m1 m2
     }
     set first [expr {$x - $middle * 0.83}]
     set last [expr {$x + $middle * 0.83}]
     set vdd $low
     set island 59.7
-    front_rect m2 0 [expr {$vdd - 0.75}] [expr {$island + 0.2}] [expr {$vdd + 0.75}]
+    draw::wire m2 0 $vdd [expr {$island + 0.2}] $vdd 1.5
     set psrc [expr {$high - 0.025}]
-    front_rect m2 [expr {$first - 0.3}] [expr {$psrc - 0.725}] [expr {$x - 0.55}] [expr {$psrc + 0.725}]
-    front_rect m2 [expr {$x + 0.55}] [expr {$psrc - 0.725}] [expr {$last + 0.3}] [expr {$psrc + 0.725}]
+    draw::wire m2 [expr {$first - 0.3}] $psrc [expr {$x - 0.55}] $psrc 1.45
+    draw::wire m2 [expr {$x + 0.55}] $psrc [expr {$last + 0.3}] $psrc 1.45
 
     # strip ring to the vss spine
     set ringx [expr {$middle * 0.83 + 0.74}]
     set spine 1.0
     foreach y {10 25} {
-        front_rect m1 [expr {$spine - 0.15}] [expr {$y - 0.15}] [expr {$x - $ringx + 0.15}] [expr {$y + 0.15}]
-        front_mcon [expr {$x - $ringx}] $y
+        draw::wire m1 [expr {$spine - 0.15}] $y [expr {$x - $ringx + 0.15}] $y 0.3
+        draw::via [expr {$x - $ringx}] $y li m1
     }
 
     # pfet row
@@ -578,38 +495,38 @@ proc draw_cg {} {
             lappend pcols [expr {$x + 3.53 + ($g - $columns / 2) * 4.98}]
         }
     }
-    set ppad [front_pad p $cg_p_w]
+    set ppad [gate_row p $cg_p_w]
     foreach cx $pcols {
-        front_fingers p $cx $yp $cg_p_w $pnf -0.5 0.5 \
+        fingers p $cx $yp $cg_p_w $pnf -0.5 0.5 \
             [list [expr {$cx - 1.6}] [expr {$cx + 1.6}]] [list [expr {$cx - 1.12}] [expr {$cx + 1.12}]]
         for {set i 0} {$i <= $pnf} {incr i 2} {
-            set sx [front_sd $cx $cg_p_l $pnf $i]
-            front_rect m2 [expr {$sx - 0.15}] [expr {$psrc - 0.7}] [expr {$sx + 0.15}] [expr {$yp - 0.35}]
+            set sx [strip_x $cx $cg_p_l $pnf $i]
+            draw::wire m2 $sx [expr {$psrc - 0.7}] $sx [expr {$yp - 0.35}] 0.3
         }
-        front_mcon $cx [expr {$yp + [front_ringy p $cg_p_w]}]
+        draw::via $cx [expr {$yp + [ring_dy p $cg_p_w]}] li m1
     }
-    set pleft [expr {[lindex $pcols 0] - [front_ringx $cg_p_l $pnf]}]
-    set pright [expr {[lindex $pcols end] + [front_ringx $cg_p_l $pnf]}]
-    front_rect nwell [expr {$pleft - 0.265}] [expr {$yp - 2.095}] [expr {$pright + 0.265}] [expr {$yp + 2.095}]
+    set pleft [expr {[lindex $pcols 0] - [ring_dx $cg_p_l $pnf]}]
+    set pright [expr {[lindex $pcols end] + [ring_dx $cg_p_l $pnf]}]
+    draw::rect nwell [expr {$pleft - 0.265}] [expr {$yp - 2.095}] [expr {$pright + 0.265}] [expr {$yp + 2.095}]
     set pbias [expr {$yp + $ppad + 0.045}]
-    front_rect m1 [expr {$pleft + 0.4}] [expr {$pbias - 0.16}] [expr {$pright + 0.15}] [expr {$pbias + 0.16}]
+    draw::wire m1 [expr {$pleft + 0.4}] $pbias [expr {$pright + 0.15}] $pbias 0.32
     set outbar [expr {$yp + 0.5}]
-    front_rect m2 2.5 [expr {$outbar - 0.15}] $cg_width [expr {$outbar + 0.15}]
+    draw::wire m2 2.5 $outbar $cg_width $outbar 0.3
 
     # replica pfet M2, diode through a bridge to its gate contact
-    front_single p $x $yp $cg_p_w
-    front_mcon $x [expr {$yp + [front_ringy p $cg_p_w]}]
-    front_rect m1 [expr {$x + 0.105}] [expr {$yp + $cg_p_w / 2.0 - 0.06}] [expr {$x + 0.335}] [expr {$yp + $ppad + 0.115}]
-    front_via1 [expr {$x - 0.22}] [expr {$yp - 0.5}] v v
-    front_rect m2 [expr {$x - 0.35}] [expr {$high + 0.37}] [expr {$x - 0.09}] [expr {$yp - 0.34}]
-    front_rect m2 [expr {$x - 0.35}] [expr {$high + 0.37}] [expr {$x + 0.16}] [expr {$high + 0.63}]
+    single p $x $yp $cg_p_w
+    draw::via $x [expr {$yp + [ring_dy p $cg_p_w]}] li m1
+    draw::rect m1 [expr {$x + 0.105}] [expr {$yp + $cg_p_w / 2.0 - 0.06}] [expr {$x + 0.335}] [expr {$yp + $ppad + 0.115}]
+    narrow_via [expr {$x - 0.22}] [expr {$yp - 0.5}] v
+    draw::rect m2 [expr {$x - 0.35}] [expr {$high + 0.37}] [expr {$x - 0.09}] [expr {$yp - 0.34}]
+    draw::rect m2 [expr {$x - 0.35}] [expr {$high + 0.37}] [expr {$x + 0.16}] [expr {$high + 0.63}]
 
     # vdd rail over the pfet ring tops, spine down to the strip heads
-    set rail [expr {$yp + [front_ringy p $cg_p_w]}]
+    set rail [expr {$yp + [ring_dy p $cg_p_w]}]
     set vspine 44.5
-    front_rect m1 [expr {$pleft - 0.15}] [expr {$rail - 0.145}] [expr {$vspine + 0.15}] [expr {$rail + 0.145}]
-    front_rect m1 [expr {$vspine - 0.15}] [expr {$vdd - 0.16}] [expr {$vspine + 0.15}] [expr {$rail + 0.145}]
-    front_via1 $vspine $vdd
+    draw::wire m1 [expr {$pleft - 0.15}] $rail [expr {$vspine + 0.15}] $rail 0.29
+    draw::rect m1 [expr {$vspine - 0.15}] [expr {$vdd - 0.16}] [expr {$vspine + 0.15}] [expr {$rail + 0.145}]
+    draw::via $vspine $vdd m1 m2
 
     # nfet row, top gate contacts left off so the sources rise to rfin
     set ring_n 1.05
@@ -625,116 +542,111 @@ proc draw_cg {} {
     set diff [expr {$yn + 0.155}]
     set npad [expr {$yn - 0.54}]
     set rfin [expr {$yn + 1.55}]
-    set nleft [expr {[lindex $ncols 0] - [front_ringx $cg_n_l $nnf]}]
-    set nright [expr {[lindex $ncols end] + [front_ringx $cg_n_l $nnf]}]
-    set half {}
+    set nleft [expr {[lindex $ncols 0] - [ring_dx $cg_n_l $nnf]}]
+    set nright [expr {[lindex $ncols end] + [ring_dx $cg_n_l $nnf]}]
     foreach cx $ncols {
-        front_device sky130_fd_pr__nfet_01v8 $cx $yn [list w $cg_n_w l $cg_n_l nf $nnf topc 0]
+        draw::device [fet n] [list w $cg_n_w l $cg_n_l nf $nnf topc 0] $cx $yn
         for {set i 0} {$i <= $nnf} {incr i} {
-            set sx [front_sd $cx $cg_n_l $nnf $i]
+            set sx [strip_x $cx $cg_n_l $nnf $i]
             if {$i % 2 == 0} {
-                front_rect m1 [expr {$sx - 0.115}] [expr {$diff}] [expr {$sx + 0.115}] [expr {$rfin + 0.16}]
+                draw::rect m1 [expr {$sx - 0.115}] $diff [expr {$sx + 0.115}] [expr {$rfin + 0.16}]
             } else {
-                front_via1 $sx $diff v v
-                front_rect m2 [expr {$sx - 0.13}] [expr {$outbar - 0.13}] [expr {$sx + 0.13}] [expr {$diff + 0.13}]
+                draw::via $sx $diff m1 m2
+                draw::rect m2 [expr {$sx - 0.13}] [expr {$outbar - 0.13}] [expr {$sx + 0.13}] [expr {$diff + 0.13}]
             }
         }
-        front_mcon $cx [expr {$yn - $ring_n}]
-        front_via1 [expr {$cx - 0.6}] $rfin
-        front_via2 $cx $rfin
-        front_via3 [expr {$cx + 0.6}] [expr {$rfin + 0.85}]
+        draw::via $cx [expr {$yn - $ring_n}] li m1
+        draw::via [expr {$cx - 0.6}] $rfin m1 m2
+        draw::via $cx $rfin m2 m3
+        draw::via [expr {$cx + 0.6}] [expr {$rfin + 0.85}] m3 m4
     }
     foreach {a b} {0 3 4 7} {
         set ca [lindex $ncols $a]
         set cb [lindex $ncols $b]
-        set left [expr {[front_sd $ca $cg_n_l $nnf 0] - 0.115}]
-        set right [expr {[front_sd $cb $cg_n_l $nnf [expr {$nnf - 1}]] + 0.115}]
-        front_rect m1 $left [expr {$rfin - 0.16}] $right [expr {$rfin + 0.16}]
-        front_rect m2 $left [expr {$rfin - 0.16}] $right [expr {$rfin + 0.16}]
-        set dl [expr {[front_sd $ca $cg_n_l $nnf 1] - 0.16}]
-        set dr [expr {[front_sd $cb $cg_n_l $nnf $nnf] + 0.16}]
-        front_rect m2 $dl [expr {$diff - 0.13}] $dr [expr {$diff + 0.13}]
+        set left [expr {[strip_x $ca $cg_n_l $nnf 0] - 0.115}]
+        set right [expr {[strip_x $cb $cg_n_l $nnf [expr {$nnf - 1}]] + 0.115}]
+        draw::wire m1 $left $rfin $right $rfin 0.32
+        draw::wire m2 $left $rfin $right $rfin 0.32
+        set dl [expr {[strip_x $ca $cg_n_l $nnf 1] - 0.16}]
+        set dr [expr {[strip_x $cb $cg_n_l $nnf $nnf] + 0.16}]
+        draw::wire m2 $dl $diff $dr $diff 0.26
     }
     set ibcg [expr {$npad - 0.045}]
-    front_rect m1 1.4 [expr {$ibcg - 0.16}] [expr {$nright + 0.8}] [expr {$npad + 0.115}]
+    draw::rect m1 1.4 [expr {$ibcg - 0.16}] [expr {$nright + 0.8}] [expr {$npad + 0.115}]
     set vss [expr {$yn - $ring_n}]
-    front_rect m1 [expr {$spine - 0.15}] [expr {$vss - 0.145}] 43.71 [expr {$vss + 0.145}]
-    front_rect m1 [expr {$spine - 0.15}] 0 [expr {$spine + 0.15}] [expr {$vss + 0.145}]
+    draw::wire m1 [expr {$spine - 0.15}] $vss 43.71 $vss 0.29
+    draw::rect m1 [expr {$spine - 0.15}] 0 [expr {$spine + 0.15}] [expr {$vss + 0.145}]
 
     # rfin on m3 and m4 over the nfet row, down the left edge as the pin
     set rtop [expr {$rfin + 2.0}]
-    front_rect m3 2.45 [expr {$rfin - 0.16}] 42.5 $rtop
-    front_rect m4 0 [expr {$rfin - 0.16}] 42.5 $rtop
-    front_rect m4 0 33.0 2.0 $rtop
+    draw::rect m3 2.45 [expr {$rfin - 0.16}] 42.5 $rtop
+    draw::rect m4 0 [expr {$rfin - 0.16}] 42.5 $rtop
+    draw::rect m4 0 33.0 2.0 $rtop
 
     # replica nfets M0 and M1, one two-finger device: ibcg, vss, pbias
-    front_device sky130_fd_pr__nfet_01v8 $x $yn [list w $cg_n_w l $cg_n_l nf 2 topc 0]
-    front_rect m1 [expr {$x - 0.705}] [expr {$ibcg - 0.16}] [expr {$x - 0.475}] $diff
-    front_rect m1 [expr {$x - 0.115}] $diff [expr {$x + 0.115}] [expr {$yn + $ring_n}]
-    front_mcon $x [expr {$yn + $ring_n}]
-    front_mcon $x [expr {$yn - $ring_n}]
-    front_via1 [expr {$x + 0.59}] $diff v v
-    front_rect m2 [expr {$x + 0.46}] [expr {$pbias - 0.16}] [expr {$x + 0.72}] [expr {$diff + 0.16}]
-    front_via1 [expr {$x + 0.59}] $pbias
+    draw::device [fet n] [list w $cg_n_w l $cg_n_l nf 2 topc 0] $x $yn
+    draw::rect m1 [expr {$x - 0.705}] [expr {$ibcg - 0.16}] [expr {$x - 0.475}] $diff
+    draw::rect m1 [expr {$x - 0.115}] $diff [expr {$x + 0.115}] [expr {$yn + $ring_n}]
+    draw::via $x [expr {$yn + $ring_n}] li m1
+    draw::via $x [expr {$yn - $ring_n}] li m1
+    draw::via [expr {$x + 0.59}] $diff m1 m2
+    draw::rect m2 [expr {$x + 0.46}] [expr {$pbias - 0.16}] [expr {$x + 0.72}] [expr {$diff + 0.16}]
+    narrow_via [expr {$x + 0.59}] $pbias
     set pmid [expr {$yp + 2.4}]
-    front_via2 [expr {$x + 0.59}] $pmid v
+    draw::via [expr {$x + 0.59}] $pmid m2 m3
 
     # C1 over the strips: rfin on top, psrc below through a plate extension
     set c1y [expr {$psrc - 0.725 - 0.1 - $cg_c1_l / 2.0}]
-    front_device sky130_fd_pr__cap_mim_m3_1 $x $c1y [list w $cg_c1_w l $cg_c1_l]
-    front_rect m3 9.0 [expr {$c1y + $cg_c1_l / 2.0}] 36.0 [expr {$psrc + 0.7}]
+    draw::cap $cg_c1_w $cg_c1_l [expr {$x - ($cg_c1_w + 1.86) / 2.0}] [expr {$c1y - $cg_c1_l / 2.0 - 0.2}]
+    draw::rect m3 9.0 [expr {$c1y + $cg_c1_l / 2.0}] 36.0 [expr {$psrc + 0.7}]
     foreach sx {10 12 14 16 18 20 25.2 27.2 29.2 31.2 33.2 35.2} {
-        front_via2 $sx $psrc
+        draw::via $sx $psrc m2 m3
     }
-    front_rect m4 10.0 [expr {$c1y + $cg_c1_l / 2.0 - 0.4}] 14.0 [expr {$rfin}]
+    draw::rect m4 10.0 [expr {$c1y + $cg_c1_l / 2.0 - 0.4}] 14.0 $rfin
 
     # C3 right of the devices: pbias below on m3, vdd on top through an island
     set c3x [expr {44.07 + $cg_c3_w / 2.0 + 0.73}]
     set c3y [expr {4.0 + $cg_c3_l / 2.0}]
-    front_device sky130_fd_pr__cap_mim_m3_1 $c3x $c3y [list w $cg_c3_w l $cg_c3_l]
-    front_rect m3 [expr {$x + 0.4}] [expr {$pmid - 0.15}] [expr {$c3x - $cg_c3_w / 2.0 - 0.8}] [expr {$pmid + 0.15}]
-    front_via2 $island $vdd
-    front_rect m3 [expr {$island - 0.25}] [expr {$vdd - 0.25}] [expr {$island + 0.85}] [expr {$vdd + 0.25}]
-    front_via3 [expr {$island + 0.6}] $vdd
-    front_rect m4 [expr {$island + 0.43}] [expr {$vdd - 0.165}] [expr {$island + 0.77}] 4.3
+    draw::cap $cg_c3_w $cg_c3_l [expr {$c3x - ($cg_c3_w + 1.86) / 2.0}] [expr {$c3y - $cg_c3_l / 2.0 - 0.2}]
+    draw::wire m3 [expr {$x + 0.4}] $pmid [expr {$c3x - $cg_c3_w / 2.0 - 0.8}] $pmid 0.3
+    draw::via $island $vdd m2 m3
+    draw::rect m3 [expr {$island - 0.25}] [expr {$vdd - 0.25}] [expr {$island + 0.85}] [expr {$vdd + 0.25}]
+    draw::via [expr {$island + 0.6}] $vdd m3 m4
+    draw::rect m4 [expr {$island + 0.43}] [expr {$vdd - 0.165}] [expr {$island + 0.77}] 4.3
 
     # C2 above the devices: ibcg on top through an island, vss below
     set c2x [expr {0.47 + $cg_c2_w / 2.0 + 0.73}]
     set c2bottom [expr {$rtop + 0.64 + 0.5 + 1.4}]
     set c2y [expr {$c2bottom + $cg_c2_l / 2.0}]
-    front_device sky130_fd_pr__cap_mim_m3_1 $c2x $c2y [list w $cg_c2_w l $cg_c2_l]
+    draw::cap $cg_c2_w $cg_c2_l [expr {$c2x - ($cg_c2_w + 1.86) / 2.0}] [expr {$c2bottom - 0.2}]
     set top_island [expr {$c2bottom - 1.4 - 0.25}]
-    front_via1 1.55 $ibcg
-    front_rect m2 1.42 $ibcg 1.68 $top_island
-    front_via2 1.55 $top_island v
-    front_rect m3 0.8 [expr {$top_island - 0.25}] 2.0 [expr {$top_island + 0.25}]
-    front_via3 1.05 $top_island
-    front_rect m4 0.885 [expr {$top_island - 0.165}] 1.215 [expr {$c2bottom + 0.3}]
+    narrow_via 1.55 $ibcg
+    draw::rect m2 1.42 $ibcg 1.68 $top_island
+    draw::via 1.55 $top_island m2 m3
+    draw::rect m3 0.8 [expr {$top_island - 0.25}] 2.0 [expr {$top_island + 0.25}]
+    draw::via 1.05 $top_island m3 m4
+    draw::rect m4 0.885 [expr {$top_island - 0.165}] 1.215 [expr {$c2bottom + 0.3}]
     set c2margin [expr {$c2x + $cg_c2_w / 2.0 - 0.73 + 0.88}]
     set c2tap [expr {$c2bottom + 1.0}]
-    front_via2 $c2margin $c2tap
-    front_rect m2 [expr {$c2margin - 0.16}] [expr {$c2tap - 0.13}] 43.68 [expr {$c2tap + 0.13}]
-    front_rect m2 43.42 [expr {$vss - 0.16}] 43.68 [expr {$c2tap + 0.13}]
-    front_via1 43.55 $vss
+    draw::via $c2margin $c2tap m2 m3
+    draw::wire m2 [expr {$c2margin - 0.16}] $c2tap 43.68 $c2tap 0.26
+    draw::rect m2 43.42 [expr {$vss - 0.16}] 43.68 [expr {$c2tap + 0.13}]
+    narrow_via 43.55 $vss
 
     # ibcg and out leave on the right edge under C3
-    front_via1 44.3 $ibcg
-    front_rect m1 [expr {$nright}] [expr {$ibcg - 0.16}] 44.43 [expr {$ibcg + 0.16}]
-    front_rect m2 44.14 [expr {$ibcg - 0.13}] $cg_width [expr {$ibcg + 0.13}]
+    draw::via 44.3 $ibcg m1 m2
+    draw::wire m1 $nright $ibcg 44.43 $ibcg 0.32
+    draw::wire m2 44.14 $ibcg $cg_width $ibcg 0.26
 
-    # guard ring round the devices, tied under the vss spine
-    front_ring $spine 0.15 45.2 43.0
-    foreach y {0.15 5.0 20.0 30.0} {
-        front_mcon $spine $y
-    }
+    # guard ring round the devices, under the vss spine
+    draw::ring p [expr {$spine + 0.17}] 0.32 45.03 42.83
 
     # pins
-    front_label vdd m2 0 [expr {$vdd - 0.75}] 0.3 [expr {$vdd + 0.75}]
-    front_label vss m1 [expr {$spine - 0.15}] 0 [expr {$spine + 0.15}] 0.3
-    front_label rfin m4 0 33.0 2.0 34.0
-    front_label out m2 [expr {$cg_width - 0.3}] [expr {$outbar - 0.15}] $cg_width [expr {$outbar + 0.15}]
-    front_label ibcg m2 [expr {$cg_width - 0.3}] [expr {$ibcg - 0.13}] $cg_width [expr {$ibcg + 0.13}]
-    save leerx_cg
+    draw::pin vdd m2 0 [expr {$vdd - 0.75}] 0.3 [expr {$vdd + 0.75}]
+    draw::pin vss m1 [expr {$spine - 0.15}] 0 [expr {$spine + 0.15}] 0.3
+    draw::pin rfin m4 0 33.0 2.0 34.0
+    draw::pin out m2 [expr {$cg_width - 0.3}] [expr {$outbar - 0.15}] $cg_width [expr {$outbar + 0.15}]
+    draw::pin ibcg m2 [expr {$cg_width - 0.3}] [expr {$ibcg - 0.13}] $cg_width [expr {$ibcg + 0.13}]
 }
 
 # -----------------------------------------------------------------------------
@@ -742,59 +654,57 @@ proc draw_cg {} {
 # -----------------------------------------------------------------------------
 
 # Dummy with every finger, gate and source/drain on one m1 mesh, tied to its
-# own ring at the connector.  Returns the connector x.
-proc front_dummy {type x y w nf} {
+# own ring at the connector. Returns the connector x.
+proc dummy {type x y w nf} {
     set l 0.15
-    set gen sky130_fd_pr__nfet_01v8
-    if {$type eq "p"} {set gen sky130_fd_pr__pfet_01v8}
-    front_device $gen $x $y [list w $w l $l nf $nf]
-    set pad [front_pad $type $w]
-    set connect [expr {$x + [front_ringx $l $nf]}]
-    set left [expr {[front_sd $x $l $nf 0] - 0.115}]
-    front_rect m1 $left [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y - $pad + 0.115}]
-    front_rect m1 $left [expr {$y + $pad - 0.115}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
+    draw::device [fet $type] [list w $w l $l nf $nf] $x $y
+    set pad [gate_row $type $w]
+    set connect [expr {$x + [ring_dx $l $nf]}]
+    set left [expr {[strip_x $x $l $nf 0] - 0.115}]
+    draw::rect m1 $left [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y - $pad + 0.115}]
+    draw::rect m1 $left [expr {$y + $pad - 0.115}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [front_sd $x $l $nf $i]
-        front_rect m1 [expr {$sx - 0.115}] [expr {$y - $pad}] [expr {$sx + 0.115}] [expr {$y + $pad}]
+        set sx [strip_x $x $l $nf $i]
+        draw::wire m1 $sx [expr {$y - $pad}] $sx [expr {$y + $pad}] 0.23
     }
-    front_rect m1 [expr {$connect - 0.15}] [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
-    front_mcon $connect $y
+    draw::rect m1 [expr {$connect - 0.15}] [expr {$y - $pad - 0.205}] [expr {$connect + 0.15}] [expr {$y + $pad + 0.115}]
+    draw::via $connect $y li m1
     return $connect
 }
 
 # Dummy column matching the four big slice devices at their finger width,
-# nfets on vss and pfets on vdd.  Two fingers hold the row edge; more would
+# nfets on vss and pfets on vdd. Two fingers hold the row edge; more would
 # only add devices to the extracted netlist.
-proc front_dummies {x ys} {
+proc dummy_column {x ys} {
     global slice_m1_w slice_m2_w slice_m3_w slice_m4_w
-    lassign [front_slice_rows] y1 y2 y3 y4
+    lassign [slice_rows] y1 y2 y3 y4
     set nf 2
-    set spine [front_dummy n $x [expr {$ys + $y1}] $slice_m1_w $nf]
-    front_dummy n $x [expr {$ys + $y2}] $slice_m2_w $nf
-    front_dummy p $x [expr {$ys + $y3}] $slice_m3_w $nf
-    front_dummy p $x [expr {$ys + $y4}] $slice_m4_w $nf
-    set rail [expr {$ys + $y4 + [front_ringy p $slice_m4_w]}]
-    front_rect m1 [expr {$spine - 0.15}] [expr {$ys + $y1 - [front_pad n $slice_m1_w] - 0.205}] \
-        [expr {$spine + 0.15}] [expr {$ys + $y2 + [front_pad n $slice_m2_w] + 0.115}]
-    front_rect m1 [expr {$spine - 0.15}] [expr {$ys + $y3 - [front_pad p $slice_m3_w] - 0.205}] \
-        [expr {$spine + 0.15}] [expr {$rail + 0.16}]
-    set well [expr {[front_ringx 0.15 $nf] + 0.315}]
-    front_rect nwell [expr {$x - $well}] [expr {$ys + $y3 - [front_ringy p $slice_m3_w] - 0.265}] \
+    set spine [dummy n $x [expr {$ys + $y1}] $slice_m1_w $nf]
+    dummy n $x [expr {$ys + $y2}] $slice_m2_w $nf
+    dummy p $x [expr {$ys + $y3}] $slice_m3_w $nf
+    dummy p $x [expr {$ys + $y4}] $slice_m4_w $nf
+    set rail [expr {$ys + $y4 + [ring_dy p $slice_m4_w]}]
+    draw::wire m1 $spine [expr {$ys + $y1 - [gate_row n $slice_m1_w] - 0.205}] \
+        $spine [expr {$ys + $y2 + [gate_row n $slice_m2_w] + 0.115}] 0.3
+    draw::wire m1 $spine [expr {$ys + $y3 - [gate_row p $slice_m3_w] - 0.205}] \
+        $spine [expr {$rail + 0.16}] 0.3
+    set well [expr {[ring_dx 0.15 $nf] + 0.315}]
+    draw::rect nwell [expr {$x - $well}] [expr {$ys + $y3 - [ring_dy p $slice_m3_w] - 0.265}] \
         [expr {$x + $well}] [expr {$rail + 0.265}]
-    front_via1 $spine [expr {$ys + [dict get [front_slice_buses] vss]}]
-    front_via1 $spine $rail
+    draw::via $spine [expr {$ys + [dict get [slice_buses] vss]}] m1 m2
+    draw::via $spine $rail m1 m2
     return $spine
 }
 
 proc draw_front {} {
     global slice_width slice_height slice_m1_w slice_m4_w cg_width cg_height
     global front_cin_w front_cin_l front_cip_w front_cip_l front_rg_l
-    load leerx_front
+    draw::new leerx_front
     set pitch $slice_width
 
     # slice rows and buses, in slice coordinates
-    lassign [front_slice_rows] y1 y2 y3 y4
-    set buses [front_slice_buses]
+    lassign [slice_rows] y1 y2 y3 y4
+    set buses [slice_buses]
     foreach name {vss gn vcp out vcn gp} {
         set $name [dict get $buses $name]
     }
@@ -821,87 +731,89 @@ proc draw_front {} {
     set strap_low 32.3
     set strap_high 34.3
 
-    # slice row
+    # slice row and dummy columns
     for {set k 0} {$k < 8} {incr k} {
-        box [front_snap [expr {$xs + $k * $pitch}]]um [front_snap $ys]um [front_snap [expr {$xs + $k * $pitch}]]um [front_snap $ys]um
-        getcell leerx_slice child 0 0 parent [front_snap [expr {$xs + $k * $pitch}]]um [front_snap $ys]um
-        identify slice$k
-        select clear
+        draw::place leerx_slice [expr {$xs + $k * $pitch}] $ys
     }
-
-    # dummy columns
-    set spine_left [front_dummies $left_dummy $ys]
-    set spine_right [front_dummies $right_dummy $ys]
+    set spine_left [dummy_column $left_dummy $ys]
+    set spine_right [dummy_column $right_dummy $ys]
 
     # buses past the row ends
-    front_rect m2 [expr {$spine_left - 0.16}] [expr {$ys + $vss - 0.15}] $xs [expr {$ys + $vss + 0.15}]
-    front_rect m2 [expr {$spine_left - 0.16}] [expr {$ys + $rail - 0.15}] $xs [expr {$ys + $rail + 0.15}]
-    front_rect m2 [expr {$gn_drop - 0.14}] [expr {$ys + $gn - 0.145}] $xs [expr {$ys + $gn + 0.145}]
-    front_rect m2 [expr {$gp_drop - 0.14}] [expr {$ys + $gp - 0.145}] $xs [expr {$ys + $gp + 0.145}]
-    front_rect m2 $xend [expr {$ys + $vss - 0.15}] [expr {$ring_right + 0.16}] [expr {$ys + $vss + 0.15}]
-    front_rect m2 $xend [expr {$ys + $rail - 0.15}] [expr {$spine_right + 0.16}] [expr {$ys + $rail + 0.15}]
-    front_rect m2 $xend [expr {$ys + $gn - 0.145}] [expr {$xrgn + 0.16}] [expr {$ys + $gn + 0.145}]
-    front_rect m2 $xend [expr {$ys + $gp - 0.145}] [expr {$xrgp + 0.16}] [expr {$ys + $gp + 0.145}]
+    draw::wire m2 [expr {$spine_left - 0.16}] [expr {$ys + $vss}] $xs [expr {$ys + $vss}] 0.3
+    draw::wire m2 [expr {$spine_left - 0.16}] [expr {$ys + $rail}] $xs [expr {$ys + $rail}] 0.3
+    draw::wire m2 [expr {$gn_drop - 0.14}] [expr {$ys + $gn}] $xs [expr {$ys + $gn}] 0.29
+    draw::wire m2 [expr {$gp_drop - 0.14}] [expr {$ys + $gp}] $xs [expr {$ys + $gp}] 0.29
+    draw::wire m2 $xend [expr {$ys + $vss}] [expr {$ring_right + 0.16}] [expr {$ys + $vss}] 0.3
+    draw::wire m2 $xend [expr {$ys + $rail}] [expr {$spine_right + 0.16}] [expr {$ys + $rail}] 0.3
+    draw::wire m2 $xend [expr {$ys + $gn}] [expr {$xrgn + 0.16}] [expr {$ys + $gn}] 0.29
+    draw::wire m2 $xend [expr {$ys + $gp}] [expr {$xrgp + 0.16}] [expr {$ys + $gp}] 0.29
     foreach y [list $out $vcp $vcn] {
-        front_rect m2 $xend [expr {$ys + $y - 0.15}] $width [expr {$ys + $y + 0.15}]
+        draw::wire m2 $xend [expr {$ys + $y}] $width [expr {$ys + $y}] 0.3
     }
 
-    # guard ring round the row, vss strap below it
-    front_ring $ring_left $ring_bottom $ring_right $ring_top {bottom left right}
-    front_rect m2 0 0 $width 3.2
+    # guard ring round the row, its top side without metal1 since the enable
+    # risers cross it; vss strap below
+    set inner_left [expr {$ring_left + 0.17}]
+    set inner_right [expr {$ring_right - 0.17}]
+    set inner_bottom [expr {$ring_bottom + 0.17}]
+    set inner_top [expr {$ring_top - 0.17}]
+    draw::taps p [expr {$ring_left - 0.17}] [expr {$ring_bottom - 0.17}] [expr {$ring_right + 0.17}] $inner_bottom
+    draw::taps p [expr {$ring_left - 0.17}] $inner_bottom $inner_left $inner_top
+    draw::taps p $inner_right $inner_bottom [expr {$ring_right + 0.17}] $inner_top
+    draw::rect psd [expr {$ring_left - 0.17}] $inner_top [expr {$ring_right + 0.17}] [expr {$ring_top + 0.17}]
+    draw::rect li [expr {$ring_left - 0.17}] $inner_top [expr {$ring_right + 0.17}] [expr {$ring_top + 0.17}]
+    draw::rect psc [expr {$ring_left + 0.08}] [expr {$inner_top + 0.04}] [expr {$ring_right - 0.08}] [expr {$ring_top + 0.13}]
+    draw::rect m2 0 0 $width 3.2
     for {set x 5.0} {$x < $ring_right - 1.0} {set x [expr {$x + 5.0}]} {
-        front_via1 $x $ring_bottom
+        draw::via $x $ring_bottom m1 m2
     }
-    front_via1 $ring_right [expr {$ys + $vss}]
+    draw::via $ring_right [expr {$ys + $vss}] m1 m2
 
     # gate bias strips
     set cy [expr {$ys + 12.2}]
-    front_device sky130_fd_pr__res_high_po_0p35 $xrgn $cy [list l $front_rg_l]
-    front_device sky130_fd_pr__res_high_po_0p35 $xrgp $cy [list l $front_rg_l]
+    draw::device sky130_fd_pr__res_high_po_0p35 [list l $front_rg_l] $xrgn $cy
+    draw::device sky130_fd_pr__res_high_po_0p35 [list l $front_rg_l] $xrgp $cy
     set head [expr {$front_rg_l / 2.0 + 1.0}]
     set ring [expr {$front_rg_l / 2.0 + 2.645}]
-    front_via1 $xrgn [expr {$ys + $gn}]
-    front_via1 $xrgn [expr {$cy + $head - 0.15}]
-    front_rect m2 [expr {$xrgn - 0.16}] [expr {$cy + $head - 0.28}] $width [expr {$cy + $head - 0.02}]
-    front_rect m1 [expr {$xrgp - 0.125}] [expr {$ys + $gp - 0.16}] [expr {$xrgp + 0.125}] [expr {$cy + $head - 0.9}]
-    front_via1 $xrgp [expr {$ys + $gp}]
-    front_via1 $xrgp [expr {$cy - $head - 0.65}]
-    front_rect m2 [expr {$xrgp - 0.16}] [expr {$cy - $head - 0.78}] $width [expr {$cy - $head - 0.52}]
+    draw::via $xrgn [expr {$ys + $gn}] m1 m2
+    draw::via $xrgn [expr {$cy + $head - 0.15}] m1 m2
+    draw::rect m2 [expr {$xrgn - 0.16}] [expr {$cy + $head - 0.28}] $width [expr {$cy + $head - 0.02}]
+    draw::wire m1 $xrgp [expr {$ys + $gp - 0.16}] $xrgp [expr {$cy + $head - 0.9}] 0.25
+    draw::via $xrgp [expr {$ys + $gp}] m1 m2
+    draw::via $xrgp [expr {$cy - $head - 0.65}] m1 m2
+    draw::rect m2 [expr {$xrgp - 0.16}] [expr {$cy - $head - 0.78}] $width [expr {$cy - $head - 0.52}]
     foreach x [list $xrgn $xrgp] {
-        front_tie $x $ring_bottom 0 [expr {$cy - $ring - $ring_bottom}]
+        ring_tie $x $ring_bottom 0 [expr {$cy - $ring - $ring_bottom}]
     }
 
     # enable: slices 0 to 3 on vdd, 4 to 7 on lpb
-    front_rect m3 [expr {$xs + 4 * $pitch + 10.1}] [expr {$lpb - 0.35}] $width [expr {$lpb + 0.35}]
-    front_rect m3 0.5 $strap_low $width $strap_high
+    draw::wire m3 [expr {$xs + 4 * $pitch + 10.1}] $lpb $width $lpb 0.7
+    draw::rect m3 0.5 $strap_low $width $strap_high
     for {set k 0} {$k < 8} {incr k} {
         set ex [expr {$xs + $k * $pitch + 10.3}]
-        front_rect m1 [expr {$ex - 0.15}] [expr {$ys + $slice_height}] [expr {$ex + 0.15}] [expr {$lpb + 0.16}]
-        front_via1 $ex $lpb
+        draw::wire m1 $ex [expr {$ys + $slice_height}] $ex [expr {$lpb + 0.16}] 0.3
+        draw::via $ex $lpb m1 m2
         if {$k < 4} {
-            front_rect m2 [expr {$ex - 0.14}] [expr {$lpb - 0.13}] [expr {$ex + 0.14}] [expr {$strap_low + 0.55}]
-            front_via2 $ex [expr {$strap_low + 0.4}] v
+            draw::wire m2 $ex [expr {$lpb - 0.13}] $ex [expr {$strap_low + 0.55}] 0.28
+            draw::via $ex [expr {$strap_low + 0.4}] m2 m3
         } else {
-            front_rect m2 [expr {$ex - 0.16}] [expr {$lpb - 0.13}] [expr {$ex + 0.735}] [expr {$lpb + 0.13}]
-            front_via2 [expr {$ex + 0.55}] $lpb
+            draw::rect m2 [expr {$ex - 0.16}] [expr {$lpb - 0.13}] [expr {$ex + 0.735}] [expr {$lpb + 0.13}]
+            draw::via [expr {$ex + 0.55}] $lpb m2 m3
         }
     }
 
     # row vdd up to the strap at both dummy columns
     foreach x [list $spine_left $spine_right] {
-        front_rect m2 [expr {$x - 0.14}] [expr {$ys + $rail}] [expr {$x + 0.14}] [expr {$strap_low + 0.55}]
-        front_via2 $x [expr {$strap_low + 0.4}] v
+        draw::wire m2 $x [expr {$ys + $rail}] $x [expr {$strap_low + 0.55}] 0.28
+        draw::via $x [expr {$strap_low + 0.4}] m2 m3
     }
 
     # common gate, vdd bus on the strap and vss spine down to the row ring
-    box [front_snap $cgx]um [front_snap $cgy]um [front_snap $cgx]um [front_snap $cgy]um
-    getcell leerx_cg child 0 0 parent [front_snap $cgx]um [front_snap $cgy]um
-    identify cg
-    select clear
-    front_rect m1 [expr {$cgx + 0.85}] [expr {$ring_top - 0.15}] [expr {$cgx + 1.15}] [expr {$cgy + 0.3}]
-    front_mcon [expr {$cgx + 1.0}] $ring_top
+    draw::place leerx_cg $cgx $cgy
+    draw::wire m1 [expr {$cgx + 1.0}] [expr {$ring_top - 0.15}] [expr {$cgx + 1.0}] [expr {$cgy + 0.3}] 0.3
+    draw::via [expr {$cgx + 1.0}] $ring_top li m1
     foreach x {1.7 46.4 48.4 50.4 52.4 54.4 56.4 58.4} {
-        front_via2 [expr {$cgx + $x}] [expr {$strap_high - 0.5}]
+        draw::via [expr {$cgx + $x}] [expr {$strap_high - 0.5}] m2 m3
     }
 
     # coupling capacitors, left column; bottom plates dropped at the left edge
@@ -910,46 +822,45 @@ proc draw_front {} {
     set cipx [expr {0.5 + $front_cip_w / 2.0 + 0.93}]
     set cipbottom [expr {$ciny + $front_cin_l / 2.0 + 4.8}]
     set cipy [expr {$cipbottom + $front_cip_l / 2.0}]
-    front_device sky130_fd_pr__cap_mim_m3_1 $cinx $ciny [list w $front_cin_w l $front_cin_l]
-    front_device sky130_fd_pr__cap_mim_m3_1 $cipx $cipy [list w $front_cip_w l $front_cip_l]
+    draw::cap $front_cin_w $front_cin_l [expr {$cinx - ($front_cin_w + 1.86) / 2.0}] \
+        [expr {$ciny - $front_cin_l / 2.0 - 0.2}]
+    draw::cap $front_cip_w $front_cip_l [expr {$cipx - ($front_cip_w + 1.86) / 2.0}] \
+        [expr {$cipy - $front_cip_l / 2.0 - 0.2}]
     set cinbottom [expr {$ciny - $front_cin_l / 2.0}]
-    front_rect m3 [expr {$gn_drop - 0.4}] [expr {$cinbottom - 0.9}] [expr {$gn_drop + 0.6}] [expr {$cinbottom - 0.1}]
-    front_via2 $gn_drop [expr {$cinbottom - 0.6}] v
-    front_rect m2 [expr {$gn_drop - 0.14}] [expr {$ys + $gn}] [expr {$gn_drop + 0.14}] [expr {$cinbottom - 0.6}]
+    draw::rect m3 [expr {$gn_drop - 0.4}] [expr {$cinbottom - 0.9}] [expr {$gn_drop + 0.6}] [expr {$cinbottom - 0.1}]
+    draw::via $gn_drop [expr {$cinbottom - 0.6}] m2 m3
+    draw::wire m2 $gn_drop [expr {$ys + $gn}] $gn_drop [expr {$cinbottom - 0.6}] 0.28
     set cintop [expr {$ciny + $front_cin_l / 2.0}]
-    front_rect m3 [expr {$gp_drop - 0.5}] [expr {$cintop + 1.6}] [expr {$gp_drop + 0.5}] [expr {$cipbottom - 0.1}]
-    front_via2 $gp_drop [expr {$cintop + 2.0}] v
-    front_rect m2 [expr {$gp_drop - 0.14}] [expr {$ys + $gp}] [expr {$gp_drop + 0.14}] [expr {$cintop + 2.0}]
+    draw::rect m3 [expr {$gp_drop - 0.5}] [expr {$cintop + 1.6}] [expr {$gp_drop + 0.5}] [expr {$cipbottom - 0.1}]
+    draw::via $gp_drop [expr {$cintop + 2.0}] m2 m3
+    draw::wire m2 $gp_drop [expr {$ys + $gp}] $gp_drop [expr {$cintop + 2.0}] 0.28
 
     # rfin: left edge to both top plates and the common gate, m4 under m5
     set band_low [expr {$cintop + 0.6}]
     set band_high [expr {$cipbottom - 0.6}]
-    front_rect m4 0 $band_low [expr {$cgx + 2.0}] $band_high
-    front_rect m4 1.0 [expr {$cintop - 0.4}] 30.0 $band_low
-    front_rect m4 1.0 $band_high 45.0 [expr {$cipbottom + 0.4}]
-    front_rect m5 0 [expr {$band_low + 0.1}] [expr {$cgx + 1.4}] [expr {$band_high - 0.1}]
+    draw::rect m4 0 $band_low [expr {$cgx + 2.0}] $band_high
+    draw::rect m4 1.0 [expr {$cintop - 0.4}] 30.0 $band_low
+    draw::rect m4 1.0 $band_high 45.0 [expr {$cipbottom + 0.4}]
+    draw::rect m5 0 [expr {$band_low + 0.1}] [expr {$cgx + 1.4}] [expr {$band_high - 0.1}]
     for {set x 1.5} {$x < $cgx} {set x [expr {$x + 3.0}]} {
-        front_crect via4 $x [expr {($band_low + $band_high) / 2.0}] 1.18 1.18
+        draw::crect via4 $x [expr {($band_low + $band_high) / 2.0}] 1.18 1.18
     }
 
     # pins
     set edge [expr {$width - 0.3}]
-    front_label rfin m4 0 $band_low 0.3 $band_high
-    front_label vss m2 $edge 0 $width 3.2
-    front_label vdd m3 $edge $strap_low $width $strap_high
-    front_label tincs m2 $edge [expr {$ys + $out - 0.15}] $width [expr {$ys + $out + 0.15}]
-    front_label vcp m2 $edge [expr {$ys + $vcp - 0.15}] $width [expr {$ys + $vcp + 0.15}]
-    front_label ibcas m2 $edge [expr {$ys + $vcn - 0.15}] $width [expr {$ys + $vcn + 0.15}]
-    front_label vbn m2 $edge [expr {$cy + $head - 0.28}] $width [expr {$cy + $head - 0.02}]
-    front_label vbp m2 $edge [expr {$cy - $head - 0.78}] $width [expr {$cy - $head - 0.52}]
-    front_label lpb m3 $edge [expr {$lpb - 0.35}] $width [expr {$lpb + 0.35}]
     set cgout [expr {$cgy + 37.055}]
     set cgibcg [expr {$cgy + 39.98}]
-    front_rect m2 $edge [expr {$cgout - 0.15}] $width [expr {$cgout + 0.15}]
-    front_label tincg m2 $edge [expr {$cgout - 0.15}] $width [expr {$cgout + 0.15}]
-    front_rect m2 $edge [expr {$cgibcg - 0.13}] $width [expr {$cgibcg + 0.13}]
-    front_label ibcg m2 $edge [expr {$cgibcg - 0.13}] $width [expr {$cgibcg + 0.13}]
-    save leerx_front
+    draw::pin rfin m4 0 $band_low 0.3 $band_high
+    draw::pin vss m2 $edge 0 $width 3.2
+    draw::pin vdd m3 $edge $strap_low $width $strap_high
+    draw::pin tincs m2 $edge [expr {$ys + $out - 0.15}] $width [expr {$ys + $out + 0.15}]
+    draw::pin vcp m2 $edge [expr {$ys + $vcp - 0.15}] $width [expr {$ys + $vcp + 0.15}]
+    draw::pin ibcas m2 $edge [expr {$ys + $vcn - 0.15}] $width [expr {$ys + $vcn + 0.15}]
+    draw::pin vbn m2 $edge [expr {$cy + $head - 0.28}] $width [expr {$cy + $head - 0.02}]
+    draw::pin vbp m2 $edge [expr {$cy - $head - 0.78}] $width [expr {$cy - $head - 0.52}]
+    draw::pin lpb m3 $edge [expr {$lpb - 0.35}] $width [expr {$lpb + 0.35}]
+    draw::pin tincg m2 $edge [expr {$cgout - 0.15}] $width [expr {$cgout + 0.15}]
+    draw::pin ibcg m2 $edge [expr {$cgibcg - 0.13}] $width [expr {$cgibcg + 0.13}]
 }
 
 # =============================================================================
@@ -957,183 +868,72 @@ proc draw_front {} {
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Drawing primitives of the TIA and bias part
+# Devices by name
 # -----------------------------------------------------------------------------
 
-namespace eval back {
-    variable cell {}
-    variable count 0
-    variable device
-    variable pins
-    array set device {}
-    array set pins {}
+# Each kit device is kept under its schematic name. A MOS ring carries metal1
+# on its bottom side (nfet) or top side (pfet), which the supply rail of the
+# row overlaps. rx1, rx2 and a resistor's ry1 are centre lines of ring sides.
+proc mos {name kind w l nf x y} {
+    global device
+    set tie [expr {[string match p* $kind] ? {viagt 100} : {viagb 100}}]
+    set d [draw::mos $kind $w $l $nf $x $y $tie]
+    set contact [expr {max($l - 0.16, 0.17)}]
+    dict set d pad [expr {$contact / 2.0 + 0.06}]
+    dict set d rx1 [expr {[dict get $d x1] + 0.265}]
+    dict set d rx2 [expr {[dict get $d x2] - 0.265}]
+    set device($name) $d
 }
 
-proc back::grid {value} {
-    return [expr {round($value * 200.0) / 200.0}]
+proc res {name kind l x y} {
+    global device
+    set d [draw::res $kind $l $x $y {viagb 100}]
+    dict set d ry1 [expr {$y + 0.265}]
+    set device($name) $d
 }
 
-proc back::um {value} {
-    return [format %.3fum [back::grid $value]]
+proc cap {name w l x y} {
+    global device
+    set device($name) [draw::cap $w $l $x $y]
 }
 
-proc back::rect {layer x1 y1 x2 y2} {
-    box [back::um $x1] [back::um $y1] [back::um $x2] [back::um $y2]
-    paint $layer
+proc field {name key} {
+    global device
+    return [dict get $device($name) $key]
 }
 
-# Via pads are grown 0.03 (via1) and 0.05 (via2, via3) beyond the contact
-# area, which meets the larger one-sided enclosure on every side. The via3
-# pads are at least 0.5 square, which meets the metal3 minimum area.
-proc back::via {lower cut upper grow least x y w h} {
-    set a [expr {$w / 2.0}]
-    set b [expr {$h / 2.0}]
-    set pa [expr {max($a + $grow, $least)}]
-    set pb [expr {max($b + $grow, $least)}]
-    back::rect $lower [expr {$x-$pa}] [expr {$y-$pb}] [expr {$x+$pa}] [expr {$y+$pb}]
-    back::rect $upper [expr {$x-$pa}] [expr {$y-$pb}] [expr {$x+$pa}] [expr {$y+$pb}]
-    back::rect $cut [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
-}
-
-proc back::via1 {x y {w 0.26} {h 0.26}} {back::via m1 via1 m2 0.03 0 $x $y $w $h}
-proc back::via2 {x y {w 0.28} {h 0.28}} {back::via m2 via2 m3 0.05 0 $x $y $w $h}
-proc back::via3 {x y {w 0.32} {h 0.32}} {back::via m3 via3 m4 0.05 0.25 $x $y $w $h}
+# -----------------------------------------------------------------------------
+# Rails, gates and straps
+# -----------------------------------------------------------------------------
 
 # vss rail at the bottom and vdd rail above the pfet row, metal1 and metal2
 # strapped by one long via1
-proc back::rails {width ylp} {
+proc rails {width ylp} {
     foreach {y1 y2 via} [list 0 1.0 0.2 [expr {$ylp - 0.115}] [expr {$ylp + 0.885}] [expr {$ylp + 0.1}]] {
-        back::rect m1 0 $y1 $width $y2
-        back::rect m2 0 $y1 $width $y2
-        back::rect via1 0.1 $via [expr {$width - 0.1}] [expr {$via + 0.6}]
+        draw::rect m1 0 $y1 $width $y2
+        draw::rect m2 0 $y1 $width $y2
+        draw::rect via1 0.1 $via [expr {$width - 0.1}] [expr {$via + 0.6}]
     }
 }
 
 # Metal3 riser at x from a contact at y to a routing track, with via2 at both
-# ends, reaching down to from where that is given. back::riser also drops a
-# via1 at y onto the metal1 below.
-proc back::riser2 {x y track {from {}}} {
-    back::via2 $x $y
-    back::via2 $x $track
-    back::vertical m3 $x [expr {$from eq "" ? $y : $from}] $track 0.4
+# ends, reaching down to from where that is given. riser also drops a via1
+# at y onto the metal1 below.
+proc riser2 {x y track {from {}}} {
+    draw::via $x $y m2 m3
+    draw::via $x $track m2 m3
+    draw::wire m3 $x [expr {$from eq "" ? $y : $from}] $x $track 0.4
 }
 
-proc back::riser {x y track {from {}}} {
-    back::via1 $x $y
-    back::riser2 $x $y $track $from
-}
-
-# vertical and horizontal wires by centre line
-proc back::vertical {layer x y1 y2 width} {
-    set a [expr {$width / 2.0}]
-    back::rect $layer [expr {$x-$a}] $y1 [expr {$x+$a}] $y2
-}
-
-proc back::horizontal {layer y x1 x2 width} {
-    set a [expr {$width / 2.0}]
-    back::rect $layer $x1 [expr {$y-$a}] $x2 [expr {$y+$a}]
-}
-
-proc back::pin {name layer x1 y1 x2 y2} {
-    variable cell
-    variable pins
-    set pins($cell,$name) [list $layer $x1 $y1 $x2 $y2]
-    back::rect $layer $x1 $y1 $x2 $y2
-    box [back::um $x1] [back::um $y1] [back::um $x2] [back::um $y2]
-    label $name FreeSans 0.2um 0 0 0 c $layer
-    port make
-}
-
-# A kit device is drawn centred in a scratch cell of its own, measured, then
-# flattened into the current cell with its centre at x y.  Scratch cells are
-# kept until Magic exits, because deleting a flattened source
-# cell makes a later DRC check crash.
-proc back::draw {command} {
-    variable count
-    incr count
-    load back_scratch_$count
-    box values 0 0 0 0
-    eval $command
-    select top cell
-    set bbox {}
-    foreach value [box values] {lappend bbox [magic::i2u $value]}
-    return $bbox
-}
-
-proc back::drop {x y} {
-    variable cell
-    variable count
-    load $cell
-    getcell back_scratch_$count child 0 0 parent [back::um $x] [back::um $y]
-    identify back_device_$count
-    flatten -doinplace back_device_$count
-    select clear
-}
-
-# -----------------------------------------------------------------------------
-# MOS with guard ring
-# -----------------------------------------------------------------------------
-
-# The lower-left corner of the bounding box goes to x y.  The ring carries
-# metal1 on its bottom side (nfet) or top side (pfet), which the supply rail
-# of the row overlaps.  Gate contacts alternate top and bottom when the kit
-# interleaves them (nf > 1 and l < 0.26).
-proc back::mos {name kind w l nf x y} {
-    variable device
-    set pmos [string match p* $kind]
-    set tie [expr {$pmos ? {viagt 100} : {viagb 100}}]
-    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
-        [list w $w l $l nf $nf] $tie]
-    lassign [back::draw "sky130::sky130_fd_pr__${kind}_draw {$parameters}"] bx1 by1 bx2 by2
-    set xc [back::grid [expr {$x - $bx1}]]
-    set yc [back::grid [expr {$y - $by1}]]
-    back::drop $xc $yc
-
-    # The kit widens short multi-finger gates to 0.185 and rounds the half
-    # pitch up to the grid, so the fingers sit 0.48 apart at l = 0.15.
-    set half [expr {($nf > 1 && $l < 0.185) ? 0.095 : $l / 2.0}]
-    set pitch [expr {2.0 * ($half + 0.145)}]
-    set strips {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend strips [back::grid [expr {$xc + ($i - $nf / 2.0) * $pitch}]]
-    }
-    set gates {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend gates [back::grid [expr {$xc + ($i - ($nf - 1) / 2.0) * $pitch}]]
-    }
-    set poly [expr {$pmos ? 0.32 : 0.275}]
-    set contact [expr {$l - 0.16 > 0.17 ? $l - 0.16 : 0.17}]
-    dict set d xc $xc
-    dict set d yc $yc
-    dict set d strips $strips
-    dict set d gates $gates
-    dict set d alternate [expr {$nf > 1 && $l < 0.26}]
-    dict set d ptop [back::grid [expr {$yc + $w / 2.0 + $poly}]]
-    dict set d pbot [back::grid [expr {$yc - $w / 2.0 - $poly}]]
-    dict set d pad [expr {$contact / 2.0 + 0.06}]
-    dict set d s0 [back::grid [expr {$yc - $w / 2.0}]]
-    dict set d s1 [back::grid [expr {$yc + $w / 2.0}]]
-    dict set d x1 $x
-    dict set d y1 $y
-    dict set d x2 [back::grid [expr {$xc + $bx2}]]
-    dict set d y2 [back::grid [expr {$yc + $by2}]]
-    dict set d rx1 [expr {$x + 0.265}]
-    dict set d rx2 [expr {[dict get $d x2] - 0.265}]
-    dict set d ry1 [expr {$y + 0.265}]
-    dict set d ry2 [expr {[dict get $d y2] - 0.265}]
-    set device($name) $d
-    return $d
-}
-
-proc back::get {name key} {
-    variable device
-    return [dict get $device($name) $key]
+proc riser {x y track {from {}}} {
+    draw::via $x $y m1 m2
+    riser2 $x $y $track $from
 }
 
 # Gate bars over the contact rows and a metal1 join outside the ring.
 # The bars cross the ring side that carries only local interconnect.
-proc back::gate {name {side left} {joinx {}}} {
-    variable device
+proc gate {name {side left} {joinx {}}} {
+    global device
     set d $device($name)
     if {$joinx eq {}} {
         if {$side eq "left"} {
@@ -1154,40 +954,38 @@ proc back::gate {name {side left} {joinx {}}} {
         }
         set xa [expr {min([tcl::mathfunc::min {*}$xs] - $hw, $joinx - 0.115)}]
         set xb [expr {max([tcl::mathfunc::max {*}$xs] + $hw, $joinx + 0.115)}]
-        back::rect m1 $xa [expr {$y - 0.115}] $xb [expr {$y + 0.115}]
+        draw::wire m1 $xa $y $xb $y 0.23
     }
-    back::rect m1 [expr {$joinx - 0.115}] [expr {[dict get $d pbot] - 0.115}] \
-        [expr {$joinx + 0.115}] [expr {[dict get $d ptop] + 0.115}]
+    draw::wire m1 $joinx [expr {[dict get $d pbot] - 0.115}] $joinx [expr {[dict get $d ptop] + 0.115}] 0.23
     return $joinx
 }
 
 # Metal2 strap from xa to xb over the band ya to yb, with a via1 on every
-# strip of the given parity (0 for the strips at both ends).  The via sits
+# strip of the given parity (0 for the strips at both ends). The via sits
 # 0.03 inside the band, and the strip is widened to the via over the band.
-proc back::strap {name parity ya yb xa xb} {
-    back::rect m2 $xa $ya $xb $yb
+proc strap {name parity ya yb xa xb} {
+    draw::rect m2 $xa $ya $xb $yb
     set i 0
-    foreach s [back::get $name strips] {
+    foreach s [field $name strips] {
         if {$i % 2 == $parity} {
-            back::rect m1 [expr {$s - 0.13}] $ya [expr {$s + 0.13}] $yb
-            back::rect via1 [expr {$s - 0.13}] [expr {$ya + 0.03}] [expr {$s + 0.13}] [expr {$yb - 0.03}]
+            draw::rect m1 [expr {$s - 0.13}] $ya [expr {$s + 0.13}] $yb
+            draw::rect via1 [expr {$s - 0.13}] [expr {$ya + 0.03}] [expr {$s + 0.13}] [expr {$yb - 0.03}]
         }
         incr i
     }
 }
 
 # via1 onto a resistor head under a strap band
-proc back::head {name ya yb} {
-    set x [back::get $name xc]
-    back::rect via1 [expr {$x - 0.13}] [expr {$ya + 0.03}] [expr {$x + 0.13}] [expr {$yb - 0.03}]
+proc head {name ya yb} {
+    set x [field $name xc]
+    draw::rect via1 [expr {$x - 0.13}] [expr {$ya + 0.03}] [expr {$x + 0.13}] [expr {$yb - 0.03}]
 }
 
 # x of the outer edge of the first or last strip of a parity
-proc back::edge {name parity end} {
-    set strips [back::get $name strips]
+proc edge {name parity end} {
     set picked {}
     set i 0
-    foreach s $strips {
+    foreach s [field $name strips] {
         if {$i % 2 == $parity} {lappend picked $s}
         incr i
     }
@@ -1198,67 +996,39 @@ proc back::edge {name parity end} {
 }
 
 # -----------------------------------------------------------------------------
-# Poly resistor and MIM capacitor
+# Ports and labels
 # -----------------------------------------------------------------------------
 
-# Lower-left corner of the ring at x y.  The ring has metal1 on its bottom
-# side.  The head centres are htop and hbot, on the centre line xc.
-proc back::res {name kind l x y} {
-    variable device
-    set parameters [dict merge [sky130::sky130_fd_pr__res_high_po_${kind}_defaults] \
-        [list l $l viagb 100]]
-    lassign [back::draw "sky130::sky130_fd_pr__res_high_po_${kind}_draw {$parameters}"] bx1 by1 bx2 by2
-    set xc [back::grid [expr {$x - $bx1}]]
-    set yc [back::grid [expr {$y - $by1}]]
-    back::drop $xc $yc
-    set head [expr {$by2 - 1.9}]
-    dict set d xc $xc
-    dict set d yc $yc
-    dict set d htop [back::grid [expr {$yc + $head}]]
-    dict set d hbot [back::grid [expr {$yc - $head}]]
-    dict set d x1 $x
-    dict set d y1 $y
-    dict set d x2 [back::grid [expr {$xc + $bx2}]]
-    dict set d y2 [back::grid [expr {$yc + $by2}]]
-    dict set d ry1 [expr {$y + 0.265}]
-    set device($name) $d
-    return $d
+# Port of the cell being drawn, its centre kept for the level above
+proc port_pin {name layer x1 y1 x2 y2} {
+    global ports
+    set ports($draw::cell,$name) [expr {($x1 + $x2) / 2.0}]
+    draw::pin $name $layer $x1 $y1 $x2 $y2
 }
 
-# Lower-left corner of the metal3 bottom plate at x y.  The kit brings the
-# bottom plate up to a metal4 strip on the right side.
-proc back::cap {name w l x y} {
-    variable device
-    set parameters [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $w l $l]]
-    set xc [back::grid [expr {$x + ($w + 1.86) / 2.0}]]
-    set yc [back::grid [expr {$y + $l / 2.0 + 0.2}]]
-    back::draw "sky130::sky130_fd_pr__cap_mim_m3_1_draw {$parameters}"
-    back::drop $xc $yc
-    dict set d x1 $x
-    dict set d y1 $y
-    dict set d x2 [expr {$x + $w + 1.86}]
-    dict set d y2 [expr {$y + $l + 0.4}]
-    dict set d tx1 [expr {$x + 0.395}]
-    dict set d ty1 [expr {$y + 0.395}]
-    dict set d tx2 [expr {$x + $w + 0.005}]
-    dict set d ty2 [expr {$y + $l + 0.005}]
-    set device($name) $d
-    return $d
+# x of a port's centre on an instance of a cell width wide placed at x,
+# mirrored left to right or not
+proc port_x {cell name x width mirror} {
+    global ports
+    if {$mirror} {
+        return [expr {$x + $width - $ports($cell,$name)}]
+    }
+    return [expr {$x + $ports($cell,$name)}]
 }
 
-proc back::new {name} {
-    variable cell
-    variable device
-    array unset device
-    array set device {}
-    catch {cellname delete $name}
-    cellname create $name
+proc cell_box {name} {
     load $name
-    set cell $name
-    snap internal
+    select top cell
+    set values [lmap value [box values] {magic::i2u $value}]
+    load $draw::cell
+    return $values
 }
 
+# Label of an inner net, which the extraction keeps as its name
+proc netlabel {name layer x1 y1 x2 y2} {
+    draw::area $x1 $y1 $x2 $y2
+    label $name FreeSans 0.3um 0 0 0 c $layer
+}
 # -----------------------------------------------------------------------------
 # RF TIA cell
 # -----------------------------------------------------------------------------
@@ -1270,7 +1040,7 @@ proc draw_tia {} {
     global tia_m3_w tia_m3_l tia_m3_nf tia_m4_w tia_m4_l tia_m4_nf
     global tia_m5_w tia_m5_l tia_m6_w tia_m6_l tia_m7_w tia_m7_l tia_m7_nf
     global tia_m8_w tia_m8_l tia_r1_l tia_r2_l tia_r3_l tia_c1_w tia_c1_l
-    back::new leerx_tia
+    draw::new leerx_tia
 
     set gap   1.5
     set left  3.0
@@ -1279,17 +1049,17 @@ proc draw_tia {} {
 
     # nfet row
     set y 0.62
-    back::mos m7 nfet_01v8 [expr {double($tia_m7_w) / $tia_m7_nf}] $tia_m7_l $tia_m7_nf $left $y
-    back::mos m1 nfet_01v8_lvt [expr {double($tia_m1_w) / $tia_m1_nf}] $tia_m1_l $tia_m1_nf \
-        [expr {[back::get m7 x2] + $gap}] $y
-    back::mos m3 nfet_01v8_lvt [expr {double($tia_m3_w) / $tia_m3_nf}] $tia_m3_l $tia_m3_nf \
-        [expr {[back::get m1 x2] + $gap}] $y
-    back::mos m5 nfet_01v8 $tia_m5_w $tia_m5_l 1 [expr {[back::get m3 x2] + $gap}] $y
-    back::res r1 1p41 $tia_r1_l [expr {[back::get m5 x2] + $gap}] $y
-    back::res r2 1p41 $tia_r2_l [expr {[back::get r1 x2] + 1.0}] $y
+    mos m7 nfet_01v8 [expr {double($tia_m7_w) / $tia_m7_nf}] $tia_m7_l $tia_m7_nf $left $y
+    mos m1 nfet_01v8_lvt [expr {double($tia_m1_w) / $tia_m1_nf}] $tia_m1_l $tia_m1_nf \
+        [expr {[field m7 x2] + $gap}] $y
+    mos m3 nfet_01v8_lvt [expr {double($tia_m3_w) / $tia_m3_nf}] $tia_m3_l $tia_m3_nf \
+        [expr {[field m1 x2] + $gap}] $y
+    mos m5 nfet_01v8 $tia_m5_w $tia_m5_l 1 [expr {[field m3 x2] + $gap}] $y
+    res r1 1p41 $tia_r1_l [expr {[field m5 x2] + $gap}] $y
+    res r2 1p41 $tia_r2_l [expr {[field r1 x2] + 1.0}] $y
     set ntop 0
     foreach name {m7 m1 m3 m5 r1 r2} {
-        set ntop [expr {max($ntop, [back::get $name y2])}]
+        set ntop [expr {max($ntop, [field $name y2])}]
     }
 
     # pfet row, aligned at the top of the ring
@@ -1306,178 +1076,166 @@ proc draw_tia {} {
     set x $left
     set bottom $ytop
     foreach {name w l nf} $row {
-        back::mos $name pfet_01v8 $w $l $nf $x [expr {$ytop - $w - 2.19}]
-        set x [expr {[back::get $name x2] + $gap}]
-        set bottom [expr {min($bottom, [back::get $name y1])}]
+        mos $name pfet_01v8 $w $l $nf $x [expr {$ytop - $w - 2.19}]
+        set x [expr {[field $name x2] + $gap}]
+        set bottom [expr {min($bottom, [field $name y1])}]
     }
     set ylp [expr {$ytop - 0.265}]
-    set top [back::get m2 s1]
-    back::rect nwell [back::get m8 x1] $bottom [back::get m6 x2] $ytop
+    set top [field m2 s1]
+    draw::rect nwell [field m8 x1] $bottom [field m6 x2] $ytop
 
     # resistor R3 and coupling capacitor C1
     set yt [expr {$ylp + 0.885 + 1.6}]
-    back::res r3 0p35 $tia_r3_l [expr {$xpb - 1.005}] $yt
-    back::cap c1 $tia_c1_w $tia_c1_l [expr {[back::get r3 x2] + 1.0}] $yt
-    set width [expr {max([back::get c1 x2], [back::get r2 x2]) + 0.5}]
+    res r3 0p35 $tia_r3_l [expr {$xpb - 1.005}] $yt
+    cap c1 $tia_c1_w $tia_c1_l [expr {[field r3 x2] + 1.0}] $yt
+    set width [expr {max([field c1 x2], [field r2 x2]) + 0.5}]
 
     # supply rails
-    back::rails $width $ylp
+    rails $width $ylp
 
     # gates
-    set j7 [back::gate m7 left]
-    set j1 [back::gate m1 left]
-    set j3 [back::gate m3 right]
-    set j5 [back::gate m5 left]
-    set j8 [back::gate m8 left]
-    set j2 [back::gate m2 left]
-    set j4 [back::gate m4 right]
-    back::gate m6 left $j4
+    set j7 [gate m7 left]
+    set j1 [gate m1 left]
+    set j3 [gate m3 right]
+    set j5 [gate m5 left]
+    set j8 [gate m8 left]
+    set j2 [gate m2 left]
+    set j4 [gate m4 right]
+    gate m6 left $j4
 
     # nfet sources to vss
-    set s0 [back::get m7 s0]
-    back::strap m7 1 $s0 [expr {$s0 + 0.32}] [back::edge m7 1 left] [back::edge m7 1 right]
-    back::rect m2 [back::edge m7 1 left] 0.5 [back::edge m7 1 right] [expr {$s0 + 0.32}]
-    back::strap m1 0 $s0 [expr {$s0 + 0.56}] [back::edge m1 0 left] [back::edge m1 0 right]
-    back::rect m2 [back::edge m1 0 left] 0.5 [back::edge m1 0 right] [expr {$s0 + 0.56}]
-    back::strap m5 1 [expr {$s0 + 0.05}] [expr {$s0 + 0.37}] [back::edge m5 1 left] [back::edge m5 1 right]
-    back::rect m2 [back::edge m5 1 left] 0.5 [back::edge m5 1 right] [expr {$s0 + 0.37}]
+    set s0 [field m7 s0]
+    strap m7 1 $s0 [expr {$s0 + 0.32}] [edge m7 1 left] [edge m7 1 right]
+    draw::rect m2 [edge m7 1 left] 0.5 [edge m7 1 right] [expr {$s0 + 0.32}]
+    strap m1 0 $s0 [expr {$s0 + 0.56}] [edge m1 0 left] [edge m1 0 right]
+    draw::rect m2 [edge m1 0 left] 0.5 [edge m1 0 right] [expr {$s0 + 0.56}]
+    strap m5 1 [expr {$s0 + 0.05}] [expr {$s0 + 0.37}] [edge m5 1 left] [edge m5 1 right]
+    draw::rect m2 [edge m5 1 left] 0.5 [edge m5 1 right] [expr {$s0 + 0.37}]
 
     # pb: M7 drain, M8 drain and gate, R3
-    set yb [expr {[back::get m7 s1] - 0.16}]
-    back::strap m7 0 [expr {$yb - 0.16}] [expr {$yb + 0.16}] [expr {$xpb - 0.2}] [back::edge m7 0 right]
-    back::via2 $xpb $yb
-    set y8 [expr {[back::get m8 s0] + 0.23}]
-    back::strap m8 0 [expr {$y8 - 0.16}] [expr {$y8 + 0.16}] [expr {$xpb - 0.2}] [back::edge m8 0 right]
-    back::via1 $j8 $y8
-    back::via2 $xpb $y8
-    set yr3 [back::get r3 hbot]
-    back::via1 $xpb $yr3
-    back::via2 $xpb $yr3
-    back::vertical m3 $xpb $yb $yr3 0.4
+    set yb [expr {[field m7 s1] - 0.16}]
+    strap m7 0 [expr {$yb - 0.16}] [expr {$yb + 0.16}] [expr {$xpb - 0.2}] [edge m7 0 right]
+    draw::via $xpb $yb m2 m3
+    set y8 [expr {[field m8 s0] + 0.23}]
+    strap m8 0 [expr {$y8 - 0.16}] [expr {$y8 + 0.16}] [expr {$xpb - 0.2}] [edge m8 0 right]
+    draw::via $j8 $y8 m1 m2
+    draw::via $xpb $y8 m2 m3
+    set yr3 [field r3 hbot]
+    draw::via $xpb $yr3 m1 m3
+    draw::wire m3 $xpb $yb $xpb $yr3 0.4
 
     # out: M1 and M2 drains, M3 and M4 sources, R1
-    set yo [expr {[back::get m1 s1] - 0.31}]
-    back::strap m1 1 [expr {$yo - 0.25}] [expr {$yo + 0.25}] [back::edge m1 1 left] [expr {[back::get r1 xc] + 0.3}]
-    back::strap m3 1 [expr {$yo - 0.25}] [expr {$yo + 0.25}] [back::edge m3 1 left] [back::edge m3 1 right]
-    back::head r1 [expr {$yo - 0.25}] [expr {$yo + 0.25}]
-    set floor [expr {max([back::get m2 s0], [back::get m4 s0])}]
+    set yo [expr {[field m1 s1] - 0.31}]
+    strap m1 1 [expr {$yo - 0.25}] [expr {$yo + 0.25}] [edge m1 1 left] [expr {[field r1 xc] + 0.3}]
+    strap m3 1 [expr {$yo - 0.25}] [expr {$yo + 0.25}] [edge m3 1 left] [edge m3 1 right]
+    head r1 [expr {$yo - 0.25}] [expr {$yo + 0.25}]
+    set floor [expr {max([field m2 s0], [field m4 s0])}]
     set ypo [expr {$floor + 0.35}]
-    back::strap m2 1 [expr {$ypo - 0.25}] [expr {$ypo + 0.25}] [back::edge m2 1 left] [back::edge m4 1 right]
-    back::strap m4 1 [expr {$ypo - 0.25}] [expr {$ypo + 0.25}] [back::edge m4 1 left] [back::edge m4 1 right]
+    strap m2 1 [expr {$ypo - 0.25}] [expr {$ypo + 0.25}] [edge m2 1 left] [edge m4 1 right]
+    strap m4 1 [expr {$ypo - 0.25}] [expr {$ypo + 0.25}] [edge m4 1 left] [edge m4 1 right]
 
     # mid: M3 and M4 drains, R2
-    set ym [expr {[back::get m3 s1] - 0.34}]
-    back::strap m3 0 [expr {$ym - 0.28}] [expr {$ym + 0.28}] [back::edge m3 0 left] [expr {[back::get r2 xc] + 0.3}]
-    back::head r2 [expr {$ym - 0.28}] [expr {$ym + 0.28}]
+    set ym [expr {[field m3 s1] - 0.34}]
+    strap m3 0 [expr {$ym - 0.28}] [expr {$ym + 0.28}] [edge m3 0 left] [expr {[field r2 xc] + 0.3}]
+    head r2 [expr {$ym - 0.28}] [expr {$ym + 0.28}]
     set ypm [expr {$floor + 1.2}]
-    back::strap m4 0 [expr {$ypm - 0.3}] [expr {$ypm + 0.3}] [back::edge m4 0 left] [back::edge m4 0 right]
+    strap m4 0 [expr {$ypm - 0.3}] [expr {$ypm + 0.3}] [edge m4 0 left] [edge m4 0 right]
 
     # pfet sources to vdd
-    back::strap m2 0 [expr {$top - 0.56}] $top [back::edge m2 0 left] [back::edge m2 0 right]
-    back::rect m2 [back::edge m2 0 left] [expr {$top - 0.56}] [back::edge m2 0 right] [expr {$ylp + 0.5}]
+    strap m2 0 [expr {$top - 0.56}] $top [edge m2 0 left] [edge m2 0 right]
+    draw::rect m2 [edge m2 0 left] [expr {$top - 0.56}] [edge m2 0 right] [expr {$ylp + 0.5}]
     foreach name {m8 m6} {
-        back::strap $name 1 [expr {$top - 0.32}] $top [back::edge $name 1 left] [back::edge $name 1 right]
-        back::rect m2 [back::edge $name 1 left] [expr {$top - 0.32}] [back::edge $name 1 right] [expr {$ylp + 0.5}]
+        strap $name 1 [expr {$top - 0.32}] $top [edge $name 1 left] [edge $name 1 right]
+        draw::rect m2 [edge $name 1 left] [expr {$top - 0.32}] [edge $name 1 right] [expr {$ylp + 0.5}]
     }
 
     # lpb: M3 gate, M5 and M6 drains
     set yl [expr {$s0 + 0.21}]
-    back::strap m5 0 [expr {$yl - 0.16}] [expr {$yl + 0.16}] [expr {$j3 - 0.19}] [back::edge m5 0 right]
-    back::via1 $j3 $yl
-    back::via2 $j3 $yl
+    strap m5 0 [expr {$yl - 0.16}] [expr {$yl + 0.16}] [expr {$j3 - 0.19}] [edge m5 0 right]
+    draw::via $j3 $yl m1 m3
     set y6 [expr {$top - 0.68}]
-    back::strap m6 0 [expr {$y6 - 0.16}] [expr {$y6 + 0.16}] [expr {$j3 - 0.19}] [back::edge m6 0 right]
-    back::via2 $j3 $y6
-    back::vertical m3 $j3 $yl $y6 0.4
+    strap m6 0 [expr {$y6 - 0.16}] [expr {$y6 + 0.16}] [expr {$j3 - 0.19}] [edge m6 0 right]
+    draw::via $j3 $y6 m2 m3
+    draw::wire m3 $j3 $yl $j3 $y6 0.4
 
     # lp: M4, M5 and M6 gates, with the M5 join raised clear of the lpb strap
-    set ylp5 [expr {[back::get m5 ptop] + 0.9}]
-    back::rect m1 [expr {$j5 - 0.115}] [back::get m5 ptop] [expr {$j5 + 0.115}] [expr {$ylp5 + 0.3}]
-    back::via1 $j5 $ylp5
-    back::via2 $j5 $ylp5
+    set ylp5 [expr {[field m5 ptop] + 0.9}]
+    draw::rect m1 [expr {$j5 - 0.115}] [field m5 ptop] [expr {$j5 + 0.115}] [expr {$ylp5 + 0.3}]
+    draw::via $j5 $ylp5 m1 m3
     set yg [expr {$ntop + 0.7}]
-    back::via2 $j5 $yg
-    back::horizontal m2 $yg $j5 $j4 0.38
-    back::via2 $j4 $yg
+    draw::via $j5 $yg m2 m3
+    draw::wire m2 $j5 $yg $j4 $yg 0.38
+    draw::via $j4 $yg m2 m3
     set y4 [expr {$top - 2.5}]
-    back::via1 $j4 $y4
-    back::via2 $j4 $y4
-    back::vertical m3 $j5 0 $yg 0.4
-    back::vertical m3 $j4 $yg $y4 0.4
+    draw::via $j4 $y4 m1 m3
+    draw::wire m3 $j5 0 $j5 $yg 0.4
+    draw::wire m3 $j4 $yg $j4 $y4 0.4
 
     # pg: M2 gate, R3, C1 bottom plate
     set yp [expr {$top - 2.5}]
-    back::via1 $j2 $yp
-    back::via2 $j2 $yp
-    back::vertical m3 $j2 $yp [expr {[back::get c1 y1] + 0.5}] 0.4
-    set yr [back::get r3 htop]
-    back::via1 $xpb $yr
-    back::via2 $xpb $yr
-    back::horizontal m3 $yr [expr {$xpb - 0.2}] [expr {[back::get c1 x1] + 0.5}] 0.4
+    draw::via $j2 $yp m1 m3
+    draw::wire m3 $j2 $yp $j2 [expr {[field c1 y1] + 0.5}] 0.4
+    set yr [field r3 htop]
+    draw::via $xpb $yr m1 m3
+    draw::wire m3 [expr {$xpb - 0.2}] $yr [expr {[field c1 x1] + 0.5}] $yr 0.4
 
     # in: M1 gate, C1 top plate
     set yin [expr {$s0 + 1.83}]
-    back::via1 $j1 $yin
-    back::via2 $j1 $yin
-    back::via3 $j1 $yin
-    back::vertical m4 $j1 0 [expr {[back::get c1 ty1] + 0.5}] 0.8
+    draw::via $j1 $yin m1 m4
+    draw::wire m4 $j1 0 $j1 [expr {[field c1 ty1] + 0.5}] 0.8
 
     # ibcg
     set yg7 [expr {$s0 - 0.24}]
-    back::via1 $j7 $yg7
-    back::via2 $j7 $yg7
-    back::vertical m3 $j7 0 $yg7 0.4
+    draw::via $j7 $yg7 m1 m3
+    draw::wire m3 $j7 0 $j7 $yg7 0.4
 
     # fb: R1 and R2 bottom heads
-    set yf [back::get r1 hbot]
-    back::horizontal m1 $yf [back::get r1 xc] [back::get r2 xc] 0.5
-    set xf [expr {([back::get r1 x2] + [back::get r2 x1]) / 2.0}]
-    back::via1 $xf $yf
-    back::via2 $xf $yf
-    back::vertical m3 $xf 0 $yf 0.4
+    set yf [field r1 hbot]
+    draw::wire m1 [field r1 xc] $yf [field r2 xc] $yf 0.5
+    set xf [expr {([field r1 x2] + [field r2 x1]) / 2.0}]
+    draw::via $xf $yf m1 m3
+    draw::wire m3 $xf 0 $xf $yf 0.4
 
     # vss: rail, R3 ring
-    back::via2 $xvss 0.5
-    set yr3ring [expr {[back::get r3 ry1]}]
-    back::rect m1 0.2 [expr {$yr3ring - 0.115}] [expr {[back::get r3 xc]}] [expr {$yr3ring + 0.115}]
-    back::via1 $xvss $yr3ring
-    back::via2 $xvss $yr3ring
-    back::vertical m3 $xvss 0 $yr3ring 0.5
+    draw::via $xvss 0.5 m2 m3
+    set yr3ring [expr {[field r3 ry1]}]
+    draw::rect m1 0.2 [expr {$yr3ring - 0.115}] [expr {[field r3 xc]}] [expr {$yr3ring + 0.115}]
+    draw::via $xvss $yr3ring m1 m3
+    draw::wire m3 $xvss 0 $xvss $yr3ring 0.5
 
     # vdd to the bottom edge
-    set xvdd [expr {([back::get m1 x2] + [back::get m3 x1]) / 2.0 - 1.0}]
-    back::via2 $xvdd [expr {$ylp + 0.385}] 0.9 0.7
-    back::vertical m3 $xvdd 0 [expr {$ylp + 0.885}] 1.0
+    set xvdd [expr {([field m1 x2] + [field m3 x1]) / 2.0 - 1.0}]
+    draw::via $xvdd [expr {$ylp + 0.385}] m2 m3 0.9 0.7
+    draw::wire m3 $xvdd 0 $xvdd [expr {$ylp + 0.885}] 1.0
 
     # out and mid between the rows
-    set xout [expr {[back::get m3 x1] + 1.02}]
-    foreach x [list $xout [expr {[back::get m4 x1] - 0.38}]] {
-        back::via2 $x $yo 0.28 0.4
-        back::via2 $x $ypo 0.28 0.4
-        back::vertical m3 $x $yo $ypo 0.4
+    set xout [expr {[field m3 x1] + 1.02}]
+    foreach x [list $xout [expr {[field m4 x1] - 0.38}]] {
+        draw::via $x $yo m2 m3 0.28 0.4
+        draw::via $x $ypo m2 m3 0.28 0.4
+        draw::wire m3 $x $yo $x $ypo 0.4
     }
-    back::vertical m3 $xout 0 $yo 0.4
-    foreach x [list [expr {[back::get m4 x1] + 1.22}] [expr {[back::get m4 x1] + 3.22}]] {
-        back::via2 $x $ym 0.28 0.46
-        back::via2 $x $ypm 0.28 0.5
-        back::vertical m3 $x $ym $ypm 0.4
+    draw::wire m3 $xout 0 $xout $yo 0.4
+    foreach x [list [expr {[field m4 x1] + 1.22}] [expr {[field m4 x1] + 3.22}]] {
+        draw::via $x $ym m2 m3 0.28 0.46
+        draw::via $x $ypm m2 m3 0.28 0.5
+        draw::wire m3 $x $ym $x $ypm 0.4
     }
 
     # substrate guard ring around the cell, contacted under the vss rail
-    box [back::um 0.1] [back::um 0.2] [back::um [expr {$width - 0.1}]] \
-        [back::um [expr {[back::get c1 y2] + 0.5}]]
+    box [draw::um 0.1] [draw::um 0.2] [draw::um [expr {$width - 0.1}]] \
+        [draw::um [expr {[field c1 y2] + 0.5}]]
     sky130::subconn_guard_draw
-    back::rect mcon 0.5 0.115 [expr {$width - 0.5}] 0.285
+    draw::rect mcon 0.5 0.115 [expr {$width - 0.5}] 0.285
 
     # pins
-    back::pin vdd m3 [expr {$xvdd - 0.5}] 0 [expr {$xvdd + 0.5}] 0.6
-    back::pin vss m3 [expr {$xvss - 0.25}] 0 [expr {$xvss + 0.25}] 0.6
-    back::pin in m4 [expr {$j1 - 0.4}] 0 [expr {$j1 + 0.4}] 0.6
-    back::pin out m3 [expr {$xout - 0.2}] 0 [expr {$xout + 0.2}] 0.6
-    back::pin fb m3 [expr {$xf - 0.2}] 0 [expr {$xf + 0.2}] 0.6
-    back::pin lp m3 [expr {$j5 - 0.2}] 0 [expr {$j5 + 0.2}] 0.6
-    back::pin ibcg m3 [expr {$j7 - 0.2}] 0 [expr {$j7 + 0.2}] 0.6
-    save leerx_tia
+    port_pin vdd m3 [expr {$xvdd - 0.5}] 0 [expr {$xvdd + 0.5}] 0.6
+    port_pin vss m3 [expr {$xvss - 0.25}] 0 [expr {$xvss + 0.25}] 0.6
+    port_pin in m4 [expr {$j1 - 0.4}] 0 [expr {$j1 + 0.4}] 0.6
+    port_pin out m3 [expr {$xout - 0.2}] 0 [expr {$xout + 0.2}] 0.6
+    port_pin fb m3 [expr {$xf - 0.2}] 0 [expr {$xf + 0.2}] 0.6
+    port_pin lp m3 [expr {$j5 - 0.2}] 0 [expr {$j5 + 0.2}] 0.6
+    port_pin ibcg m3 [expr {$j7 - 0.2}] 0 [expr {$j7 + 0.2}] 0.6
 }
 
 # -----------------------------------------------------------------------------
@@ -1490,7 +1248,7 @@ proc draw_bias {} {
     global bias_mb1_w bias_mb1_nf bias_mb2_w bias_mb2_nf bias_mb_l bias_mbp_w
     global bias_mbn_w bias_mbc_w bias_mbc_l bias_mb11_w bias_ml1_w bias_ml2_w
     global bias_cap_w bias_cap_l
-    back::new leerx_core_bias
+    draw::new leerx_core_bias
 
     set gap 1.5
     set x   2.0
@@ -1505,12 +1263,12 @@ proc draw_bias {} {
         mb2  nfet_01v8 [expr {double($bias_mb2_w) / $bias_mb2_nf}] $bias_mb_l $bias_mb2_nf \
         mb7  nfet_01v8 $bias_mbn_w $bias_mb_l 1 \
         mb8  nfet_01v8 $bias_mbn_w $bias_mb_l 1] {
-        back::mos $name $kind $w $l $nf $x $y
-        set x [expr {[back::get $name x2] + $gap}]
+        mos $name $kind $w $l $nf $x $y
+        set x [expr {[field $name x2] + $gap}]
     }
     set ntop 0
     foreach name {ml1 mb9 mb10 mb1 mb2 mb7 mb8} {
-        set ntop [expr {max($ntop, [back::get $name y2])}]
+        set ntop [expr {max($ntop, [field $name y2])}]
     }
     set track1 [expr {$ntop + 0.8}]
     set track2 [expr {$ntop + 1.6}]
@@ -1532,207 +1290,177 @@ proc draw_bias {} {
     set ytop [expr {$ntop + 4.0 + $tallest + 2.19}]
     set x 2.0
     foreach {name w l} $row {
-        back::mos $name pfet_01v8 $w $l 1 $x [expr {$ytop - $w - 2.19}]
-        set x [expr {[back::get $name x2] + $gap}]
+        mos $name pfet_01v8 $w $l 1 $x [expr {$ytop - $w - 2.19}]
+        set x [expr {[field $name x2] + $gap}]
     }
     set ylp [expr {$ytop - 0.265}]
-    set top [back::get mb3 s1]
+    set top [field mb3 s1]
     set bottom 1e9
     foreach name {ml2 mb11 mb4 mb3 mb5 mb6} {
-        set bottom [expr {min($bottom, [back::get $name y1])}]
+        set bottom [expr {min($bottom, [field $name y1])}]
     }
-    back::rect nwell [back::get ml2 x1] $bottom [back::get mb6 x2] $ytop
+    draw::rect nwell [field ml2 x1] $bottom [field mb6 x2] $ytop
 
     # decoupling capacitors: vbn and vbp below, ibcas and vcp above
     set yc [expr {$ylp + 0.885 + 2.0}]
     set pitch [expr {$bias_cap_l + 0.4 + 1.6}]
     set column [expr {$bias_cap_w + 1.86 + 2.0}]
-    back::cap cb1 $bias_cap_w $bias_cap_l 1.5 $yc
-    back::cap cb2 $bias_cap_w $bias_cap_l [expr {1.5 + $column}] $yc
-    back::cap cb3 $bias_cap_w $bias_cap_l 1.5 [expr {$yc + $pitch}]
-    back::cap cb4 $bias_cap_w $bias_cap_l [expr {1.5 + $column}] [expr {$yc + $pitch}]
-    set xvcp [expr {[back::get cb4 x2] + 0.8}]
+    cap cb1 $bias_cap_w $bias_cap_l 1.5 $yc
+    cap cb2 $bias_cap_w $bias_cap_l [expr {1.5 + $column}] $yc
+    cap cb3 $bias_cap_w $bias_cap_l 1.5 [expr {$yc + $pitch}]
+    cap cb4 $bias_cap_w $bias_cap_l [expr {1.5 + $column}] [expr {$yc + $pitch}]
+    set xvcp [expr {[field cb4 x2] + 0.8}]
     set width [expr {$xvcp + 0.7}]
 
     # supply rails
-    back::rails $width $ylp
+    rails $width $ylp
 
     # gates, with shared joins between mirror pairs
-    set jl   [back::gate ml1 left]
-    back::gate ml2 left
-    set j910 [back::gate mb9 right]
-    back::gate mb10 left $j910
-    set j12  [back::gate mb1 right]
-    back::gate mb2 left $j12
-    set j7   [back::gate mb7 left]
-    set j8   [back::gate mb8 left]
-    set j114 [back::gate mb11 right]
-    back::gate mb4 left $j114
-    set j35  [back::gate mb3 right]
-    back::gate mb5 left $j35
-    set j6   [back::gate mb6 right]
+    set jl   [gate ml1 left]
+    gate ml2 left
+    set j910 [gate mb9 right]
+    gate mb10 left $j910
+    set j12  [gate mb1 right]
+    gate mb2 left $j12
+    set j7   [gate mb7 left]
+    set j8   [gate mb8 left]
+    set j114 [gate mb11 right]
+    gate mb4 left $j114
+    set j35  [gate mb3 right]
+    gate mb5 left $j35
+    set j6   [gate mb6 right]
 
     # nfet sources to vss
-    set s0 [back::get mb1 s0]
+    set s0 [field mb1 s0]
     foreach {name parity} {ml1 0 mb9 0 mb10 0 mb1 0 mb2 0 mb8 1} {
-        set xa [back::edge $name $parity left]
-        set xb [back::edge $name $parity right]
-        back::strap $name $parity $s0 [expr {$s0 + 0.32}] $xa $xb
-        back::rect m2 $xa 0.5 $xb [expr {$s0 + 0.32}]
+        set xa [edge $name $parity left]
+        set xb [edge $name $parity right]
+        strap $name $parity $s0 [expr {$s0 + 0.32}] $xa $xb
+        draw::rect m2 $xa 0.5 $xb [expr {$s0 + 0.32}]
     }
 
     # pfet sources to vdd
     foreach {name parity} {ml2 0 mb11 0 mb3 1 mb5 0} {
-        set xa [back::edge $name $parity left]
-        set xb [back::edge $name $parity right]
-        back::strap $name $parity [expr {$top - 0.32}] $top $xa $xb
-        back::rect m2 $xa [expr {$top - 0.32}] $xb [expr {$ylp + 0.5}]
+        set xa [edge $name $parity left]
+        set xb [edge $name $parity right]
+        strap $name $parity [expr {$top - 0.32}] $top $xa $xb
+        draw::rect m2 $xa [expr {$top - 0.32}] $xb [expr {$ylp + 0.5}]
     }
 
     # ibcs: MB1 drain and both gates
-    set y1 [expr {[back::get mb1 s1] - 0.16}]
-    back::strap mb1 1 [expr {$y1 - 0.16}] [expr {$y1 + 0.16}] [back::edge mb1 1 left] [expr {$j12 + 0.16}]
-    back::via1 $j12 $y1
-    back::via2 $j12 $y1
-    back::vertical m3 $j12 0 $y1 0.4
+    set y1 [expr {[field mb1 s1] - 0.16}]
+    strap mb1 1 [expr {$y1 - 0.16}] [expr {$y1 + 0.16}] [edge mb1 1 left] [expr {$j12 + 0.16}]
+    narrow_via $j12 $y1
+    draw::via $j12 $y1 m2 m3
+    draw::wire m3 $j12 0 $j12 $y1 0.4
 
     # ibcas: MB9 drain and gates of MB9, MB10, MB7, CB3 top plate
     set yd [expr {$s0 + 0.21}]
-    back::strap mb9 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [back::edge mb9 1 left] [expr {$j910 + 0.16}]
-    back::riser $j910 $yd $track1 0
-    back::riser $j7 2.5 $track1
-    back::horizontal m2 $track1 0.3 [expr {$j7 + 0.19}] 0.38
-    back::via2 0.5 $track1
-    back::via3 0.5 $track1
-    set y3 [expr {([back::get cb3 ty1] + [back::get cb3 ty2]) / 2.0}]
-    back::vertical m4 0.5 [expr {$track1 - 0.21}] [expr {$y3 + 0.4}] 0.8
-    back::horizontal m4 $y3 0.1 [expr {[back::get cb3 tx1] + 0.5}] 0.8
+    strap mb9 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [edge mb9 1 left] [expr {$j910 + 0.16}]
+    riser $j910 $yd $track1 0
+    riser $j7 2.5 $track1
+    draw::wire m2 0.3 $track1 [expr {$j7 + 0.19}] $track1 0.38
+    draw::via 0.5 $track1 m2 m4
+    set y3 [expr {([field cb3 ty1] + [field cb3 ty2]) / 2.0}]
+    draw::wire m4 0.5 [expr {$track1 - 0.21}] 0.5 [expr {$y3 + 0.4}] 0.8
+    draw::wire m4 0.1 $y3 [expr {[field cb3 tx1] + 0.5}] $y3 0.8
 
     # vcp: MB10 drain, MB11 drain and gates of MB11, MB4, MB6, CB4 bottom plate
-    set xvn [expr {[back::get mb10 x2] + 0.75}]
-    back::strap mb10 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [back::edge mb10 1 left] [expr {$xvn + 0.19}]
-    back::riser2 $xvn $yd $track2 0
+    set xvn [expr {[field mb10 x2] + 0.75}]
+    strap mb10 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [edge mb10 1 left] [expr {$xvn + 0.19}]
+    riser2 $xvn $yd $track2 0
     set y11 [expr {$top - 0.68}]
-    back::strap mb11 1 [expr {$y11 - 0.16}] [expr {$y11 + 0.16}] [back::edge mb11 1 left] [expr {$j114 + 0.16}]
-    back::riser $j114 $y11 $track2
+    strap mb11 1 [expr {$y11 - 0.16}] [expr {$y11 + 0.16}] [edge mb11 1 left] [expr {$j114 + 0.16}]
+    riser $j114 $y11 $track2
     set y6 [expr {$top - 4.0}]
-    back::riser $j6 $y6 $track2
-    back::horizontal m2 $track2 $j114 [expr {$xvcp + 0.21}] 0.38
-    back::via2 $xvcp $track2
-    back::via3 $xvcp $track2
-    set y4 [expr {([back::get cb4 y1] + [back::get cb4 y2]) / 2.0}]
-    back::vertical m4 $xvcp [expr {$track2 - 0.21}] [expr {$y4 + 0.4}] 0.8
-    back::horizontal m4 $y4 [expr {[back::get cb4 x2] - 0.4}] [expr {$xvcp + 0.4}] 0.8
+    riser $j6 $y6 $track2
+    draw::wire m2 $j114 $track2 [expr {$xvcp + 0.21}] $track2 0.38
+    draw::via $xvcp $track2 m2 m4
+    set y4 [expr {([field cb4 y1] + [field cb4 y2]) / 2.0}]
+    draw::wire m4 $xvcp [expr {$track2 - 0.21}] $xvcp [expr {$y4 + 0.4}] 0.8
+    draw::wire m4 [expr {[field cb4 x2] - 0.4}] $y4 [expr {$xvcp + 0.4}] $y4 0.8
 
     # vbn: MB7 and MB6 drains, MB8 gate, CB1 top plate
-    set yv [expr {[back::get mb7 s1] - 0.26}]
-    back::strap mb7 0 [expr {$yv - 0.16}] [expr {$yv + 0.16}] [back::edge mb7 0 left] [expr {$j8 + 0.16}]
-    back::riser $j8 $yv $track3 0
+    set yv [expr {[field mb7 s1] - 0.26}]
+    strap mb7 0 [expr {$yv - 0.16}] [expr {$yv + 0.16}] [edge mb7 0 left] [expr {$j8 + 0.16}]
+    riser $j8 $yv $track3 0
     set xvp [expr {$j6 + 1.0}]
     set yn [expr {$top - 2.64}]
-    back::strap mb6 1 [expr {$yn - 0.16}] [expr {$yn + 0.16}] [back::edge mb6 1 left] [expr {$xvp + 0.19}]
-    back::riser2 $xvp $yn $track3
-    set xcb1 [expr {[back::get mb10 x1] + 0.33}]
-    back::horizontal m2 $track3 [expr {$xcb1 - 0.21}] [expr {$j8 + 0.19}] 0.38
-    back::via2 $xcb1 $track3
-    back::via3 $xcb1 $track3
-    back::vertical m4 $xcb1 [expr {$track3 - 0.21}] [expr {[back::get cb1 ty1] + 0.5}] 0.8
+    strap mb6 1 [expr {$yn - 0.16}] [expr {$yn + 0.16}] [edge mb6 1 left] [expr {$xvp + 0.19}]
+    riser2 $xvp $yn $track3
+    set xcb1 [expr {[field mb10 x1] + 0.33}]
+    draw::wire m2 [expr {$xcb1 - 0.21}] $track3 [expr {$j8 + 0.19}] $track3 0.38
+    draw::via $xcb1 $track3 m2 m4
+    draw::wire m4 $xcb1 [expr {$track3 - 0.21}] $xcb1 [expr {[field cb1 ty1] + 0.5}] 0.8
 
     # rn: MB7 source to MB8 drain
     set yr [expr {$s0 + 0.24}]
-    back::strap mb7 1 [expr {$yr - 0.16}] [expr {$yr + 0.16}] [back::edge mb7 1 left] [back::edge mb8 0 right]
-    back::strap mb8 0 [expr {$yr - 0.16}] [expr {$yr + 0.16}] [back::edge mb8 0 left] [back::edge mb8 0 right]
+    strap mb7 1 [expr {$yr - 0.16}] [expr {$yr + 0.16}] [edge mb7 1 left] [edge mb8 0 right]
+    strap mb8 0 [expr {$yr - 0.16}] [expr {$yr + 0.16}] [edge mb8 0 left] [edge mb8 0 right]
 
     # vbp: MB2 and MB4 drains, MB3 and MB5 gates, CB2 bottom plate
-    set yp [expr {[back::get mb2 s1] - 0.16}]
-    back::strap mb2 1 [expr {$yp - 0.16}] [expr {$yp + 0.16}] [back::edge mb2 1 left] [back::edge mb2 1 right]
-    set xbn [expr {[back::get mb2 xc] - 1.35}]
-    back::riser2 $xbn $yp $track4 0
+    set yp [expr {[field mb2 s1] - 0.16}]
+    strap mb2 1 [expr {$yp - 0.16}] [expr {$yp + 0.16}] [edge mb2 1 left] [edge mb2 1 right]
+    set xbn [expr {[field mb2 xc] - 1.35}]
+    riser2 $xbn $yp $track4 0
     set yq [expr {$top - 1.84}]
-    back::strap mb4 0 [expr {$yq - 0.16}] [expr {$yq + 0.16}] [back::edge mb4 0 left] [expr {$j35 + 0.16}]
-    back::riser $j35 $yq $track4
-    set xcb2 [expr {[back::get cb2 x1] + 10.0}]
-    back::horizontal m2 $track4 [expr {$j35 - 0.19}] [expr {$xcb2 + 0.19}] 0.38
-    back::via2 $xcb2 $track4
-    back::vertical m3 $xcb2 $track4 [expr {[back::get cb2 y1] + 0.5}] 0.4
+    strap mb4 0 [expr {$yq - 0.16}] [expr {$yq + 0.16}] [edge mb4 0 left] [expr {$j35 + 0.16}]
+    riser $j35 $yq $track4
+    set xcb2 [expr {[field cb2 x1] + 10.0}]
+    draw::wire m2 [expr {$j35 - 0.19}] $track4 [expr {$xcb2 + 0.19}] $track4 0.38
+    draw::via $xcb2 $track4 m2 m3
+    draw::wire m3 $xcb2 $track4 $xcb2 [expr {[field cb2 y1] + 0.5}] 0.4
 
     # rp and rq: cascode source nodes
     set yc2 [expr {$top - 1.04}]
-    back::strap mb4 1 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [back::edge mb4 1 left] [back::edge mb3 0 right]
-    back::strap mb3 0 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [back::edge mb3 0 left] [back::edge mb3 0 right]
-    back::strap mb5 1 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [back::edge mb5 1 left] [back::edge mb6 0 right]
-    back::strap mb6 0 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [back::edge mb6 0 left] [back::edge mb6 0 right]
+    strap mb4 1 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [edge mb4 1 left] [edge mb3 0 right]
+    strap mb3 0 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [edge mb3 0 left] [edge mb3 0 right]
+    strap mb5 1 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [edge mb5 1 left] [edge mb6 0 right]
+    strap mb6 0 [expr {$yc2 - 0.16}] [expr {$yc2 + 0.16}] [edge mb6 0 left] [edge mb6 0 right]
 
     # lp and lpb: decode inverter
     set yl2 [expr {$top - 0.42}]
-    back::via1 $jl 1.9
-    back::via2 $jl 1.9
-    back::via1 $jl $yl2
-    back::via2 $jl $yl2
-    back::vertical m3 $jl 0 $yl2 0.4
-    set xlb [expr {[back::get ml1 x2] + 0.75}]
-    back::strap ml1 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [back::edge ml1 1 left] [expr {$xlb + 0.19}]
-    back::via2 $xlb $yd
+    draw::via $jl 1.9 m1 m3
+    draw::via $jl $yl2 m1 m3
+    draw::wire m3 $jl 0 $jl $yl2 0.4
+    set xlb [expr {[field ml1 x2] + 0.75}]
+    strap ml1 1 [expr {$yd - 0.16}] [expr {$yd + 0.16}] [edge ml1 1 left] [expr {$xlb + 0.19}]
+    draw::via $xlb $yd m2 m3
     set yl3 [expr {$top - 0.68}]
-    back::strap ml2 1 [expr {$yl3 - 0.16}] [expr {$yl3 + 0.16}] [back::edge ml2 1 left] [expr {$xlb + 0.19}]
-    back::via2 $xlb $yl3
-    back::vertical m3 $xlb 0 $yl3 0.4
+    strap ml2 1 [expr {$yl3 - 0.16}] [expr {$yl3 + 0.16}] [edge ml2 1 left] [expr {$xlb + 0.19}]
+    draw::via $xlb $yl3 m2 m3
+    draw::wire m3 $xlb 0 $xlb $yl3 0.4
 
     # capacitor bridges: vss bottom plates, vdd top plates
-    set xvss [expr {[back::get mb9 x1] + 1.39}]
-    back::rect m3 [expr {[back::get cb1 x1] + 2.0}] [back::get cb1 y2] [expr {[back::get cb1 x2] - 4.0}] [back::get cb3 y1]
-    back::rect m4 [expr {[back::get cb2 tx1] + 2.0}] [expr {[back::get cb2 ty2] - 0.5}] \
-        [expr {[back::get cb2 tx2] - 2.0}] [expr {[back::get cb4 ty1] + 0.5}]
-    back::via2 $xvss 0.5
-    back::vertical m3 $xvss 0 [expr {[back::get cb1 y1] + 0.5}] 0.5
-    set xvdd [expr {[back::get mb10 x1] + 2.33}]
-    back::via2 $xvdd [expr {$ylp + 0.385}] 0.9 0.7
-    back::vertical m3 $xvdd 0 [expr {$ylp + 0.885}] 1.0
-    set xtop [expr {[back::get cb2 x1] + 15.0}]
-    back::via2 $xtop [expr {$ylp + 0.385}] 0.4 0.5
-    back::via3 $xtop [expr {$ylp + 0.385}] 0.4 0.5
-    back::vertical m4 $xtop [expr {$ylp + 0.1}] [expr {[back::get cb2 ty1] + 0.5}] 0.8
+    set xvss [expr {[field mb9 x1] + 1.39}]
+    draw::rect m3 [expr {[field cb1 x1] + 2.0}] [field cb1 y2] [expr {[field cb1 x2] - 4.0}] [field cb3 y1]
+    draw::rect m4 [expr {[field cb2 tx1] + 2.0}] [expr {[field cb2 ty2] - 0.5}] \
+        [expr {[field cb2 tx2] - 2.0}] [expr {[field cb4 ty1] + 0.5}]
+    draw::via $xvss 0.5 m2 m3
+    draw::wire m3 $xvss 0 $xvss [expr {[field cb1 y1] + 0.5}] 0.5
+    set xvdd [expr {[field mb10 x1] + 2.33}]
+    draw::via $xvdd [expr {$ylp + 0.385}] m2 m3 0.9 0.7
+    draw::wire m3 $xvdd 0 $xvdd [expr {$ylp + 0.885}] 1.0
+    set xtop [expr {[field cb2 x1] + 15.0}]
+    draw::via $xtop [expr {$ylp + 0.385}] m2 m3 0.4 0.5
+    draw::via $xtop [expr {$ylp + 0.385}] m3 m4 0.4 0.5
+    draw::wire m4 $xtop [expr {$ylp + 0.1}] $xtop [expr {[field cb2 ty1] + 0.5}] 0.8
 
     # pins
-    back::pin ibcs m3 [expr {$j12 - 0.2}] 0 [expr {$j12 + 0.2}] 0.6
-    back::pin ibcas m3 [expr {$j910 - 0.2}] 0 [expr {$j910 + 0.2}] 0.6
-    back::pin vbp m3 [expr {$xbn - 0.2}] 0 [expr {$xbn + 0.2}] 0.6
-    back::pin vbn m3 [expr {$j8 - 0.2}] 0 [expr {$j8 + 0.2}] 0.6
-    back::pin vcp m3 [expr {$xvn - 0.2}] 0 [expr {$xvn + 0.2}] 0.6
-    back::pin lp m3 [expr {$jl - 0.2}] 0 [expr {$jl + 0.2}] 0.6
-    back::pin lpb m3 [expr {$xlb - 0.2}] 0 [expr {$xlb + 0.2}] 0.6
-    back::pin vdd m3 [expr {$xvdd - 0.5}] 0 [expr {$xvdd + 0.5}] 0.6
-    back::pin vss m3 [expr {$xvss - 0.25}] 0 [expr {$xvss + 0.25}] 0.6
-    save leerx_core_bias
+    port_pin ibcs m3 [expr {$j12 - 0.2}] 0 [expr {$j12 + 0.2}] 0.6
+    port_pin ibcas m3 [expr {$j910 - 0.2}] 0 [expr {$j910 + 0.2}] 0.6
+    port_pin vbp m3 [expr {$xbn - 0.2}] 0 [expr {$xbn + 0.2}] 0.6
+    port_pin vbn m3 [expr {$j8 - 0.2}] 0 [expr {$j8 + 0.2}] 0.6
+    port_pin vcp m3 [expr {$xvn - 0.2}] 0 [expr {$xvn + 0.2}] 0.6
+    port_pin lp m3 [expr {$jl - 0.2}] 0 [expr {$jl + 0.2}] 0.6
+    port_pin lpb m3 [expr {$xlb - 0.2}] 0 [expr {$xlb + 0.2}] 0.6
+    port_pin vdd m3 [expr {$xvdd - 0.5}] 0 [expr {$xvdd + 0.5}] 0.6
+    port_pin vss m3 [expr {$xvss - 0.25}] 0 [expr {$xvss + 0.25}] 0.6
 }
 
 # -----------------------------------------------------------------------------
 # Back part of the core
 # -----------------------------------------------------------------------------
-
-proc back::size {name} {
-    variable cell
-    load $name
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    load $cell
-    return [list [magic::i2u $x2] [magic::i2u $y2]]
-}
-
-# x range of a pin of an instance placed at x, flipped left to right or not
-proc back::pin_span {name pin x width flip} {
-    variable pins
-    lassign $pins($name,$pin) layer x1 y1 x2 y2
-    if {$flip} {
-        return [list [expr {$x + $width - $x2}] [expr {$x + $width - $x1}]]
-    }
-    return [list [expr {$x + $x1}] [expr {$x + $x2}]]
-}
-
-proc back::pin_centre {name pin x width flip} {
-    lassign [back::pin_span $name $pin $x $width $flip] a b
-    return [expr {($a + $b) / 2.0}]
-}
 
 # The bias sits at the left, then the two CS TIAs mirrored about the CG TIA
 # in the middle, so the CS feedback resistors face the CG TIA from both
@@ -1740,12 +1468,10 @@ proc back::pin_centre {name pin x width flip} {
 # abutting the rails of the cells.
 proc draw_back {} {
     global back_rfb_l
-    if {![info exists back::pins(leerx_tia,vdd)]} {draw_tia}
-    if {![info exists back::pins(leerx_core_bias,vdd)]} {draw_bias}
-    back::new leerx_back
+    draw::new leerx_back
 
-    lassign [back::size leerx_tia] tw th
-    lassign [back::size leerx_core_bias] bw bh
+    set tw [lindex [cell_box leerx_tia] 2]
+    set bw [lindex [cell_box leerx_core_bias] 2]
     set channel 18.0
     set gap     1.5
 
@@ -1755,19 +1481,20 @@ proc draw_back {} {
     set place(Xtiacg)  [list [expr {$bw + 2 * $gap + $tw}] 0]
     set place(Xtiacs1) [list [expr {$bw + 3 * $gap + 2 * $tw}] 1]
     set width [expr {$bw + 3 * $gap + 3 * $tw + 1.0}]
-    getcell leerx_core_bias child 0 0 parent [back::um $xbias] [back::um $channel]
-    identify Xbias
+    draw::place leerx_core_bias $xbias $channel
     foreach name {Xtiacs0 Xtiacg Xtiacs1} {
         lassign $place($name) x flip
-        getcell leerx_tia child 0 0 parent [back::um $x] [back::um $channel]
-        identify $name
-        if {$flip} {sideways}
-        select clear
+        if {$flip} {
+            lassign [cell_box leerx_tia] x1 y1 x2 y2
+            draw::place leerx_tia [expr {$x + $x1 + $x2}] $channel h
+        } else {
+            draw::place leerx_tia $x $channel
+        }
     }
 
     # supply straps and signal buses
-    back::rect m2 0 [expr {$channel - 2.0}] $width $channel
-    back::rect m2 0 [expr {$channel - 4.5}] $width [expr {$channel - 2.5}]
+    draw::rect m2 0 [expr {$channel - 2.0}] $width $channel
+    draw::rect m2 0 [expr {$channel - 4.5}] $width [expr {$channel - 2.5}]
     set y [expr {$channel - 5.1}]
     foreach net {outp outn tincs tincg fbcs lp ibcg ibcas vbn vbp vcp lpb} {
         set bus($net) $y
@@ -1779,53 +1506,52 @@ proc draw_back {} {
     # bias pins
     foreach {pin net bottom} {ibcs {} 1 ibcas ibcas 1 vbp vbp 0 vbn vbn 0 vcp vcp 0 \
                               lp lp 1 lpb lpb 0} {
-        set x [back::pin_centre leerx_core_bias $pin $xbias $bw 0]
+        set x [port_x leerx_core_bias $pin $xbias $bw 0]
         set low [expr {$bottom ? 0 : $bus($net) - 0.19}]
-        back::vertical m3 $x $low $channel 0.4
+        draw::wire m3 $x $low $x $channel 0.4
         if {$net ne {}} {
-            back::via2 $x $bus($net)
+            draw::via $x $bus($net) m2 m3
             set reach($net) [list $x]
         }
     }
-    set x [back::pin_centre leerx_core_bias vdd $xbias $bw 0]
-    back::via2 $x $yvdd 0.9 1.4
-    back::vertical m3 $x [expr {$yvdd - 1.0}] $channel 1.0
+    set x [port_x leerx_core_bias vdd $xbias $bw 0]
+    draw::via $x $yvdd m2 m3 0.9 1.4
+    draw::wire m3 $x [expr {$yvdd - 1.0}] $x $channel 1.0
 
     # TIA pins
     foreach {name in out fb lp} {Xtiacs0 tincs outp fbcs lp Xtiacg tincg outn fbcgr vss \
                                  Xtiacs1 tincs outp fbcs lp} {
         lassign $place($name) x flip
-        set xin [back::pin_centre leerx_tia in $x $tw $flip]
-        back::via3 $xin $bus($in)
-        back::via2 $xin $bus($in)
-        back::vertical m4 $xin [expr {$bus($in) - 0.25}] $channel 0.8
+        set xin [port_x leerx_tia in $x $tw $flip]
+        draw::via $xin $bus($in) m2 m4
+        draw::wire m4 $xin [expr {$bus($in) - 0.25}] $xin $channel 0.8
         lappend reach($in) $xin
-        set xout [back::pin_centre leerx_tia out $x $tw $flip]
-        back::via2 $xout $bus($out)
-        back::vertical m3 $xout [expr {$bus($out) - 0.19}] $channel 0.4
+        set xout [port_x leerx_tia out $x $tw $flip]
+        draw::via $xout $bus($out) m2 m3
+        draw::wire m3 $xout [expr {$bus($out) - 0.19}] $xout $channel 0.4
         lappend reach($out) $xout
-        set xvdd [back::pin_centre leerx_tia vdd $x $tw $flip]
-        back::via2 $xvdd $yvdd 0.9 1.4
-        back::vertical m3 $xvdd [expr {$yvdd - 1.0}] $channel 1.0
-        set xlp [back::pin_centre leerx_tia lp $x $tw $flip]
-        set xg [back::pin_centre leerx_tia ibcg $x $tw $flip]
-        set xfb [back::pin_centre leerx_tia fb $x $tw $flip]
+        set xvdd [port_x leerx_tia vdd $x $tw $flip]
+        draw::via $xvdd $yvdd m2 m3 0.9 1.4
+        draw::wire m3 $xvdd [expr {$yvdd - 1.0}] $xvdd $channel 1.0
+        set xlp [port_x leerx_tia lp $x $tw $flip]
+        set xg [port_x leerx_tia ibcg $x $tw $flip]
+        set xfb [port_x leerx_tia fb $x $tw $flip]
         if {$lp eq "vss"} {
-            back::via2 $xlp $yvss
-            back::vertical m3 $xlp [expr {$yvss - 0.19}] $channel 0.4
+            draw::via $xlp $yvss m2 m3
+            draw::wire m3 $xlp [expr {$yvss - 0.19}] $xlp $channel 0.4
         } else {
-            back::via2 $xlp $bus(lp)
-            back::vertical m3 $xlp [expr {$bus(lp) - 0.19}] $channel 0.4
+            draw::via $xlp $bus(lp) m2 m3
+            draw::wire m3 $xlp [expr {$bus(lp) - 0.19}] $xlp $channel 0.4
             lappend reach(lp) $xlp
         }
         set low [expr {$name eq "Xtiacs0" ? 0 : $bus(ibcg) - 0.19}]
-        back::via2 $xg $bus(ibcg)
-        back::vertical m3 $xg $low $channel 0.4
+        draw::via $xg $bus(ibcg) m2 m3
+        draw::wire m3 $xg $low $xg $channel 0.4
         lappend reach(ibcg) $xg
         if {$fb eq "fbcs"} {
             set low [expr {$name eq "Xtiacs0" ? 0 : $bus(fbcs) - 0.19}]
-            back::via2 $xfb $bus(fbcs)
-            back::vertical m3 $xfb $low $channel 0.4
+            draw::via $xfb $bus(fbcs) m2 m3
+            draw::wire m3 $xfb $low $xfb $channel 0.4
             lappend reach(fbcs) $xfb
         } else {
             set xcg $xfb
@@ -1844,47 +1570,42 @@ proc draw_back {} {
         set xright [tcl::mathfunc::max {*}$reach($net)]
         set xleft [expr {$xleft > 0 ? $xleft - 0.19 : 0}]
         set xright [expr {$xright < $width ? $xright + 0.19 : $width}]
-        back::horizontal m2 $bus($net) $xleft $xright 0.4
+        draw::wire m2 $xleft $bus($net) $xright $bus($net) 0.4
     }
 
     # CG trim resistor under the CG TIA, ring tied to the vss strap
-    back::res rfb 2p85 $back_rfb_l [expr {$xcg - 2.255}] 0.6
-    set ytop [back::get rfb htop]
-    set ybot [back::get rfb hbot]
-    back::via1 $xcg $ytop
-    back::via2 $xcg $ytop
-    back::vertical m3 $xcg $ytop $channel 0.4
-    box [back::um [expr {$xcg - 0.2}]] [back::um [expr {$ytop + 1.0}]] \
-        [back::um [expr {$xcg + 0.2}]] [back::um [expr {$ytop + 1.4}]]
-    label fbcgr FreeSans 0.2um 0 0 0 c m3
-    back::via1 $xcg $ybot
-    back::via2 $xcg $ybot
-    back::vertical m3 $xcg 0 $ybot 0.4
-    set ring [back::get rfb ry1]
+    res rfb 2p85 $back_rfb_l [expr {$xcg - 2.255}] 0.6
+    set ytop [field rfb htop]
+    set ybot [field rfb hbot]
+    draw::via $xcg $ytop m1 m3
+    draw::wire m3 $xcg $ytop $xcg $channel 0.4
+    netlabel fbcgr m3 [expr {$xcg - 0.2}] [expr {$ytop + 1.0}] [expr {$xcg + 0.2}] [expr {$ytop + 1.4}]
+    draw::via $xcg $ybot m1 m3
+    draw::wire m3 $xcg 0 $xcg $ybot 0.4
+    set ring [field rfb ry1]
     set xtie [expr {$xcg + 3.0}]
-    back::rect m1 $xcg [expr {$ring - 0.115}] [expr {$xtie + 0.16}] [expr {$ring + 0.115}]
-    back::riser $xtie $ring $yvss
+    draw::rect m1 $xcg [expr {$ring - 0.115}] [expr {$xtie + 0.16}] [expr {$ring + 0.115}]
+    riser $xtie $ring $yvss
 
     # pins: left edge, right edge, bottom edge
-    back::pin vdd m2 0 [expr {$channel - 4.5}] 2.0 [expr {$channel - 2.5}]
-    back::pin vss m2 0 [expr {$channel - 2.0}] 2.0 $channel
+    port_pin vdd m2 0 [expr {$channel - 4.5}] 2.0 [expr {$channel - 2.5}]
+    port_pin vss m2 0 [expr {$channel - 2.0}] 2.0 $channel
     foreach net {tincs tincg vbn vbp vcp ibcas ibcg lpb} {
-        back::pin $net m2 0 [expr {$bus($net) - 0.2}] 1.0 [expr {$bus($net) + 0.2}]
+        port_pin $net m2 0 [expr {$bus($net) - 0.2}] 1.0 [expr {$bus($net) + 0.2}]
     }
     foreach net {outp outn} {
-        back::pin $net m2 [expr {$width - 1.0}] [expr {$bus($net) - 0.2}] $width [expr {$bus($net) + 0.2}]
+        port_pin $net m2 [expr {$width - 1.0}] [expr {$bus($net) - 0.2}] $width [expr {$bus($net) + 0.2}]
     }
     set south(fbcg) $xcg
-    set south(fbcs) [back::pin_centre leerx_tia fb [lindex $place(Xtiacs0) 0] $tw 0]
-    set south(ibcg) [back::pin_centre leerx_tia ibcg [lindex $place(Xtiacs0) 0] $tw 0]
-    set south(lp) [back::pin_centre leerx_core_bias lp $xbias $bw 0]
-    set south(ibcs) [back::pin_centre leerx_core_bias ibcs $xbias $bw 0]
-    set south(ibcas) [back::pin_centre leerx_core_bias ibcas $xbias $bw 0]
+    set south(fbcs) [port_x leerx_tia fb [lindex $place(Xtiacs0) 0] $tw 0]
+    set south(ibcg) [port_x leerx_tia ibcg [lindex $place(Xtiacs0) 0] $tw 0]
+    set south(lp) [port_x leerx_core_bias lp $xbias $bw 0]
+    set south(ibcs) [port_x leerx_core_bias ibcs $xbias $bw 0]
+    set south(ibcas) [port_x leerx_core_bias ibcas $xbias $bw 0]
     foreach net {fbcs fbcg lp ibcs ibcas ibcg} {
         set x $south($net)
-        back::pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.6
+        port_pin $net m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.6
     }
-    save leerx_back
 }
 
 # =============================================================================
@@ -1897,30 +1618,6 @@ proc draw_back {} {
 set core_channel_x  139.6
 set core_back_x     164.0
 set core_back_y     40.0
-
-proc core_rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc core_via2 {x y w h} {
-    set a [expr {$w / 2.0}]
-    set b [expr {$h / 2.0}]
-    core_rect m2 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
-    core_rect m3 [expr {$x-$a}] [expr {$y-$b}] [expr {$x+$a}] [expr {$y+$b}]
-    # via2 cuts on a 0.48 um pitch inside the pad
-    for {set cx [expr {$x-$a+0.1}]} {$cx+0.28 <= $x+$a-0.1+1e-6} {set cx [expr {$cx+0.48}]} {
-        for {set cy [expr {$y-$b+0.1}]} {$cy+0.28 <= $y+$b-0.1+1e-6} {set cy [expr {$cy+0.48}]} {
-            core_rect via2 $cx $cy [expr {$cx+0.28}] [expr {$cy+0.28}]
-        }
-    }
-}
-
-proc core_pin {name layer x1 y1 x2 y2} {
-    core_rect $layer $x1 $y1 $x2 $y2
-    label $name FreeSans 0.4um 0 0 0 c $layer
-    port make
-}
 
 # net  track x  width  front y  front layer  back y
 set core_tracks {
@@ -1948,62 +1645,57 @@ set core_bottom_pins {
 
 proc draw_core {} {
     global core_channel_x core_back_x core_back_y core_tracks core_bottom_pins
-    load leerx_core
-    snap internal
-    box 0um 0um 0um 0um
-    getcell leerx_front child 0 0 parent 0um 0um
-    getcell leerx_back child 0 0 parent [format %.3fum $core_back_x] [format %.3fum $core_back_y]
+    draw::new leerx_core
+    draw::place leerx_front 0 0
+    draw::place leerx_back $core_back_x $core_back_y
 
-    # channel
+    # channel, with via2 cut areas 0.2 inside the pads
     foreach {net x width yfront layer yback} $core_tracks {
         set yb [expr {$core_back_y + $yback}]
-        set half [expr {$width / 2.0}]
         set pad [expr {max($width, 0.6)}]
         set w2 [expr {$net in {vdd vss} ? 2.0 : 0.4}]
-        if {$layer eq "m3"} {
-            core_rect m3 [expr {$core_channel_x - 0.2}] [expr {$yfront - $w2/2}] [expr {$x + $half}] [expr {$yfront + $w2/2}]
-        } else {
-            core_rect m2 [expr {$core_channel_x - 0.2}] [expr {$yfront - $w2/2}] [expr {$x + $half}] [expr {$yfront + $w2/2}]
-            core_via2 $x $yfront $pad [expr {max($w2, 0.6)}]
+        set cut [expr {max($w2, 0.6) - 0.2}]
+        draw::wire $layer [expr {$core_channel_x - 0.2}] $yfront [expr {$x + $width / 2.0}] $yfront $w2
+        if {$layer eq "m2"} {
+            draw::via $x $yfront m2 m3 [expr {$pad - 0.2}] $cut
         }
-        core_rect m3 [expr {$x - $half}] [expr {min($yfront, $yb) - $w2/2}] [expr {$x + $half}] [expr {max($yfront, $yb) + $w2/2}]
-        core_via2 $x $yb $pad [expr {max($w2, 0.6)}]
-        core_rect m2 [expr {$x - $half}] [expr {$yb - $w2/2}] [expr {$core_back_x + 0.2}] [expr {$yb + $w2/2}]
+        draw::rect m3 [expr {$x - $width / 2.0}] [expr {min($yfront, $yb) - $w2 / 2.0}] \
+            [expr {$x + $width / 2.0}] [expr {max($yfront, $yb) + $w2 / 2.0}]
+        draw::via $x $yb m2 m3 [expr {$pad - 0.2}] $cut
+        draw::wire m2 [expr {$x - $width / 2.0}] $yb [expr {$core_back_x + 0.2}] $yb $w2
     }
 
     # loop break nets and supplies to the bottom edge
     foreach {net x width yfront layer yback} $core_tracks {
         if {$net in {tincs tincg}} {
-            core_rect m3 [expr {$x - $width/2}] 0 [expr {$x + $width/2}] $yfront
-            core_pin $net m3 [expr {$x - $width/2}] 0 [expr {$x + $width/2}] 1.0
+            draw::wire m3 $x 0 $x $yfront $width
+            draw::pin $net m3 [expr {$x - $width / 2.0}] 0 [expr {$x + $width / 2.0}] 1.0
         }
     }
     foreach {net x} $core_bottom_pins {
         set cx [expr {$core_back_x + $x}]
-        core_rect m3 [expr {$cx - 0.2}] 0 [expr {$cx + 0.2}] [expr {$core_back_y + 0.6}]
-        core_pin $net m3 [expr {$cx - 0.2}] 0 [expr {$cx + 0.2}] 1.0
+        draw::wire m3 $cx 0 $cx [expr {$core_back_y + 0.6}] 0.4
+        draw::pin $net m3 [expr {$cx - 0.2}] 0 [expr {$cx + 0.2}] 1.0
     }
 
     # other pins
-    core_pin rfin m4 0 68.4 1.0 72.0
-    core_pin vdd m3 140.5 40.0 142.5 42.0
-    core_pin vss m3 145.5 40.0 147.5 42.0
     set xr [expr {$core_back_x + 168.115}]
-    core_pin outp m2 [expr {$xr - 0.5}] [expr {$core_back_y + 12.7}] [expr {$xr + 1.0}] [expr {$core_back_y + 13.1}]
-    core_pin outn m2 [expr {$xr - 0.5}] [expr {$core_back_y + 11.9}] [expr {$xr + 1.0}] [expr {$core_back_y + 12.3}]
-    save leerx_core
+    draw::pin rfin m4 0 68.4 1.0 72.0
+    draw::pin vdd m3 140.5 40.0 142.5 42.0
+    draw::pin vss m3 145.5 40.0 147.5 42.0
+    draw::pin outp m2 [expr {$xr - 0.5}] [expr {$core_back_y + 12.7}] [expr {$xr + 1.0}] [expr {$core_back_y + 13.1}]
+    draw::pin outn m2 [expr {$xr - 0.5}] [expr {$core_back_y + 11.9}] [expr {$xr + 1.0}] [expr {$core_back_y + 12.3}]
 }
 
 # =============================================================================
 # Build
 # =============================================================================
 
-# Run in an empty folder: a leerx_core.mag left from an earlier run would
-# be loaded with its old labels.
-snap internal
 draw_slice
 draw_cg
 draw_front
+draw_tia
+draw_bias
 draw_back
 draw_core
 load leerx_core
