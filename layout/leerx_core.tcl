@@ -511,7 +511,7 @@ proc draw_cg {} {
     set pbias [expr {$yp + $ppad + 0.045}]
     draw::wire m1 [expr {$pleft + 0.4}] $pbias [expr {$pright + 0.15}] $pbias 0.32
     set outbar [expr {$yp + 0.5}]
-    draw::wire m2 2.5 $outbar $cg_width $outbar 0.3
+    draw::wire m2 2.5 $outbar 43.2 $outbar 0.3
 
     # replica pfet M2, diode through a bridge to its gate contact
     single p $x $yp $cg_p_w
@@ -552,9 +552,12 @@ proc draw_cg {} {
                 draw::rect m1 [expr {$sx - 0.115}] $diff [expr {$sx + 0.115}] [expr {$rfin + 0.16}]
             } else {
                 draw::via $sx $diff m1 m2
-                draw::rect m2 [expr {$sx - 0.13}] [expr {$outbar - 0.13}] [expr {$sx + 0.13}] [expr {$diff + 0.13}]
             }
         }
+
+        # one drain riser a column to the out bar, the drain bars join the rest
+        set sx [strip_x $cx $cg_n_l $nnf [expr {($nnf / 2) | 1}]]
+        draw::rect m2 [expr {$sx - 0.13}] [expr {$outbar - 0.13}] [expr {$sx + 0.13}] [expr {$diff + 0.13}]
         draw::via $cx [expr {$yn - $ring_n}] li m1
         draw::via [expr {$cx - 0.6}] $rfin m1 m2
         draw::via $cx $rfin m2 m3
@@ -633,10 +636,21 @@ proc draw_cg {} {
     draw::rect m2 43.42 [expr {$vss - 0.16}] 43.68 [expr {$c2tap + 0.13}]
     narrow_via 43.55 $vss
 
-    # ibcg and out leave on the right edge under C3
+    # ibcg leaves on the right edge under C3
     draw::via 44.3 $ibcg m1 m2
     draw::wire m1 $nright $ibcg 44.43 $ibcg 0.32
     draw::wire m2 44.14 $ibcg $cg_width $ibcg 0.26
+
+    # out rises beside C3 and crosses above it on thin metal4, since a bar
+    # under the bottom plate loads the CG TIA input. The via stack keeps its
+    # metal3 pad 1.34 from the cap.
+    set exit [expr {$rtop + 2.9}]
+    draw::via 42.4 $outbar m2 m4
+    draw::wire m4 42.4 $outbar 43.15 $outbar 0.49
+    draw::wire m4 43.0 $outbar 43.0 [expr {$exit + 0.15}] 0.3
+    draw::wire m4 43.0 $exit 85.0 $exit 0.3
+    draw::via 85.0 $exit m3 m4
+    draw::wire m3 85.0 $exit $cg_width $exit 0.3
 
     # guard ring round the devices, under the vss spine
     draw::ring p [expr {$spine + 0.17}] 0.32 45.03 42.83
@@ -645,7 +659,7 @@ proc draw_cg {} {
     draw::pin vdd m2 0 [expr {$vdd - 0.75}] 0.3 [expr {$vdd + 0.75}]
     draw::pin vss m1 [expr {$spine - 0.15}] 0 [expr {$spine + 0.15}] 0.3
     draw::pin rfin m4 0 33.0 2.0 34.0
-    draw::pin out m2 [expr {$cg_width - 0.3}] [expr {$outbar - 0.15}] $cg_width [expr {$outbar + 0.15}]
+    draw::pin out m3 [expr {$cg_width - 0.3}] [expr {$exit - 0.15}] $cg_width [expr {$exit + 0.15}]
     draw::pin ibcg m2 [expr {$cg_width - 0.3}] [expr {$ibcg - 0.13}] $cg_width [expr {$ibcg + 0.13}]
 }
 
@@ -848,7 +862,7 @@ proc draw_front {} {
 
     # pins
     set edge [expr {$width - 0.3}]
-    set cgout [expr {$cgy + 37.055}]
+    set cgout [expr {$cgy + 47.015}]
     set cgibcg [expr {$cgy + 39.98}]
     draw::pin rfin m4 0 $band_low 0.3 $band_high
     draw::pin vss m2 $edge 0 $width 3.2
@@ -859,7 +873,7 @@ proc draw_front {} {
     draw::pin vbn m2 $edge [expr {$cy + $head - 0.28}] $width [expr {$cy + $head - 0.02}]
     draw::pin vbp m2 $edge [expr {$cy - $head - 0.78}] $width [expr {$cy - $head - 0.52}]
     draw::pin lpb m3 $edge [expr {$lpb - 0.35}] $width [expr {$lpb + 0.35}]
-    draw::pin tincg m2 $edge [expr {$cgout - 0.15}] $width [expr {$cgout + 0.15}]
+    draw::pin tincg m3 $edge [expr {$cgout - 0.15}] $width [expr {$cgout + 0.15}]
     draw::pin ibcg m2 $edge [expr {$cgibcg - 0.13}] $width [expr {$cgibcg + 0.13}]
 }
 
@@ -1495,9 +1509,13 @@ proc draw_back {} {
     # supply straps and signal buses
     draw::rect m2 0 [expr {$channel - 2.0}] $width $channel
     draw::rect m2 0 [expr {$channel - 4.5}] $width [expr {$channel - 2.5}]
+
+    # tincg runs below the stack, two tracks clear of its nearest bus
     set y [expr {$channel - 5.1}]
-    foreach net {outp outn tincs tincg fbcs lp ibcg ibcas vbn vbp vcp lpb} {
-        set bus($net) $y
+    foreach net {outp outn tincs {} fbcs lp ibcg ibcas vbn vbp vcp lpb {} {} tincg} {
+        if {$net ne {}} {
+            set bus($net) $y
+        }
         set y [expr {$y - 0.8}]
     }
     set yvdd [expr {$channel - 3.5}]
@@ -1629,7 +1647,7 @@ set core_tracks {
     tincs  153.0  0.6   17.33  m2  11.30
     ibcas  155.0  0.6   21.10  m2   7.30
     vbn    157.0  0.6   25.80  m2   6.50
-    tincg  159.0  0.6   68.76  m2  10.50
+    tincg  159.0  0.3   78.72  m3   1.70
     ibcg   161.0  0.6   71.68  m2   8.10
 }
 
