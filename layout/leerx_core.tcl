@@ -1038,11 +1038,6 @@ proc cell_box {name} {
     return $values
 }
 
-# Label of an inner net, which the extraction keeps as its name
-proc netlabel {name layer x1 y1 x2 y2} {
-    draw::area $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3um 0 0 0 c $layer
-}
 # -----------------------------------------------------------------------------
 # RF TIA cell
 # -----------------------------------------------------------------------------
@@ -1597,7 +1592,7 @@ proc draw_back {} {
     set ybot [field rfb hbot]
     draw::via $xcg $ytop m1 m3
     draw::wire m3 $xcg $ytop $xcg $channel 0.4
-    netlabel fbcgr m3 [expr {$xcg - 0.2}] [expr {$ytop + 1.0}] [expr {$xcg + 0.2}] [expr {$ytop + 1.4}]
+    draw::netlabel fbcgr m3 [expr {$xcg - 0.2}] [expr {$ytop + 1.0}] [expr {$xcg + 0.2}] [expr {$ytop + 1.4}]
     draw::via $xcg $ybot m1 m3
     draw::wire m3 $xcg 0 $xcg $ybot 0.4
     set ring [field rfb ry1]
