@@ -15,18 +15,20 @@ C {devices/opin.sym} -120 -110 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -120 -80 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} -120 -50 0 0 {name=p6 lab=vgn}
 C {devices/ipin.sym} -120 -20 0 0 {name=p7 lab=vgp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MN W=320 L=0.15 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MN W=320 L=0.15 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l2 lab=gn}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=out}
-T {deep n-well in layout, body on source. lvt keeps vgn 0.2 V below vdd at ss_cold} 120 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MP W=400 L=0.35 nf=160 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {deep n-well in layout, body on source. lvt keeps vgn 0.2 V below vdd at ss_cold.
+32 fingers of 10 um, each the size of the replica diode, to keep the extraction small} 120 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MP W=400 L=0.35 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=gp}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 lab=out}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=out}
-T {own n-well, body on source. 2.5 um fingers, kept narrow to load outn lightly} 320 45 0 0 0.15 0.15 {}
+T {own n-well, body on source. half width loads outn lightly.
+32 fingers of 12.5 um, each the size of the replica diode} 320 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 0 0 0 {name=CN W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 560 -30 0 0 {name=l9 lab=in}
 C {devices/lab_pin.sym} 560 30 0 0 {name=l10 lab=gn}
@@ -67,19 +69,3 @@ C {devices/lab_pin.sym} 380 290 0 0 {name=l31 lab=gp}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l32 lab=en}
 C {devices/lab_pin.sym} 380 230 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l34 lab=vdd}
-C {devices/capa.sym} 560 260 0 0 {name=CWOUT m=1 value=50f}
-C {devices/lab_pin.sym} 560 230 0 0 {name=l35 lab=out}
-C {devices/lab_pin.sym} 560 290 0 0 {name=l36 lab=vss}
-T {estimated wire load} 520 305 0 0 0.15 0.15 {}
-C {devices/capa.sym} 760 260 0 0 {name=CWGN m=1 value=20f}
-C {devices/lab_pin.sym} 760 230 0 0 {name=l37 lab=gn}
-C {devices/lab_pin.sym} 760 290 0 0 {name=l38 lab=vss}
-T {estimated wire load} 720 305 0 0 0.15 0.15 {}
-C {devices/capa.sym} 960 260 0 0 {name=CWGP m=1 value=20f}
-C {devices/lab_pin.sym} 960 230 0 0 {name=l39 lab=gp}
-C {devices/lab_pin.sym} 960 290 0 0 {name=l40 lab=vss}
-T {estimated wire load} 920 305 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1160 260 0 0 {name=CWIN m=1 value=30f}
-C {devices/lab_pin.sym} 1160 230 0 0 {name=l41 lab=in}
-C {devices/lab_pin.sym} 1160 290 0 0 {name=l42 lab=vss}
-T {estimated wire load} 1120 305 0 0 0.15 0.15 {}

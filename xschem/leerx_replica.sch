@@ -14,18 +14,18 @@ C {devices/ipin.sym} -120 -140 0 0 {name=p3 lab=ibrep}
 C {devices/ipin.sym} -120 -110 0 0 {name=p4 lab=ibota}
 C {devices/opin.sym} -120 -80 0 0 {name=p5 lab=vgn}
 C {devices/opin.sym} -120 -50 0 0 {name=p6 lab=vgp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MRN W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MRN W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l2 lab=vgn}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=mid}
-T {1/32 of buffer MN, follower} 120 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MRP W=12.5 L=0.35 nf=5 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {1/32 of buffer MN, follower. one buffer finger} 120 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MRP W=12.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=vgp}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vgp}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l7 lab=mid}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=mid}
-T {1/32 of buffer MP, as diode} 320 45 0 0 0.15 0.15 {}
+T {1/32 of buffer MP, as diode. one buffer finger} 320 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MBD W=7.4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 -30 0 0 {name=l9 lab=ibrep}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l10 lab=ibrep}
@@ -74,11 +74,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 260 0 0 {name=CC W=30 L=30 MF=1 model=cap_
 C {devices/lab_pin.sym} 560 230 0 0 {name=l41 lab=vgn}
 C {devices/lab_pin.sym} 560 290 0 0 {name=l42 lab=vss}
 T {1.8 pF, dominant pole} 520 305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 760 260 0 0 {name=RSENSE L=0.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 760 260 0 0 {name=RSENSE L=0.52 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 760 230 0 0 {name=l43 lab=mid}
 C {devices/lab_pin.sym} 760 290 0 0 {name=l44 lab=sense}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l45 lab=vss}
-T {loop-gain probe point, the bench drives a source across it} 720 305 0 0 0.15 0.15 {}
+T {loop-gain probe point, the bench drives a source across it.
+0.52 um, since 0.5 um draws a body sliver under the width rule} 720 305 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 960 260 0 0 {name=RD1 L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 230 0 0 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 960 290 0 0 {name=l47 lab=ref}
@@ -88,11 +89,3 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1160 260 0 0 {name=RD2 L=45 model=res_high
 C {devices/lab_pin.sym} 1160 230 0 0 {name=l49 lab=ref}
 C {devices/lab_pin.sym} 1160 290 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1140 260 0 0 {name=l51 lab=vss}
-C {devices/capa.sym} 1360 260 0 0 {name=CWVGN m=1 value=20f}
-C {devices/lab_pin.sym} 1360 230 0 0 {name=l52 lab=vgn}
-C {devices/lab_pin.sym} 1360 290 0 0 {name=l53 lab=vss}
-T {estimated wire load} 1320 305 0 0 0.15 0.15 {}
-C {devices/capa.sym} 1560 260 0 0 {name=CWVGP m=1 value=20f}
-C {devices/lab_pin.sym} 1560 230 0 0 {name=l54 lab=vgp}
-C {devices/lab_pin.sym} 1560 290 0 0 {name=l55 lab=vss}
-T {estimated wire load} 1520 305 0 0 0.15 0.15 {}
