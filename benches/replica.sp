@@ -26,14 +26,22 @@ btemp    tempc   0       v=temper
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
-xbias    vddbias 0 iref ibcs ibcas ibcg ibrep ibota  leerx_bias
-xrep     vddrep  0 ibrep ibota vgn vgp               leerx_replica
-xbuf     vddbuf  0 bufin out en vgn vgp              leerx_buffer
+xbias    vddbias 0 iref ibcs ibcas ibcg biasrep biasota  leerx_bias
+xrep     vddrep  0 ibrep ibota vgn vgp                   leerx_replica
+xbuf     vddbuf  0 bufin out en vgn vgp                  leerx_buffer
+
+* Each branch current is read on a 0 V source in series, since the blocks
+* may run from their extraction, whose devices cannot be probed.
+vibrep   biasrep ibrep   0
+viota    biasota ibota   0
+vics     ibcs    dcs     0
+vicas    ibcas   dcas    0
+vicg     ibcg    dcg     0
 
 * stand-in consumer diodes
-xdcs     ibcs    ibcs    0 0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcas    ibcas   ibcas   0 0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdcg     ibcg    ibcg    0 0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcs     dcs     dcs     0 0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcas    dcas    dcas    0 0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdcg     dcg     dcg     0 0  sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ----------------------------------------------------------------------------
 * Buffer drive and load
@@ -53,6 +61,42 @@ ltank    tank    tankl   4n
 rtankl   tankl   rfin    1.53
 ctank    tank    rfin    7.5p
 rport    rfin    0       50
+
+* ----------------------------------------------------------------------------
+* Headroom copies
+* ----------------------------------------------------------------------------
+* One finger of each device whose headroom is printed, held at the terminal
+* voltages of the original by ideal copies of its nodes, so it loads nothing.
+* Its vdsat is that of the original finger.
+ecmn_d   cmn_d   0  vdd  0        1
+ecmn_g   cmn_g   0  vgn  0        1
+ecmn_s   cmn_s   0  out  0        1
+xcmn     cmn_d   cmn_g  cmn_s  cmn_s  sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ecmp_g   cmp_g   0  vgp  0        1
+ecmp_s   cmp_s   0  out  0        1
+xcmp     0       cmp_g  cmp_s  cmp_s  sky130_fd_pr__pfet_01v8_lvt W=12.5 L=0.35 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+ecmrn_g  cmrn_g  0  vgn  0        1
+ecmrn_s  cmrn_s  0  xrep.mid  0   1
+xcmrn    cmn_d   cmrn_g cmrn_s cmrn_s sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ecmrp_g  cmrp_g  0  vgp  0        1
+ecmrp_s  cmrp_s  0  xrep.mid  0   1
+xcmrp    cmrp_g  cmrp_g cmrp_s cmrp_s sky130_fd_pr__pfet_01v8_lvt W=12.5 L=0.35 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+ecmbs_g  cmbs_g  0  ibrep  0      1
+xcmbs    cmrp_g  cmbs_g 0      0      sky130_fd_pr__nfet_01v8 W=7.5 L=1 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+ecmob_d  cmob_d  0  vgn  0        1
+ecmob_g  cmob_g  0  xrep.sense  0 1
+ecmob_s  cmob_s  0  xrep.tail  0  1
+xcmob    cmob_d  cmob_g cmob_s 0      sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ecmlb_g  cmlb_g  0  xrep.da  0    1
+xcmlb    cmob_d  cmlb_g cmn_d  cmn_d  sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ecmot_g  cmot_g  0  ibota  0      1
+xcmot    cmob_s  cmot_g 0      0      sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* The bias output pfet is copied by its current, since its gate is an inner
+* net of the bias cell: a diode of the same size fed the ibcg current has
+* the same gate voltage.
+fcmp3    cmp3_g  0      vicg  1
+xcmp3    cmp3_g  cmp3_g cmn_d  cmn_d  sky130_fd_pr__pfet_01v8 W=40 L=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ----------------------------------------------------------------------------
 * Loop probes
@@ -87,32 +131,28 @@ let bias_ma         = i(vbiassup) * 1e3
 let replica_mid_v   = v(xrep.mid)
 let vgn_v           = v(vgn)
 let vgp_v           = v(vgp)
-let ibcs_ua         = @m.xdcs.msky130_fd_pr__nfet_01v8[id] * 1e6
-let ibcas_ua        = @m.xdcas.msky130_fd_pr__nfet_01v8[id] * 1e6
-let ibcg_ua         = @m.xdcg.msky130_fd_pr__nfet_01v8[id] * 1e6
-let ibrep_ua        = @m.xrep.xmbd.msky130_fd_pr__nfet_01v8[id] * 1e6
-let ibota_ua        = @m.xrep.xmod.msky130_fd_pr__nfet_01v8[id] * 1e6
-let startup_su_v    = v(xbias.su)
-let startup_leak_na = @m.xbias.xms1.msky130_fd_pr__nfet_01v8[id] * 1e9
+let ibcs_ua         = i(vics) * 1e6
+let ibcas_ua        = i(vicas) * 1e6
+let ibcg_ua         = i(vicg) * 1e6
+let ibrep_ua        = i(vibrep) * 1e6
+let ibota_ua        = i(viota) * 1e6
 print supply_v temp_c
 print buffer_out_v buffer_ma replica_ma bias_ma replica_mid_v vgn_v vgp_v
-print ibcs_ua ibcas_ua ibcg_ua ibrep_ua ibota_ua startup_su_v startup_leak_na
+print ibcs_ua ibcas_ua ibcg_ua ibrep_ua ibota_ua
 
-* Vds - Vdsat
-let margin_buf_n_v    = abs(@m.xbuf.xmn.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xbuf.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_buf_p_v    = abs(@m.xbuf.xmp.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xbuf.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_rep_n_v    = abs(@m.xrep.xmrn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmrn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_rep_p_v    = abs(@m.xrep.xmrp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep.xmrp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margin_rep_sink_v = abs(@m.xrep.xmbs.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xrep.xmbs.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_ota_in_v   = abs(@m.xrep.xmob.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xrep.xmob.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let margin_ota_load_v = abs(@m.xrep.xmlb.msky130_fd_pr__pfet_01v8[vds])     - abs(@m.xrep.xmlb.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_ota_tail_v = abs(@m.xrep.xmot.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xrep.xmot.msky130_fd_pr__nfet_01v8[vdsat])
+* Vds - Vdsat, Vds from node voltages and Vdsat from the copies
+let margin_buf_n_v    = v(vdd) - v(out)             - abs(@m.xcmn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_buf_p_v    = v(out)                      - abs(@m.xcmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_rep_n_v    = v(vdd) - v(xrep.mid)        - abs(@m.xcmrn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_rep_p_v    = v(xrep.mid) - v(vgp)        - abs(@m.xcmrp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margin_rep_sink_v = v(vgp)                      - abs(@m.xcmbs.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_ota_in_v   = v(vgn) - v(xrep.tail)       - abs(@m.xcmob.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let margin_ota_load_v = v(vdd) - v(vgn)             - abs(@m.xcmlb.msky130_fd_pr__pfet_01v8[vdsat])
+let margin_ota_tail_v = v(xrep.tail)                - abs(@m.xcmot.msky130_fd_pr__nfet_01v8[vdsat])
+let margin_bias_out_v = v(vdd) - v(ibcg)            - abs(@m.xcmp3.msky130_fd_pr__pfet_01v8[vdsat])
 print margin_buf_n_v margin_buf_p_v margin_rep_n_v margin_rep_p_v
-let margin_cgm_n_v    = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds])    - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_cgm_p_v    = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds])    - abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_bias_out_v = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds])    - abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
 print margin_rep_sink_v margin_ota_in_v margin_ota_load_v margin_ota_tail_v
-print margin_cgm_n_v margin_cgm_p_v margin_bias_out_v
+print margin_bias_out_v
 
 * ---------------------------------------------------------------- known loop
 * The probe is checked on a loop whose margin is known in closed form.
