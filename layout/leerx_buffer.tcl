@@ -29,12 +29,6 @@ set rg_l        40      ;# RN, RP gate bias strips
 # Local primitives
 # =============================================================================
 
-# Label of an inner net that a bench probes, on the metal under x1 y1 x2 y2
-proc netlabel {name layer x1 y1 x2 y2} {
-    draw::area $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3um 0 0 0 c $layer
-}
-
 # Gate bars over the contact rows of a MOS, joined by vertical metal1 at
 # each x of joins. The kit alternates the contacts top and bottom at short
 # lengths, so both rows are barred.
@@ -168,7 +162,7 @@ proc draw_buffer {} {
         draw::rect m3 [expr {[dict get $plate x2] - 0.5}] $ya [expr {$xjl + 0.3}] $yb
         draw::rect via1 [expr {$xjl - 0.13}] [expr {$ya + 0.1}] [expr {$xjl + 0.13}] [expr {$yb - 0.1}]
         draw::rect via2 [expr {$xjl - 0.14}] [expr {$ya + 0.1}] [expr {$xjl + 0.14}] [expr {$yb - 0.1}]
-        netlabel $net m3 [expr {$xjl - 1.0}] [expr {$ya + 0.5}] [expr {$xjl - 0.6}] [expr {$ya + 0.9}]
+        draw::netlabel $net m3 [expr {$xjl - 1.0}] [expr {$ya + 0.5}] [expr {$xjl - 0.6}] [expr {$ya + 0.9}]
     }
 
     # nfet: drains to vdd on the upper half, sources to out on the lower half

@@ -32,12 +32,6 @@ set rd_l        45      ;# vdd/2 divider
 # Local primitives
 # =============================================================================
 
-# Label of an inner net that a bench probes, on the metal under x1 y1 x2 y2
-proc netlabel {name layer x1 y1 x2 y2} {
-    draw::area $x1 $y1 $x2 $y2
-    label $name FreeSans 0.3um 0 0 0 c $layer
-}
-
 # Gate bars over the contact rows of a MOS, joined by vertical metal1 at
 # each x of joins. Short gates have their contacts alternating top and
 # bottom, so both rows are barred.
@@ -350,7 +344,7 @@ proc draw_replica {} {
 
     # labels of the probed inner nets
     foreach net {mid sense ref tail da} {
-        netlabel $net m2 [expr {$width - 2.0}] [expr {$track($net) - 0.2}] [expr {$width - 1.0}] [expr {$track($net) + 0.2}]
+        draw::netlabel $net m2 [expr {$width - 2.0}] [expr {$track($net) - 0.2}] [expr {$width - 1.0}] [expr {$track($net) + 0.2}]
     }
 
     # pins
