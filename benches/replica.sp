@@ -93,10 +93,9 @@ let ibcg_ua         = @m.xdcg.msky130_fd_pr__nfet_01v8[id] * 1e6
 let ibrep_ua        = @m.xrep.xmbd.msky130_fd_pr__nfet_01v8[id] * 1e6
 let ibota_ua        = @m.xrep.xmod.msky130_fd_pr__nfet_01v8[id] * 1e6
 let startup_su_v    = v(xbias.su)
-let startup_leak_na = @m.xbias.xms1.msky130_fd_pr__nfet_01v8[id] * 1e9
 print supply_v temp_c
 print buffer_out_v buffer_ma replica_ma bias_ma replica_mid_v vgn_v vgp_v
-print ibcs_ua ibcas_ua ibcg_ua ibrep_ua ibota_ua startup_su_v startup_leak_na
+print ibcs_ua ibcas_ua ibcg_ua ibrep_ua ibota_ua startup_su_v
 
 * Vds - Vdsat
 let margin_buf_n_v    = abs(@m.xbuf.xmn.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xbuf.xmn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -108,11 +107,12 @@ let margin_ota_in_v   = abs(@m.xrep.xmob.msky130_fd_pr__nfet_01v8_lvt[vds]) - ab
 let margin_ota_load_v = abs(@m.xrep.xmlb.msky130_fd_pr__pfet_01v8[vds])     - abs(@m.xrep.xmlb.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_ota_tail_v = abs(@m.xrep.xmot.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xrep.xmot.msky130_fd_pr__nfet_01v8[vdsat])
 print margin_buf_n_v margin_buf_p_v margin_rep_n_v margin_rep_p_v
-let margin_cgm_n_v    = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds])    - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-let margin_cgm_p_v    = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vds])    - abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8[vdsat])
-let margin_bias_out_v = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vds])    - abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8[vdsat])
+* The bias is extracted, so its headroom is read from its labelled nodes.
+let cgm_n_vds_v       = v(xbias.pg) - v(xbias.rs)
+let cgm_p_vsd_v       = v(vddbias) - v(xbias.ng)
+let bias_out_vsd_v    = v(vddbias) - v(ibcg)
 print margin_rep_sink_v margin_ota_in_v margin_ota_load_v margin_ota_tail_v
-print margin_cgm_n_v margin_cgm_p_v margin_bias_out_v
+print cgm_n_vds_v cgm_p_vsd_v bias_out_vsd_v
 
 * ---------------------------------------------------------------- known loop
 * The probe is checked on a loop whose margin is known in closed form.

@@ -14,15 +14,15 @@ C {devices/ipin.sym} -160 -450 0 0 {name=p6 lab=b2}
 C {devices/ipin.sym} -160 -420 0 0 {name=p7 lab=b1}
 C {devices/ipin.sym} -160 -390 0 0 {name=p8 lab=b0}
 T {fixed part} 0 -620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -500 0 0 {name=CF W=24.6 L=24.6 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 -500 0 0 {name=CF W=12.7 L=12.7 MF=13 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 60 -530 0 0 {name=l1 lab=rfin}
 C {devices/lab_pin.sym} 60 -470 0 0 {name=l2 lab=tka}
-T {sets the code 0 centre} 100 -540 0 0 0.3 0.3 {}
+T {13 units, sets the code 0 centre with the drawn switches} 100 -540 0 0 0.3 0.3 {}
 T {binary units, bottom plate on tka} 200 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C0 W=12.7 L=12.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l3 lab=sw0}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l4 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M0 W=190 L=0.15 nf=38 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M0 W=190 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l5 lab=sw0}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l6 lab=rfin}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l7 lab=b0}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 380 20 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=C1 W=12.7 L=12.7 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l20 lab=sw1}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l21 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 0 {name=M1 W=190 L=0.15 nf=38 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 0 {name=M1 W=190 L=0.15 nf=4 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 740 -330 0 0 {name=l22 lab=sw1}
 C {devices/lab_pin.sym} 740 -270 0 0 {name=l23 lab=rfin}
 C {devices/lab_pin.sym} 700 -300 0 0 {name=l24 lab=b1}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 800 20 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -500 0 0 {name=C2 W=12.7 L=12.7 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -530 0 0 {name=l37 lab=sw2}
 C {devices/lab_pin.sym} 1140 -470 0 0 {name=l38 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=M2 W=190 L=0.15 nf=38 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=M2 W=190 L=0.15 nf=4 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1160 -330 0 0 {name=l39 lab=sw2}
 C {devices/lab_pin.sym} 1160 -270 0 0 {name=l40 lab=rfin}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l41 lab=b2}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1220 20 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -500 0 0 {name=C3 W=12.7 L=12.7 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -530 0 0 {name=l54 lab=sw3}
 C {devices/lab_pin.sym} 1560 -470 0 0 {name=l55 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -300 0 0 {name=M3 W=190 L=0.15 nf=38 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -300 0 0 {name=M3 W=190 L=0.15 nf=4 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 -330 0 0 {name=l56 lab=sw3}
 C {devices/lab_pin.sym} 1580 -270 0 0 {name=l57 lab=rfin}
 C {devices/lab_pin.sym} 1540 -300 0 0 {name=l58 lab=b3}
@@ -108,17 +108,8 @@ C {devices/lab_pin.sym} 1640 50 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1600 20 0 0 {name=l69 lab=b3}
 C {devices/lab_pin.sym} 1640 20 0 0 {name=l70 lab=vss}
 T {unit 12.7 um square, one code step} 340 -560 0 0 0.3 0.3 {}
-T {190 um per unit, bank Q near 150 at ss_hot} 340 -250 0 0 0.3 0.3 {}
+T {190 um per unit as 4 fingers of 47.5 um, in the 7 to 100 um bin} 340 -250 0 0 0.3 0.3 {}
 T {100 kohm, alone limits Q near 1700} 480 -250 0 0 0.3 0.3 {}
 T {minimum inverter, static load} 400 60 0 0 0.3 0.3 {}
 T {An off switch node is held at vdd to reverse-bias its junctions.} 200 120 0 0 0.3 0.3 {}
 T {The resistor is fed from the bit's complement, so an on switch draws no DC.} 200 150 0 0 0.3 0.3 {}
-T {estimated wire loads} 0 260 0 0 0.3 0.3 {}
-C {devices/capa.sym} 60 340 0 0 {name=CWT m=1 value=0.17p}
-C {devices/lab_pin.sym} 60 310 0 0 {name=l71 lab=tka}
-C {devices/lab_pin.sym} 60 370 0 0 {name=l72 lab=vss}
-T {MIM bottom plates and routing} 100 380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 360 340 0 0 {name=CWR m=1 value=0.05p}
-C {devices/lab_pin.sym} 360 310 0 0 {name=l73 lab=rfin}
-C {devices/lab_pin.sym} 360 370 0 0 {name=l74 lab=vss}
-T {routing to the pad} 400 380 0 0 0.3 0.3 {}

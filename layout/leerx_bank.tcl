@@ -1,0 +1,370 @@
+# =============================================================================
+# leerx_bank.tcl    Magic drawing of the leerx notch bank
+# =============================================================================
+
+source [file join [file dirname [info script]] draw.tcl]
+
+# =============================================================================
+# Device sizes, from the schematic
+# =============================================================================
+
+set unit_w        12.7    ;# MIM unit, one code step
+set fixed_units   13      ;# CF, code 0 centre with the switch coupling
+set fixed_rows    7       ;# CF in two columns beside the bits
+set bit_rows      4
+set switch_w      47.5    ;# switch finger, 190 um per unit in four
+set switch_l      0.15
+set switch_nf     4       ;# fingers per unit
+set hold_l        110     ;# R0 to R3, 100 kohm
+set inv_p_w       1       ;# MP0 to MP3
+set inv_n_w       0.5     ;# MN0 to MN3
+set inv_l         0.15
+
+# =============================================================================
+# Local primitives
+# =============================================================================
+
+# Inner nets that a bench probes keep their names through a label. Newer
+# copies of draw.tcl carry this proc.
+if {[info commands draw::netlabel] eq ""} {
+    proc draw::netlabel {name layer x1 y1 x2 y2} {
+        draw::area $x1 $y1 $x2 $y2
+        label $name FreeSans 0.3um 0 0 0 c $layer
+    }
+}
+
+namespace eval bank {}
+
+# Metal2 from ya to yb on the strips of one parity, with via1 over the
+# last micron of diffusion at the end that the metal2 leaves from. The
+# strips keep the generator's metal1 elsewhere: metal2 along their length
+# doubles the coupling between source and drain, which the off switches
+# put in series with the units.
+proc bank::strips {d parity ya yb} {
+    set s0 [dict get $d s0]
+    set s1 [dict get $d s1]
+    if {$ya < $s0} {
+        set va $s0
+        set vb [expr {$s0 + 1.0}]
+    } else {
+        set va [expr {$s1 - 1.0}]
+        set vb $s1
+    }
+    set i 0
+    foreach s [dict get $d strips] {
+        if {$i % 2 == $parity} {
+            draw::rect m1 [expr {$s - 0.13}] $va [expr {$s + 0.13}] $vb
+            draw::rect via1 [expr {$s - 0.13}] [expr {$va + 0.03}] [expr {$s + 0.13}] [expr {$vb - 0.03}]
+            draw::rect m2 [expr {$s - 0.13}] [expr {min($ya, $va)}] [expr {$s + 0.13}] [expr {max($yb, $vb)}]
+        }
+        incr i
+    }
+}
+
+# via1 of the strip width centred at x y, for strips too close for padded
+# vias. Both metals run 0.03 past the cut area along the strip.
+proc bank::cut {x y} {
+    draw::rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw::rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    draw::rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# Gate bars over both contact rows, joined by a metal1 riser at x outside
+# the ring
+proc bank::gates {d x} {
+    foreach row {pbot ptop} first {0 1} {
+        set y [dict get $d $row]
+        set xs {}
+        set i 0
+        foreach g [dict get $d gates] {
+            if {![dict get $d alternate] || $i % 2 == $first} {lappend xs $g}
+            incr i
+        }
+        set xa [expr {min([tcl::mathfunc::min {*}$xs] - 0.145, $x - 0.115)}]
+        set xb [expr {max([tcl::mathfunc::max {*}$xs] + 0.145, $x + 0.115)}]
+        draw::rect m1 $xa [expr {$y - 0.115}] $xb [expr {$y + 0.115}]
+    }
+    draw::rect m1 [expr {$x - 0.115}] [expr {[dict get $d pbot] - 0.115}] \
+        [expr {$x + 0.115}] [expr {[dict get $d ptop] + 0.115}]
+}
+
+# =============================================================================
+# Bank
+# =============================================================================
+
+# CF fills two full-height columns on the left. The bits sit right of it,
+# each over its own switch, with the MSB next to CF. The hold resistors
+# stand at the right with their inverters under them. Every MIM bottom
+# plate is one metal3 sheet on tka.
+proc draw_bank {} {
+    global unit_w fixed_units fixed_rows bit_rows switch_w switch_l switch_nf
+    global hold_l inv_p_w inv_n_w inv_l
+    draw::new leerx_bank
+
+    set cw [expr {$unit_w + 1.86}]     ;# bottom plates abut across
+    set ch [expr {$unit_w + 0.4}]
+    set py [expr {$ch + 0.6}]          ;# capm spacing 1.0 down a column
+    set m4gap 0.5                      ;# wide metal4 spacing
+
+    # rows from the bottom
+    set yb(0) 0.6
+    set yb(1) 1.4
+    set yb(2) 2.2
+    set yb(3) 3.0
+    set ybus1 4.0
+    set ybus2 7.0
+    set ysw 7.6
+    set yfix [expr {$ybus2 + 1.2}]
+
+    # -------------------------------------------------------------------------
+    # Capacitor columns
+    # -------------------------------------------------------------------------
+
+    # columns: net, units, lowest row's y
+    set columns {}
+    set left $fixed_units
+    for {set c 0} {$c < 2} {incr c} {
+        set n [expr {min($left, $fixed_rows)}]
+        lappend columns rfin $n $yfix
+        set left [expr {$left - $n}]
+    }
+
+    # switches first, since the bit rows sit on top of them
+    set xbits [expr {2 * $cw}]
+    set bits {3 2 1 0}
+    set spans {2 1 1 1}
+    set x $xbits
+    foreach bit $bits span $spans {
+        set units [expr {1 << $bit}]
+        set nf [expr {$switch_nf * $units}]
+        set width [expr {1.67 + $nf * 0.48}]   ;# ring included
+        set xs [expr {$x + ($span * $cw - $width) / 2.0}]
+        set sw($bit) [draw::mos nfet_01v8 $switch_w $switch_l $nf $xs $ysw {viagb 100}]
+        set xcol($bit) $x
+        set ncol($bit) $span
+        set x [expr {$x + $span * $cw}]
+    }
+    set xright $x
+    set ytop [dict get $sw(3) y2]
+    set ycoll [expr {$ytop + 0.55}]
+    set ybit [expr {$ycoll + 2.4}]
+
+    foreach bit $bits {
+        set units [expr {1 << $bit}]
+        for {set c 0} {$c < $ncol($bit)} {incr c} {
+            set n [expr {min($units, $bit_rows)}]
+            lappend columns sw$bit $n $ybit
+            set units [expr {$units - $n}]
+        }
+    }
+
+    # units, top plates joined down each column, sheet on tka
+    set x 0
+    set colno 0
+    foreach {net n y0} $columns {
+        for {set r 0} {$r < $n} {incr r} {
+            set u [draw::cap $unit_w $unit_w $x [expr {$y0 + $r * $py}]]
+            if {$r == 0} {set first $u}
+            set last $u
+        }
+        set xm [expr {([dict get $first tx1] + [dict get $first tx2]) / 2.0}]
+        if {$n > 1} {
+            draw::rect m4 [expr {$xm - 1.5}] [dict get $first ty1] [expr {$xm + 1.5}] [dict get $last ty2]
+        }
+        draw::rect m3 $x $y0 [expr {$x + $cw}] [dict get $last y2]
+        set col($colno) [list $net $x $xm [dict get $first tx1] [dict get $first tx2] $y0 \
+            [dict get $last ty2] [dict get $last y2]]
+        set x [expr {$x + $cw}]
+        incr colno
+    }
+    set ncolumns $colno
+
+    # -------------------------------------------------------------------------
+    # rfin: CF top plates and switch sources
+    # -------------------------------------------------------------------------
+
+    draw::rect m3 0 $ybus1 [expr {[dict get $sw(0) x2] + 0.5}] $ybus2
+    lassign $col(0) net xa xm tx1a
+    lassign $col(1) net xb xm tx1b tx2b
+    draw::rect m4 $tx1a [expr {$ybus1 + 0.4}] $tx2b [expr {$yfix - $m4gap}]
+    foreach c {0 1} {
+        lassign $col($c) net x0 xm tx1 tx2 y0
+        draw::rect m4 $tx1 [expr {$yfix - 1.0}] $tx2 [expr {$yfix + 0.6}]
+        for {set vx [expr {$tx1 + 1.0}]} {$vx < $tx2 - 0.5} {set vx [expr {$vx + 2.0}]} {
+            draw::via $vx [expr {($ybus1 + $ybus2) / 2.0}] m3 m4 0.8 1.6
+        }
+    }
+    foreach bit $bits {
+        set d $sw($bit)
+        bank::strips $d 0 [expr {$ybus1 + 0.3}] [expr {[dict get $d s0] + 1.0}]
+        set i 0
+        foreach s [dict get $d strips] {
+            if {$i % 2 == 0} {draw::via $s [expr {($ybus1 + $ybus2) / 2.0}] m2 m3 0 1.6}
+            incr i
+        }
+    }
+
+    # -------------------------------------------------------------------------
+    # Switch drains up to their bits
+    # -------------------------------------------------------------------------
+
+    foreach bit $bits {
+        set d $sw($bit)
+        bank::strips $d 1 [expr {[dict get $d s1] - 1.0}] [expr {$ycoll + 0.3}]
+        set strips [dict get $d strips]
+        set xa [expr {[lindex $strips 1] - 0.13}]
+        set xb [expr {[lindex $strips end-1] + 0.13}]
+        draw::rect m2 $xa [expr {$ycoll - 0.3}] $xb [expr {$ycoll + 0.3}]
+
+        # metal4 apron under the bit's columns
+        set c0 [expr {[lsearch -exact $columns sw$bit] / 3}]
+        set c1 [expr {$c0 + $ncol($bit) - 1}]
+        set ax1 [lindex $col($c0) 3]
+        set ax2 [lindex $col($c1) 4]
+        draw::rect m4 $ax1 [expr {$ycoll - 0.4}] $ax2 [expr {$ybit - $m4gap}]
+        for {set c $c0} {$c <= $c1} {incr c} {
+            lassign $col($c) net x0 xm tx1 tx2
+            draw::rect m4 $tx1 [expr {$ybit - 1.0}] $tx2 [expr {$ybit + 0.6}]
+        }
+        set n [expr {int(($xb - $xa - 0.6) / 1.2)}]
+        for {set k 0} {$k <= $n} {incr k} {
+            if {$n == 0} {
+                set vx [expr {($xa + $xb) / 2.0}]
+            } else {
+                set vx [expr {$xa + 0.3 + $k * ($xb - $xa - 0.6) / $n}]
+            }
+            draw::via [draw::grid $vx] $ycoll m2 m4 0.4 0.4
+        }
+        draw::netlabel sw$bit m4 $ax1 [expr {$ycoll - 0.4}] $ax2 [expr {$ybit - $m4gap}]
+    }
+
+    # -------------------------------------------------------------------------
+    # Hold resistors and their inverters
+    # -------------------------------------------------------------------------
+
+    set pitch 4.5
+    set xr [expr {$xright + 2.0}]
+    set ynf 4.2
+    set ypf 8.6
+    set yres 13.4
+    foreach bit {0 1 2 3} {
+        set x [expr {$xr + $bit * $pitch}]
+        set mn($bit) [draw::mos nfet_01v8 $inv_n_w $inv_l 1 $x $ynf {viagb 100}]
+        set mp($bit) [draw::mos pfet_01v8 $inv_p_w $inv_l 1 $x $ypf {viagt 100}]
+        set rh($bit) [draw::res 0p35 $hold_l [expr {$x + 0.05}] $yres {viagb 100}]
+    }
+    draw::rect nwell [dict get $mp(0) x1] [dict get $mp(0) y1] [dict get $mp(3) x2] [dict get $mp(3) y2]
+    set xend [expr {[dict get $mp(3) x2] + 1.5}]
+
+    foreach bit {0 1 2 3} {
+        set n $mn($bit)
+        set p $mp($bit)
+        set r $rh($bit)
+        lassign [dict get $n strips] ns nd
+        lassign [dict get $p strips] ps pd
+        set xc [dict get $n xc]
+
+        # gate, and b from the left
+        draw::wire m1 $xc [dict get $n ptop] $xc [dict get $p pbot] 0.23
+        set yg [expr {([dict get $n y2] + [dict get $p y1]) / 2.0}]
+        set xg [expr {[dict get $n x1] - 0.45}]
+        draw::wire m1 $xg $yg $xc $yg 0.23
+        draw::via $xg $yg m1 m2
+        draw::wire m2 $xg $yg $xg [expr {$yb($bit) - 0.2}] 0.26
+        draw::via $xg $yb($bit) m1 m2
+
+        # sources to the rings, the unused gate pads widened to the least area
+        set ymid(n) [expr {([dict get $n s0] + [dict get $n s1]) / 2.0}]
+        set ymid(p) [expr {([dict get $p s0] + [dict get $p s1]) / 2.0}]
+        set yr(n) [expr {[dict get $n y1] + 0.265}]
+        set yr(p) [expr {[dict get $p y2] - 0.265}]
+        foreach kind {n p} d [list $n $p] s [list $ns $ps] pad {pbot ptop} {
+            bank::cut $s $ymid($kind)
+            bank::cut $s $yr($kind)
+            draw::wire m2 $s $ymid($kind) $s $yr($kind) 0.26
+            draw::crect m1 $xc [dict get $d $pad] 0.5 0.23
+        }
+
+        # nb: both drains to the bottom head of the resistor
+        bank::cut $nd $ymid(n)
+        bank::cut $pd $ymid(p)
+        set yh [dict get $r hbot]
+        draw::wire m2 $nd $ymid(n) $nd $yh 0.26
+        draw::wire m2 [dict get $r xc] $yh [expr {$nd + 0.13}] $yh 0.26
+        draw::via [dict get $r xc] $yh m1 m2
+
+        # vss: nfet ring and resistor ring down a metal3 riser
+        set xv [expr {[dict get $n x2] + 0.55}]
+        foreach y [list [expr {[dict get $n y1] + 0.265}] [expr {[dict get $r y1] + 0.265}]] {
+            draw::wire m1 [expr {[dict get $n x2] - 0.4}] $y $xv $y 0.23
+            draw::via $xv $y m1 m3
+        }
+        draw::wire m3 $xv 0 $xv [expr {[dict get $r y1] + 0.5}] 0.4
+    }
+
+    # vdd along the pfet rings
+    set yvdd [expr {[dict get $mp(0) y2] - 0.265}]
+    draw::wire m1 [dict get $mp(0) x1] $yvdd $xend $yvdd 0.23
+    draw::pin vdd m1 [expr {$xend - 0.6}] [expr {$yvdd - 0.3}] $xend [expr {$yvdd + 0.3}]
+
+    # -------------------------------------------------------------------------
+    # Switch gates to b, rings to vss
+    # -------------------------------------------------------------------------
+
+    set xinv(0) [expr {[dict get $mn(0) x1] - 0.45}]
+    foreach bit {1 2 3} {set xinv($bit) [expr {[dict get $mn($bit) x1] - 0.45}]}
+    foreach bit $bits {
+        set d $sw($bit)
+        set xj [expr {[dict get $d x1] - 0.3}]
+        bank::gates $d $xj
+        draw::via $xj [dict get $d pbot] m1 m2
+        draw::wire m2 $xj [dict get $d pbot] $xj 0 0.3
+        draw::via $xj $yb($bit) m1 m2
+        draw::wire m1 $xj $yb($bit) $xinv($bit) $yb($bit) 0.4
+        draw::pin b$bit m2 [expr {$xj - 0.15}] 0 [expr {$xj + 0.15}] 0.6
+    }
+    set yv [expr {$ysw + 0.265}]
+    draw::wire m1 [dict get $sw(3) x1] $yv [expr {[dict get $sw(0) x2] + 1.2}] $yv 0.23
+    set xv [expr {[dict get $sw(0) x2] + 1.0}]
+    draw::via $xv $yv m1 m2
+    draw::wire m2 $xv $yv $xv 0.5 0.3
+    draw::via $xv 0.5 m2 m3
+
+    # vss rail under everything
+    draw::rect m3 [expr {$xv - 0.5}] 0 $xend 1.0
+    draw::pin vss m3 [expr {$xend - 0.6}] 0 $xend 1.0
+
+    # -------------------------------------------------------------------------
+    # sw tracks over the top to the resistor heads
+    # -------------------------------------------------------------------------
+
+    foreach bit {0 1 2 3} {
+        set r $rh($bit)
+        set yt [expr {[dict get $r htop] + 2.0 + $bit * 1.2}]
+        set c [expr {[lsearch -exact $columns sw$bit] / 3 + $ncol($bit) - 1}]
+        lassign $col($c) net x0 xm tx1 tx2 y0 ty2
+        draw::wire m4 $xm [expr {$ty2 - 1.0}] $xm [expr {$yt + 0.3}] 1.0
+        draw::wire m4 [expr {$xm - 0.5}] $yt [expr {[dict get $r xc] + 0.3}] $yt 0.6
+        draw::wire m4 [dict get $r xc] [expr {$yt + 0.3}] [dict get $r xc] [dict get $r htop] 0.6
+        draw::via [dict get $r xc] [dict get $r htop] m1 m4
+    }
+
+    # -------------------------------------------------------------------------
+    # Pins
+    # -------------------------------------------------------------------------
+
+    draw::pin rfin m3 0 $ybus1 1.0 $ybus2
+    lassign $col(0) net x0 xm tx1 tx2 y0 ty2 y2
+    draw::pin tka m3 0 [expr {$y2 - 2.0}] 1.0 [expr {$y2 - 0.5}]
+    save leerx_bank
+}
+
+# =============================================================================
+# Build
+# =============================================================================
+
+snap internal
+draw_bank
+load leerx_bank
+gds write leerx_bank.gds
+quit -noprompt
