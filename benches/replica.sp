@@ -136,9 +136,10 @@ let ibcas_ua        = i(vicas) * 1e6
 let ibcg_ua         = i(vicg) * 1e6
 let ibrep_ua        = i(vibrep) * 1e6
 let ibota_ua        = i(viota) * 1e6
+let startup_su_v    = v(xbias.su)
 print supply_v temp_c
 print buffer_out_v buffer_ma replica_ma bias_ma replica_mid_v vgn_v vgp_v
-print ibcs_ua ibcas_ua ibcg_ua ibrep_ua ibota_ua
+print ibcs_ua ibcas_ua ibcg_ua ibrep_ua ibota_ua startup_su_v
 
 * Vds - Vdsat, Vds from node voltages and Vdsat from the copies
 let margin_buf_n_v    = v(vdd) - v(out)             - abs(@m.xcmn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -150,9 +151,12 @@ let margin_ota_in_v   = v(vgn) - v(xrep.tail)       - abs(@m.xcmob.msky130_fd_pr
 let margin_ota_load_v = v(vdd) - v(vgn)             - abs(@m.xcmlb.msky130_fd_pr__pfet_01v8[vdsat])
 let margin_ota_tail_v = v(xrep.tail)                - abs(@m.xcmot.msky130_fd_pr__nfet_01v8[vdsat])
 let margin_bias_out_v = v(vdd) - v(ibcg)            - abs(@m.xcmp3.msky130_fd_pr__pfet_01v8[vdsat])
+* The bias is extracted, so its pair's headroom is read from its labelled nodes.
+let cgm_n_vds_v       = v(xbias.pg) - v(xbias.rs)
+let cgm_p_vsd_v       = v(vddbias) - v(xbias.ng)
 print margin_buf_n_v margin_buf_p_v margin_rep_n_v margin_rep_p_v
 print margin_rep_sink_v margin_ota_in_v margin_ota_load_v margin_ota_tail_v
-print margin_bias_out_v
+print margin_bias_out_v cgm_n_vds_v cgm_p_vsd_v
 
 * ---------------------------------------------------------------- known loop
 * The probe is checked on a loop whose margin is known in closed form.
