@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] draw.tcl]
 
 set mn_w        320     ;# nfet follower, lvt, deep n-well
 set mn_l        0.15
-set mn_nf       32      ;# 10 um fingers, replica diode is one of them
+set mn_nf       64      ;# 5 um fingers, about 8 ohm of gate with one-end contacts
 set mp_w        400     ;# pfet follower, lvt, own n-well
 set mp_l        0.35
 set mp_nf       32      ;# 12.5 um fingers, replica diode is one of them

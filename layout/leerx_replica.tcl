@@ -8,7 +8,8 @@ source [file join [file dirname [info script]] draw.tcl]
 # Device sizes, from the schematic
 # =============================================================================
 
-set mrn_w       10      ;# follower diode, one buffer MN finger
+set mrn_w       10      ;# follower diode, two buffer MN fingers
+set mrn_nf      2
 set mrn_l       0.15
 set mrp_w       12.5    ;# pfet diode, one buffer MP finger
 set mrp_l       0.35
@@ -112,7 +113,7 @@ proc deep_well {x1 y1 x2 y2} {
 # them, reached by metal3 risers. MRN and MRP keep the buffer's finger
 # width, length and direction.
 proc draw_replica {} {
-    global mrn_w mrn_l mrp_w mrp_l mbd_w mbs_w mbs_nf mod_w mot_w mot_nf sink_l
+    global mrn_w mrn_nf mrn_l mrp_w mrp_l mbd_w mbs_w mbs_nf mod_w mot_w mot_nf sink_l
     global mo_w mo_l ml_w ml_nf ml_l cc_w rsense_l rd_l
     draw::new leerx_replica
 
@@ -136,8 +137,8 @@ proc draw_replica {} {
         [expr {[dict get $mod x2] + $gap}] $y {viagb 100}]
     set mo [draw::mos nfet_01v8_lvt [expr {double($mo_w) / 2}] $mo_l 4 \
         [expr {[dict get $mot x2] + $gap}] $y {viagb 100 viagate 0}]
-    set mrn [draw::mos nfet_01v8_lvt $mrn_w $mrn_l 1 [expr {[dict get $mo x2] + 5.0}] \
-        [expr {$y + 1.7}] {viagb 100}]
+    set mrn [draw::mos nfet_01v8_lvt [expr {double($mrn_w) / $mrn_nf}] $mrn_l $mrn_nf \
+        [expr {[dict get $mo x2] + 5.0}] [expr {$y + 1.7}] {viagb 100}]
     set well [deep_well [expr {[dict get $mrn x1] - 1.7}] [expr {[dict get $mrn y1] - 1.7}] \
         [expr {[dict get $mrn x2] + 1.7}] [expr {[dict get $mrn y2] + 1.7}]]
     lassign $well wx1 wy1 wx2 wy2
@@ -263,13 +264,13 @@ proc draw_replica {} {
     draw::via $jl $pbot m1 m3 0.26 0.26
     riser $jl $pbot $track(sense) [list $track(sense)]
 
-    # MRN: source and ring on mid, drain on vdd, gate on vgn
+    # MRN: sources and ring on mid, drain on vdd, gates on vgn
     set n0 [dict get $mrn s0]
     set n1 [dict get $mrn s1]
     set xmid [expr {[dict get $mrn x1] - 0.5}]
     set xvg  [expr {[dict get $mrn x1] - 1.3}]
     set xvd  [expr {[dict get $mrn x2] + 0.5}]
-    band $mrn {0} [expr {$n0 + 0.2}] [expr {$n0 + 1.2}] [expr {$xmid - 0.3}] [right $mrn]
+    band $mrn {0 2} [expr {$n0 + 0.2}] [expr {$n0 + 1.2}] [expr {$xmid - 0.3}] [right $mrn]
     ring_via [left $mrn] [right $mrn] [expr {[dict get $mrn y1] + 0.265}]
     draw::rect m2 [left $mrn] [expr {[dict get $mrn y1] + 0.065}] [expr {[left $mrn] + 0.4}] [expr {$n0 + 1.2}]
     riser $xmid [expr {$n0 + 0.7}] $track(mid) [list [expr {$n0 + 0.7}] $track(mid)]

@@ -15,13 +15,13 @@ C {devices/opin.sym} -120 -110 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -120 -80 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} -120 -50 0 0 {name=p6 lab=vgn}
 C {devices/ipin.sym} -120 -20 0 0 {name=p7 lab=vgp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MN W=320 L=0.15 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MN W=320 L=0.15 nf=64 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l2 lab=gn}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=out}
 T {deep n-well in layout, body on source. lvt keeps vgn 0.2 V below vdd at ss_cold.
-32 fingers of 10 um, each the size of the replica diode, to keep the extraction small} 120 45 0 0 0.15 0.15 {}
+64 fingers of 5 um, short for the gate resistance of one-end contacts (about 8 ohm)} 120 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MP W=400 L=0.35 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=gp}

@@ -14,12 +14,13 @@ C {devices/ipin.sym} -120 -140 0 0 {name=p3 lab=ibrep}
 C {devices/ipin.sym} -120 -110 0 0 {name=p4 lab=ibota}
 C {devices/opin.sym} -120 -80 0 0 {name=p5 lab=vgn}
 C {devices/opin.sym} -120 -50 0 0 {name=p6 lab=vgp}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MRN W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 0 0 0 {name=MRN W=10 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 180 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l2 lab=vgn}
 C {devices/lab_pin.sym} 180 30 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l4 lab=mid}
-T {1/32 of buffer MN, follower. one buffer finger} 120 45 0 0 0.15 0.15 {}
+T {1/32 of buffer MN, follower. two buffer fingers of 5 um,
+short for the gate resistance of one-end contacts} 120 45 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MRP W=12.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=vgp}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vgp}
