@@ -12,16 +12,17 @@ CONFIGS   := $(filter-out %.limits.toml,$(CONFIGS))
 NETLISTS  := $(CELLS:%=$(BUILD)/xschem/%.spice)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE      := $(BUILD)/core/leerx_core.spice
+MACRO     := $(BUILD)/macro/leerx_open.spice
 
 # Every script in layout/ but the primitives draws one cell. The macro
 # leerx_open places the others, so it is drawn last.
 DRAWN     := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUTS   := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists core layout layout-png model test signoff characterise loop-sweep blocker-sweep crossings \
+.PHONY: all netlists core macro layout layout-png model test signoff characterise loop-sweep blocker-sweep crossings \
         model-sweep frontier datasheet-curves datasheet loop-budget nf-mismatch-ss-hot clean
 
-all: netlists core layout
+all: netlists core macro layout
 
 # -----------------------------------------------------------------------------
 # Schematic netlists
@@ -46,6 +47,15 @@ $(CORE): $(BUILD)/xschem/leerx_cg.spice $(BUILD)/xschem/leerx_slice.spice \
          $(BUILD)/xschem/leerx_tia.spice spice/leerx_core.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
+
+# The macro leerx_open is checked against the whole circuit below bufin,
+# without the wire loads that leerx.spice estimates for the undrawn top
+# level, since the macro's extraction carries them.
+macro: $(MACRO)
+
+$(MACRO): $(NETLISTS) spice/leerx_core.spice spice/leerx.spice
+	@mkdir -p $(@D)
+	cat $^ | sed -e '/^cbout /d' -e '/^cbranch /d' > $@
 
 # -----------------------------------------------------------------------------
 # Layout of the core
@@ -93,7 +103,7 @@ $(REQUIREMENTS): requirements.txt
 test: $(REQUIREMENTS) netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists core layout model
+signoff: netlists core macro layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Every bench runs even where a row is missed. The target fails where a run

@@ -31,9 +31,9 @@ cpbr    branch  vss     {branch_cpar}
 cptka   tka     vss     {branch_cpar}
 nbank   tka rfin bank3 bank2 bank1 bank0 vdd vss        leerx_bank_model
 
-* wire and bottom-plate load estimates
-cbout   bout    vss     0.72p
-cbranch branch  vss     60f
+* wire and bottom-plate loads of the drawn macro, as in leerx.spice
+cbout   bout    vss     0.61p
+cbranch branch  vss     87f
 
 * The reference pin sinks its 20 uA into a diode-connected device.
 riref   iref    vss     30k
