@@ -77,6 +77,7 @@ layout-png: $(LAYOUTS)
 	@for cell in $(DRAWN); do \
 	    $(PYTHON_EXE) scripts/layout_png.py $(BUILD)/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
 	done
+	$(PYTHON_EXE) scripts/pin_map.py $(BUILD)/layout/leerx_open.gds doc/leerx_open_pins.png
 
 # -----------------------------------------------------------------------------
 # Verilog-A model

@@ -311,9 +311,8 @@ setting, and at the low end of g a the faster path moves it from 8 to 7,
 which gives less rejection, so each line is read along g a rather than
 point by point.
 
-**Planted fault on the model.** The fault must be a slip in a block that
-stays schematic, read by the fit, that moves a row of the model at every
-corner. Each slip below was run with ``signoff sim`` of the model bench on a
+**Planted fault on the model.** The fault must be a slip read by the fit
+that moves a row of the model at every corner. Each slip below was run with ``signoff sim`` of the model bench on a
 copy of the project (the loop's gain in B1dB at tt, ss_hot, ss_cold and
 ff_cold, against the 3 dB floor, unless stated). None moves the row at every
 corner with a fit that holds, so the planted fault is the first of the list,
@@ -336,6 +335,102 @@ caught at three corners.
    1.3 dBm, against -4.2 dBm as built, because the gain falls. The CG current at a
    tenth or ten times, and the replica's reference divider at a tenth, make
    the fit refuse the block at tt.
+
+1.8 Drawn blocks and the macro
+------------------------------
+
+**Procedures named after Magic commands.** In the namespace of the drawing
+primitives, a procedure named like a Magic command (``box``, ``label``)
+shadows it, and a call meant for Magic ran the procedure instead. Magic's
+commands also fail, with an empty message, when named with a leading
+``::``. The primitives use names that Magic does not (``draw::area``,
+``draw::netlabel``), and the core's script renamed its ``get`` and
+``port`` procedures.
+
+**Via pads at finger pitch.** The shared via stack's 0.38 um pads on the
+slice and CG gate bars came 0.13 um from the finger strips and stood out of
+0.3 um bars (metal1 spacing, metal2 notches). The core's finger rows use
+a via1 with 0.26 by 0.32 pads, as before, and two links were widened to
+0.4 um.
+
+**CG TIA input wiring.** The CG output bar ran 42 um under the bottom plate
+of the pbias capacitor, and the bias bus ran 0.4 um from tincg. The bar now
+crosses the capacitor on 0.3 um metal4, the bus moved two tracks down and
+the channel track narrowed to 0.3 um. tincg's wiring fell from 87 to 75 fF
+and the loop margin at ss_hot rose from 48.1 to 49.5 deg (loop bench,
+core extracted, other blocks schematic).
+
+**Follower gate resistance.** The buffer's nfet follower was first drawn
+as 32 fingers of 10 um to halve its devices. At L = 0.15 um the kit
+contacts each gate at one end only, so that gave about 33 ohm of gate
+resistance, which a capacitance-only extraction does not show. The loop
+bench at ss_hot on the schematic with that resistance in series with the
+gate read 57.1 deg, against 60.0 deg without it and 59.2 deg with 8 ohm.
+The follower is back to 64 fingers of 5 um (about 8 ohm), and the replica
+diode to two fingers of 5 um.
+
+**Gate nodes of the buffer.** With the buffer and replica extracted, the
+rejection at ss_hot fell from 5.13 to 4.60 dB. Schematic runs with the
+extracted wire loads added one at a time put 0.43 dB and 7 deg of g a phase
+on the 70 fF that gn and gp each carry to vss; moving the MIM bottom
+plates from the gates to the input did not recover it.
+
+**Replica sense resistor.** At 0.5 um the generator left a 0.01 um piece of
+poly under the width rule. RSENSE is 0.52 um in both views.
+
+**Buffer and replica shorts.** The top plate of the replica's CC crossed
+the kit's bottom-plate strip on metal4 (vgn to vss), and two drain risers
+shared one x (da to vgp). Both were moved. The deep n-well ring's side
+strips stopped 0.1 um short of the top and bottom strips, and the ring's
+metal1 was narrower than the via placed on it. Both were mended.
+
+**Bank switch strips.** Metal2 over the whole length of the 47.5 um switch
+strips put 391 fF between rfin and sw3, in series with every off unit. The
+metal2 now covers only the last micron at the exit end (235 fF).
+
+**Code 0 below 940 MHz.** The fixed part as 15 units of the bank's MIM unit
+kept its schematic capacitance, but the extracted bank centred code 0 at
+909.5 MHz at ss_hot. Each switch unit adds about 29 fF of source-drain metal
+coupling, and the MIM top-plate fringe puts 247 fF between rfin and tka.
+With 13 units code 0 centres at 960.5 MHz at ss_hot and code 15 at
+843.0 MHz at ff_cold (bank sign-off run).
+
+**Bank NF cost.** With the bank extracted, the NF at ss_hot rose from 5.21
+to 5.39 dB at the same bank code. The cause is not found.
+
+**Bias drops.** Metal2 drops of different nets met at the ends of the bias
+rows. The bias script now stops where two would touch, and moves a gate tap
+off centre where needed.
+
+**Device probes in the replica bench.** The replica bench read device
+currents and Vdsat through ``@m`` probes, which a flat extraction does not
+have, so the run failed once the blocks were drawn. Currents are now read
+on 0 V sources, headroom as a node-voltage difference against the Vdsat of
+a one-finger copy in the bench at the same terminal voltages, and the bias
+pair's headroom from its labelled nodes.
+
+**Cdc bottom plates on metal3.** The first Cdc joined the bottom plates of
+its twelve columns on metal3 below the array. Metal3 that is not a bottom
+plate must stay 1.34 um from the cap layer (capm.11, capm.2b), so the
+joins failed DRC. The kit brings each column's bottom plates up to a metal4
+strip, and these strips now run down to one metal4 bus.
+
+**Metal5 crossings in the macro.** outp and outn first crossed the buffer
+on 0.5 um metal5 (width 1.6 um), and the bank's vdd rise in the channel
+would have crossed rfin's metal5. outp and outn are 1.6 um wide, and rfin
+drops to metal4 across the channel.
+
+**Wire loads in the macro's schematic.** The estimated loads on bout and
+the branch node in ``leerx.spice`` are ideal capacitors, which the macro's
+LVS refuses. The macro is checked against ``leerx.spice`` without them, and
+their values now come from the macro's extraction (0.61 pF on bout, 87 fF
+on the branch node, against the estimates of 0.72 pF and 60 fF).
+
+**Planted faults behind drawn blocks.** Once the bank and replica are
+simulated from their extractions, a patch to their schematics changes
+nothing that runs. The bank fault is now the same slip made in the layout
+script, and the replica fault sizes the sink at 5 um in both views, so the
+replica's LVS still matches.
 
 2 Rows still open
 =================

@@ -226,10 +226,10 @@ draw::pin outn m5 [expr {$right - 1.6}] [expr {$core_y + 61.2}] $right [expr {$c
 
 lassign [open::pin leerx_core outp] x y
 draw::wire m2 $x $y [expr {$channel + 5}] $y 0.3
-open::path 1.6 {m4 m5} [list [expr {$channel + 5}] $y [expr {$channel + 5}] [expr {$core_y + 67}] \
-    $right [expr {$core_y + 67}]]
+open::path 1.6 {m4 m5} [list [expr {$channel + 5}] $y [expr {$channel + 5}] [expr {$core_y + 70}] \
+    $right [expr {$core_y + 70}]]
 draw::via [expr {$channel + 5}] $y m2 m4
-draw::pin outp m5 [expr {$right - 1.6}] [expr {$core_y + 66.2}] $right [expr {$core_y + 67.8}]
+draw::pin outp m5 [expr {$right - 1.6}] [expr {$core_y + 69.2}] $right [expr {$core_y + 70.8}]
 
 lassign [open::pin leerx_buffer in] x y
 draw::wire m4 $x $y $right $y 1.0

@@ -6,6 +6,7 @@
 import argparse
 import csv
 import math
+import re
 import shlex
 import sys
 import tomllib
@@ -13,13 +14,16 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-DEFAULT_RUNS = ["build/signoff/leerx/spec/values.csv", "build/signoff/leerx_core/spec/values.csv"]
+CONFIGS = ["leerx", "leerx_core", "leerx_bank", "leerx_replica", "leerx_bias", "leerx_buffer", "leerx_macro"]
+DEFAULT_RUNS = [f"build/signoff/{name}/spec/values.csv" for name in CONFIGS]
 PENDING = "signoff/pending"
 OUT = "doc/datasheet_table.rst"
 
 # Figures of these benches come from the Verilog-A model, not from a netlist.
 MODEL_BENCHES = {"model"}
-EXTRACTED_MARK = "leerx_core, extracted by Magic"
+# Each cell of a run opens with a comment line naming it, followed by how it
+# was extracted where it comes from its layout.
+CELL_MARK = re.compile(r"(?m)^\* (leerx_\w+)(?:, (.+))?$")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -111,14 +115,20 @@ def margin(row, value):
 
 
 def source(run_folder, row, where):
-    """'extracted' where the run of the worst value simulated the drawn core."""
+    """'extracted' where the run of the worst value simulated every cell from its layout."""
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
     cells = run_folder / bench / where.replace(" ", "_") / "cells.spice"
     if not cells.is_file():
         raise TableError(f"{cells} is missing, so the netlist of row {row['name']} is unknown")
-    return "extracted" if EXTRACTED_MARK in cells.read_text() else "schematic"
+    marks = CELL_MARK.findall(cells.read_text())
+    if not marks:
+        raise TableError(f"{cells} names no cell, so the netlist of row {row['name']} is unknown")
+    drawn = [name for name, netlist in marks if netlist.startswith("extracted by Magic")]
+    if len(drawn) == len(marks):
+        return "extracted"
+    return "partly extracted" if drawn else "schematic"
 
 
 def number(value):

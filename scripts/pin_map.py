@@ -13,6 +13,9 @@ import klayout.lay as lay
 PIN_LAYERS = {(68, 5), (69, 5), (70, 5), (71, 5), (72, 5),
               (68, 16), (69, 16), (70, 16), (71, 16), (72, 16)}
 
+# devices drawn in the top cell itself, boxed by their layer
+FLAT = {"Cdc": (89, 44), "Rser": (66, 20)}
+
 OUTLINE = (1, 0, 0x404040)
 BLOCK   = (2, 0, 0x9fc5e8)
 PIN     = (3, 0, 0xcc0000)
@@ -62,10 +65,24 @@ def main():
         cell.shapes(block).insert(db.DBox(area))
         cell.shapes(block).insert(db.DText(instance.cell.name.replace("leerx_", ""),
                                            db.DTrans(area.center())))
-    size = max(box.width(), box.height()) / 80.0
+    for name, (layer, datatype) in FLAT.items():
+        index = source.find_layer(layer, datatype)
+        if index is None or top.shapes(index).is_empty():
+            continue
+        area = db.Region(top.shapes(index)).bbox().to_dtype(source.dbu)
+        cell.shapes(block).insert(db.DBox(area))
+        cell.shapes(block).insert(db.DText(name, db.DTrans(area.center())))
+    size = max(box.width(), box.height()) / 100.0
+    # labels of the pins on the bottom edge are staggered, since they sit close
+    bottom = sorted((x, name) for name, (x, y) in found.items() if y < box.bottom + 2 * size)
+    level = {name: index % 3 for index, (_, name) in enumerate(bottom)}
     for name, (x, y) in sorted(found.items()):
         cell.shapes(pin).insert(db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
-        cell.shapes(pin).insert(db.DText(name, db.DTrans(db.DVector(x + size, y))))
+        if name in level:
+            place = db.DVector(x - size / 2, y + size * (1.5 + 2.5 * level[name]))
+        else:
+            place = db.DVector(x + size, y)
+        cell.shapes(pin).insert(db.DText(name, db.DTrans(place)))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
