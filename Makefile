@@ -104,8 +104,24 @@ $(REQUIREMENTS): requirements.txt
 test: $(REQUIREMENTS) netlists
 	$(PYTHON) -m pytest -q tests
 
+# The whole circuit's configuration runs beside the block configurations,
+# which hold four runs each and would leave cores idle one after another.
+# Its report is printed when both are done. Every configuration runs even
+# where one fails, and the target fails where any did.
+CORES      := $(shell nproc)
+SIDE_JOBS  := $(if $(filter 1 2,$(CORES)),1,2)
+MAIN_JOBS  := $(shell echo $$(( $(CORES) > $(SIDE_JOBS) ? $(CORES) - $(SIDE_JOBS) : 1 )))
+
 signoff: netlists core macro layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p $(BUILD)
+	@status=0; \
+	signoff run signoff/leerx.toml -j $(MAIN_JOBS) > $(BUILD)/signoff-leerx.log 2>&1 & main=$$!; \
+	for config in $(filter-out signoff/leerx.toml,$(CONFIGS)); do \
+	    signoff run $$config -j $(SIDE_JOBS) || status=1; \
+	done; \
+	wait $$main || status=1; \
+	cat $(BUILD)/signoff-leerx.log; \
+	exit $$status
 
 # Every bench runs even where a row is missed. The target fails where a run
 # gave no value (a crash or a failed measure).

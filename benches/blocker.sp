@@ -25,15 +25,17 @@ set num_threads=1
 let bank_code_full = const.best_code
 print bank_code_full
 
-* The window from 50 to 250 ns holds whole periods of both tones.
+* The window from 50 to 250 ns holds whole periods of both tones. Both runs
+* take the same 40 ps step, which moved the gain change by 0.001 dB at tt
+* against 20 ps and took less than half the time.
 save v(outp) v(outn) v(rfin)
-tran 20p 250n 0 20p
+tran 20p 250n 0 40p
 write blocker_on.raw v(outp) v(outn) v(rfin)
 
 alterparam emf_blocker = 0
 reset
 .include bank_code.cir
-tran 20p 250n 0 20p
+tran 20p 250n 0 40p
 write blocker_off.raw v(outp) v(outn) v(rfin)
 
 let corner_vdd = const.vsup

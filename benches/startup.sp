@@ -55,11 +55,12 @@ write startup_working_lowpower.raw v(outp) v(outn) v(xdut.xtop.tincs) v(xdut.xto
 + v(iref) i(vdd) i(vcg)
 alter vlp dc = 0
 
-* supply ramp, low-power range from 12 us
+* Supply ramp, low-power range from 12 us. A 10 ns step reads the same
+* settling time within 2 ns and the same powers as a 2 ns step at tt.
 save i(vdd) i(vcg) v(outp) v(outn) v(xdut.xtop.tincs) v(xdut.xtop.tincg)
 + v(xdut.xtop.bout) v(xdut.xtop.vgn) v(xdut.xtop.vgp) v(xdut.xtop.ibcs)
 + v(xdut.xtop.ibcas) v(xdut.xtop.ibcg) v(xdut.xtop.ibrep) v(xdut.xtop.ibota) v(iref)
-tran 2n 20u 0 2n
+tran 2n 20u 0 10n
 meas tran supply_full     avg i(vdd) from=10u to=12u
 meas tran supply_lowpower avg i(vdd) from=18u to=20u
 let power_full_mw = -supply_full*const.vsup*1e3

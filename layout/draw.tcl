@@ -110,10 +110,10 @@ proc draw::netlabel {name layer x1 y1 x2 y2} {
 # -----------------------------------------------------------------------------
 
 # Tap strip from x1 y1 to x2 y2, 0.34 wide or more, with local interconnect
-# and metal1 over it. A p tap ties the substrate or a p-well, an n tap an
-# n-well, which it brings with it. The contacts stop 0.25 short of the ends,
-# so strips can meet at a corner.
-proc draw::taps {type x1 y1 x2 y2} {
+# and, unless metal1 is 0, metal1 over it. A p tap ties the substrate or a
+# p-well, an n tap an n-well, which it brings with it where well is 1. The
+# contacts stop 0.25 short of the ends, so strips can meet at a corner.
+proc draw::taps {type x1 y1 x2 y2 {metal1 1} {well 1}} {
     set diff [expr {$type eq "n" ? "nsd" : "psd"}]
     set cont [expr {$type eq "n" ? "nsc" : "psc"}]
     set xa [expr {min($x1, $x2)}]
@@ -127,7 +127,7 @@ proc draw::taps {type x1 y1 x2 y2} {
         set ix 0.04
         set iy 0.25
     }
-    if {$type eq "n"} {
+    if {$type eq "n" && $well} {
         set gx [expr {max(0.18, (0.84 - ($xb - $xa)) / 2.0)}]
         set gy [expr {max(0.18, (0.84 - ($yb - $ya)) / 2.0)}]
         draw::rect nwell [expr {$xa - $gx}] [expr {$ya - $gy}] [expr {$xb + $gx}] [expr {$yb + $gy}]
@@ -135,8 +135,10 @@ proc draw::taps {type x1 y1 x2 y2} {
     draw::rect $diff $xa $ya $xb $yb
     draw::rect li $xa $ya $xb $yb
     draw::rect $cont [expr {$xa + $ix}] [expr {$ya + $iy}] [expr {$xb - $ix}] [expr {$yb - $iy}]
-    draw::rect m1 $xa $ya $xb $yb
-    draw::rect mcon [expr {$xa + $ix}] [expr {$ya + $iy + 0.02}] [expr {$xb - $ix}] [expr {$yb - $iy - 0.02}]
+    if {$metal1} {
+        draw::rect m1 $xa $ya $xb $yb
+        draw::rect mcon [expr {$xa + $ix}] [expr {$ya + $iy + 0.02}] [expr {$xb - $ix}] [expr {$yb - $iy - 0.02}]
+    }
 }
 
 # Guard ring of tap strips around the box x1 y1 x2 y2 (its inner edge),
@@ -153,6 +155,26 @@ proc draw::ring {type x1 y1 x2 y2 {width 0.34}} {
     draw::taps $type $xo1 $y2 $xo2 $yo2
     draw::taps $type $xo1 $y1 $x1 $y2
     draw::taps $type $x2 $y1 $xo2 $y2
+}
+
+# Deep n-well under the box x1 y1 x2 y2, which isolates a p-well, with its
+# n-well ring tapped all round. Only the top and bottom strips carry metal1,
+# so gate bars can leave across the sides. Returns the ring's outer box.
+proc draw::deepwell {x1 y1 x2 y2} {
+    draw::rect dnwell $x1 $y1 $x2 $y2
+    set out 0.5
+    set in  1.2
+    draw::rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y1 + $in}]
+    draw::rect nwell [expr {$x1 - $out}] [expr {$y2 - $in}] [expr {$x2 + $out}] [expr {$y2 + $out}]
+    draw::rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x1 + $in}] [expr {$y2 + $out}]
+    draw::rect nwell [expr {$x2 - $in}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]
+    set a 0.1
+    set b 0.6
+    draw::taps n [expr {$x1 - $a}] [expr {$y1 + $a}] [expr {$x2 + $a}] [expr {$y1 - $a + $b}]
+    draw::taps n [expr {$x1 - $a}] [expr {$y2 - $b + $a}] [expr {$x2 + $a}] [expr {$y2 - $a}]
+    draw::taps n [expr {$x1 - $a}] [expr {$y1 + $a}] [expr {$x1 - $a + $b - 0.1}] [expr {$y2 - $a}] 0 0
+    draw::taps n [expr {$x2 + $a - $b + 0.1}] [expr {$y1 + $a}] [expr {$x2 + $a}] [expr {$y2 - $a}] 0 0
+    return [list [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]]
 }
 
 # -----------------------------------------------------------------------------

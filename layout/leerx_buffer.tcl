@@ -82,37 +82,6 @@ proc band_up {xa ya xb yb} {
     draw::rect via2 [expr {$xa + 0.1}] [expr {$ya + 0.1}] [expr {$xb - 0.1}] [expr {$yb - 0.1}]
 }
 
-# n tap strip with local interconnect only, so metal1 can cross it
-proc ntap_li {x1 y1 x2 y2} {
-    draw::rect nsd $x1 $y1 $x2 $y2
-    draw::rect li $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        draw::rect nsc [expr {$x1 + 0.25}] [expr {$y1 + 0.08}] [expr {$x2 - 0.25}] [expr {$y2 - 0.08}]
-    } else {
-        draw::rect nsc [expr {$x1 + 0.08}] [expr {$y1 + 0.25}] [expr {$x2 - 0.08}] [expr {$y2 - 0.25}]
-    }
-}
-
-# Deep n-well under the box x1 y1 x2 y2 with its n-well ring, tapped all
-# round. Only the top and bottom strips carry metal1, since gate bars leave
-# across the sides.
-proc deep_well {x1 y1 x2 y2} {
-    draw::rect dnwell $x1 $y1 $x2 $y2
-    set out 0.5
-    set in  1.2
-    draw::rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y1 + $in}]
-    draw::rect nwell [expr {$x1 - $out}] [expr {$y2 - $in}] [expr {$x2 + $out}] [expr {$y2 + $out}]
-    draw::rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x1 + $in}] [expr {$y2 + $out}]
-    draw::rect nwell [expr {$x2 - $in}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]
-    set a 0.1
-    set b 0.6
-    draw::taps n [expr {$x1 - $a}] [expr {$y1 + $a}] [expr {$x2 + $a}] [expr {$y1 - $a + $b}]
-    draw::taps n [expr {$x1 - $a}] [expr {$y2 - $b + $a}] [expr {$x2 + $a}] [expr {$y2 - $a}]
-    ntap_li [expr {$x1 - $a}] [expr {$y1 + $a}] [expr {$x1 - $a + $b - 0.1}] [expr {$y2 - $a}]
-    ntap_li [expr {$x2 + $a - $b + 0.1}] [expr {$y1 + $a}] [expr {$x2 + $a}] [expr {$y2 - $a}]
-    return [list [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]]
-}
-
 # =============================================================================
 # Buffer
 # =============================================================================
@@ -145,7 +114,7 @@ proc draw_buffer {} {
     set mp [draw::mos pfet_01v8_lvt $mpf $mp_l $mp_nf [expr {$x0 + 1.7}] [expr {$ymid - 1.0 - $mp_h}] {viagt 100}]
     set dn_y1 [expr {[dict get $mp y2] + 4.6}]
     set mn [draw::mos nfet_01v8_lvt $mnf $mn_l $mn_nf [expr {$x0 + 2.2}] [expr {$dn_y1 + 1.7}] {viagb 100}]
-    set well [deep_well [expr {[dict get $mn x1] - 1.7}] $dn_y1 \
+    set well [draw::deepwell [expr {[dict get $mn x1] - 1.7}] $dn_y1 \
         [expr {[dict get $mn x2] + 1.7}] [expr {[dict get $mn y2] + 1.7}]]
     lassign $well wx1 wy1 wx2 wy2
 

@@ -217,19 +217,15 @@ draw::via 8 $core_rfin_y m4 m5 1.2 1.2
 
 # outp and outn cross the buffer on metal5 to the right edge. bufin is the
 # buffer's input brought to the edge beside them.
-lassign [open::pin leerx_core outn] x y
-draw::wire m2 $x $y [expr {$channel + 2}] $y 0.4
-open::path 1.6 {m4 m5} [list [expr {$channel + 2}] $y [expr {$channel + 2}] [expr {$core_y + 62}] \
-    $right [expr {$core_y + 62}]]
-draw::via [expr {$channel + 2}] $y m2 m4
-draw::pin outn m5 [expr {$right - 1.6}] [expr {$core_y + 61.2}] $right [expr {$core_y + 62.8}]
-
-lassign [open::pin leerx_core outp] x y
-draw::wire m2 $x $y [expr {$channel + 5}] $y 0.3
-open::path 1.6 {m4 m5} [list [expr {$channel + 5}] $y [expr {$channel + 5}] [expr {$core_y + 70}] \
-    $right [expr {$core_y + 70}]]
-draw::via [expr {$channel + 5}] $y m2 m4
-draw::pin outp m5 [expr {$right - 1.6}] [expr {$core_y + 69.2}] $right [expr {$core_y + 70.8}]
+foreach {net column height width} {outn 2 62 0.4 outp 5 70 0.3} {
+    lassign [open::pin leerx_core $net] x y
+    set x2 [expr {$channel + $column}]
+    set y2 [expr {$core_y + $height}]
+    draw::wire m2 $x $y $x2 $y $width
+    draw::via $x2 $y m2 m4
+    open::path 1.6 {m4 m5} [list $x2 $y $x2 $y2 $right $y2]
+    draw::pin $net m5 [expr {$right - 1.6}] [expr {$y2 - 0.8}] $right [expr {$y2 + 0.8}]
+}
 
 lassign [open::pin leerx_buffer in] x y
 draw::wire m4 $x $y $right $y 1.0

@@ -78,32 +78,6 @@ proc ring_via {xa xb y} {
     draw::rect m2 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
 }
 
-# n tap strip with local interconnect only, so metal1 can cross it
-proc ntap_li {x1 y1 x2 y2} {
-    draw::rect nsd $x1 $y1 $x2 $y2
-    draw::rect li $x1 $y1 $x2 $y2
-    draw::rect nsc [expr {$x1 + 0.08}] [expr {$y1 + 0.25}] [expr {$x2 - 0.08}] [expr {$y2 - 0.25}]
-}
-
-# Deep n-well under the box x1 y1 x2 y2 with its n-well ring, tapped all
-# round. Only the top and bottom strips carry metal1.
-proc deep_well {x1 y1 x2 y2} {
-    draw::rect dnwell $x1 $y1 $x2 $y2
-    set out 0.5
-    set in  1.2
-    draw::rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y1 + $in}]
-    draw::rect nwell [expr {$x1 - $out}] [expr {$y2 - $in}] [expr {$x2 + $out}] [expr {$y2 + $out}]
-    draw::rect nwell [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x1 + $in}] [expr {$y2 + $out}]
-    draw::rect nwell [expr {$x2 - $in}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]
-    set a 0.1
-    set b 0.6
-    draw::taps n [expr {$x1 - $a}] [expr {$y1 + $a}] [expr {$x2 + $a}] [expr {$y1 - $a + $b}]
-    draw::taps n [expr {$x1 - $a}] [expr {$y2 - $b + $a}] [expr {$x2 + $a}] [expr {$y2 - $a}]
-    ntap_li [expr {$x1 - $a}] [expr {$y1 + $a}] [expr {$x1 - $a + $b - 0.1}] [expr {$y2 - $a}]
-    ntap_li [expr {$x2 + $a - $b + 0.1}] [expr {$y1 + $a}] [expr {$x2 + $a}] [expr {$y2 - $a}]
-    return [list [expr {$x1 - $out}] [expr {$y1 - $out}] [expr {$x2 + $out}] [expr {$y2 + $out}]]
-}
-
 # =============================================================================
 # Replica
 # =============================================================================
@@ -139,7 +113,7 @@ proc draw_replica {} {
         [expr {[dict get $mot x2] + $gap}] $y {viagb 100 viagate 0}]
     set mrn [draw::mos nfet_01v8_lvt [expr {double($mrn_w) / $mrn_nf}] $mrn_l $mrn_nf \
         [expr {[dict get $mo x2] + 5.0}] [expr {$y + 1.7}] {viagb 100}]
-    set well [deep_well [expr {[dict get $mrn x1] - 1.7}] [expr {[dict get $mrn y1] - 1.7}] \
+    set well [draw::deepwell [expr {[dict get $mrn x1] - 1.7}] [expr {[dict get $mrn y1] - 1.7}] \
         [expr {[dict get $mrn x2] + 1.7}] [expr {[dict get $mrn y2] + 1.7}]]
     lassign $well wx1 wy1 wx2 wy2
 
