@@ -114,10 +114,14 @@ MAIN_JOBS  := $(shell echo $$(( $(CORES) > $(SIDE_JOBS) ? $(CORES) - $(SIDE_JOBS
 
 signoff: netlists core macro layout model
 	@mkdir -p $(BUILD)
-	@status=0; \
-	signoff run signoff/leerx.toml -j $(MAIN_JOBS) > $(BUILD)/signoff-leerx.log 2>&1 & main=$$!; \
+	@status=0; start=$$(date +%s); \
+	{ signoff run signoff/leerx.toml -j $(MAIN_JOBS); code=$$?; \
+	  echo "signoff/leerx.toml: $$(( $$(date +%s) - start )) s"; exit $$code; } \
+	    > $(BUILD)/signoff-leerx.log 2>&1 & main=$$!; \
 	for config in $(filter-out signoff/leerx.toml,$(CONFIGS)); do \
+	    begin=$$(date +%s); \
 	    signoff run $$config -j $(SIDE_JOBS) || status=1; \
+	    echo "$$config: $$(( $$(date +%s) - begin )) s"; \
 	done; \
 	wait $$main || status=1; \
 	cat $(BUILD)/signoff-leerx.log; \

@@ -24,15 +24,6 @@ set inv_l         0.15
 # Local primitives
 # =============================================================================
 
-# Inner nets that a bench probes keep their names through a label. Newer
-# copies of draw.tcl carry this proc.
-if {[info commands draw::netlabel] eq ""} {
-    proc draw::netlabel {name layer x1 y1 x2 y2} {
-        draw::area $x1 $y1 $x2 $y2
-        label $name FreeSans 0.3um 0 0 0 c $layer
-    }
-}
-
 namespace eval bank {}
 
 # Metal2 from ya to yb on the strips of one parity, with via1 over the

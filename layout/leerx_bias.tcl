@@ -27,15 +27,6 @@ set rs_l          7.8     ;# RS, about 8.7 kohm
 # Local primitives
 # =============================================================================
 
-# Inner nets that a bench probes keep their names through a label. Newer
-# copies of draw.tcl carry this proc.
-if {[info commands draw::netlabel] eq ""} {
-    proc draw::netlabel {name layer x1 y1 x2 y2} {
-        draw::area $x1 $y1 $x2 $y2
-        label $name FreeSans 0.3um 0 0 0 c $layer
-    }
-}
-
 namespace eval bias {
     variable track
     variable reach
