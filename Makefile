@@ -106,11 +106,11 @@ test: $(REQUIREMENTS) netlists
 
 # The whole circuit's configuration runs beside the block configurations,
 # which hold four runs each and would leave cores idle one after another.
-# Its report is printed when both are done. Every configuration runs even
-# where one fails, and the target fails where any did.
-CORES      := $(shell nproc)
-SIDE_JOBS  := $(if $(filter 1 2,$(CORES)),1,2)
-MAIN_JOBS  := $(shell echo $$(( $(CORES) > $(SIDE_JOBS) ? $(CORES) - $(SIDE_JOBS) : 1 )))
+# It takes every core, since its planted faults run alone at its end. Its
+# report is printed when both are done. Every configuration runs even where
+# one fails, and the target fails where any did.
+MAIN_JOBS  := $(shell nproc)
+SIDE_JOBS  := $(if $(filter 1 2,$(MAIN_JOBS)),1,2)
 
 signoff: netlists core macro layout model
 	@mkdir -p $(BUILD)

@@ -26,10 +26,10 @@ let bank_code_full = const.best_code
 print bank_code_full
 
 * The window from 100 to 300 ns holds whole periods of both tones, the
-* LO and the 15 MHz IF. A 20 ps step reads the gain within 0.02 dB of a
-* 10 ps step at tt, in half the time.
+* LO and the 15 MHz IF. A 40 ps step reads the gain 0.08 dB below a 10 ps
+* step at tt, in about a third of the time.
 save v(outp) v(outn) v(rfin) v(ifp) v(ifn)
-tran 5p 300n 0 20p
+tran 5p 300n 0 40p
 write function.raw v(outp) v(outn) v(rfin) v(ifp) v(ifn)
 
 let corner_vdd = const.vsup
