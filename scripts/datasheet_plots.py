@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from leerx.measure import RawError, db, noise_figure_db, plot_named, read_raw, s11  # noqa: E402
+from scripts.datasheet_table import cells_kind  # noqa: E402
 
 CONFIG = "scripts/datasheet.toml"
 NOTCH_CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -51,16 +52,14 @@ def run_folder(runs, bench, corner):
 
 
 def netlist_kind(folder):
-    """'core extracted' where the run simulated the drawn core, else 'schematic'."""
+    """How the run's cells were simulated, from its cells.spice."""
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise RunError(f"{cells} is missing, so the run's netlist is unknown")
-    text = cells.read_text()
-    if "leerx_core, extracted by Magic" in text:
-        return "core extracted"
-    if re.search(r"^\.subckt leerx_core\b", text, flags=re.M):
-        return "core schematic"
-    return "schematic"
+    kind = cells_kind(cells.read_text())
+    if kind is None:
+        raise RunError(f"{cells} names no cell, so the run's netlist is unknown")
+    return kind
 
 
 def command(bench, corners):

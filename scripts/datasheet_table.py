@@ -122,9 +122,17 @@ def source(run_folder, row, where):
     cells = run_folder / bench / where.replace(" ", "_") / "cells.spice"
     if not cells.is_file():
         raise TableError(f"{cells} is missing, so the netlist of row {row['name']} is unknown")
-    marks = CELL_MARK.findall(cells.read_text())
-    if not marks:
+    kind = cells_kind(cells.read_text())
+    if kind is None:
         raise TableError(f"{cells} names no cell, so the netlist of row {row['name']} is unknown")
+    return kind
+
+
+def cells_kind(text):
+    """'extracted', 'partly extracted' or 'schematic' for the cells.spice of a run, None where it names no cell."""
+    marks = CELL_MARK.findall(text)
+    if not marks:
+        return None
     drawn = [name for name, netlist in marks if netlist.startswith("extracted by Magic")]
     if len(drawn) == len(marks):
         return "extracted"
