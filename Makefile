@@ -147,8 +147,8 @@ BLOCKER_JOBS ?= 2
 blocker-sweep: netlists core layout
 	signoff sim signoff/leerx.toml blocker --corner tt,ss_hot --at emf_blocker=$(BLOCKER_EMF) -j $(BLOCKER_JOBS) \
 	    --out $(BUILD)/blocker-sweep > $(BUILD)/blocker-sweep.log || true
-	{ echo "# Written by make blocker-sweep; extracted core, signoff sim of the blocker bench."; \
-	  echo "# The netlist column reads schematic for every figure of this models configuration, although the core ran extracted."; \
+	{ echo "# Written by make blocker-sweep; every block extracted, signoff sim of the blocker bench."; \
+	  echo "# The netlist column reads schematic for every figure of this models configuration, although every block ran extracted."; \
 	  echo "# Every run's summary, failed runs too:"; \
 	  grep '^blocker ' $(BUILD)/blocker-sweep.log | sed 's/^/# /'; \
 	  cat $(BUILD)/blocker-sweep/spec/values.csv; } > results/blocker_sweep.csv
@@ -168,7 +168,7 @@ nf-mismatch-ss-hot: netlists core layout
 	signoff sim signoff/leerx.toml noise --corner ss_hot --samples 16 -j $(MISMATCH_JOBS) \
 	    --out $(BUILD)/nf-mismatch-ss-hot > $(BUILD)/nf-mismatch-ss-hot.log 2>&1 || true
 	{ echo "# Written by make nf-mismatch-ss-hot (signoff sim signoff/leerx.toml noise --corner ss_hot --samples 16)."; \
-	  echo "# Core extracted, other blocks schematic; signoff's netlist column reads schematic for every figure of this models configuration."; \
+	  echo "# Every block extracted; signoff's netlist column reads schematic for every figure of this models configuration."; \
 	  echo "# Row summaries, failed runs too:"; \
 	  grep '^row ' $(BUILD)/nf-mismatch-ss-hot.log | sed 's/^/# /'; \
 	  cat $(BUILD)/nf-mismatch-ss-hot/spec/values.csv; } > results/nf_mismatch_ss_hot.csv

@@ -19,8 +19,8 @@ and a series resistor (Rser). The notch is a parallel tank of an off-chip
 the tank resonates, the branch is near 330 ohm and the loop supplies most of
 the 50 ohm match. Out of band the branch impedance falls, the input
 impedance falls with it, and blockers are reflected at the antenna. The
-low-power range runs half of the common-source slices. The core is drawn in
-Magic and every bench that holds it simulates its extraction.
+low-power range runs half of the common-source slices. Every block is drawn
+in Magic, and every bench simulates the blocks from their extractions.
 
 The blocks of the top cell and the parts that the IP expects on the board
 are listed below.
@@ -143,7 +143,7 @@ the bank code is a static setting.
    * - low power
      - lp high
      - slices 4 to 7 off, CS TIA feedback switched with them so that the CS
-       and CG paths stay balanced, 18.4 mW at tt
+       and CG paths stay balanced, 18.3 mW at tt
    * - loop on
      - loop_en high
      - the normal mode, matched in band and reflecting out of band
@@ -153,15 +153,13 @@ the bank code is a static setting.
        the rejection rows (section 6)
    * - bank code
      - bank3 to bank0
-     - notch centre from 999 MHz at code 0 to 785 MHz at code 15 at tt,
-       14.3 MHz a code
+     - notch centre from 1011 MHz at code 0 to 793 MHz at code 15 at tt,
+       14.5 MHz a code
 
-The powers are from the whole sign-off run with the core extracted, and the
-notch figures from the notch curve run on the schematic of the bank (section
-4.1). Every whole-circuit bench runs at the bank code of least \|S11\| at
+The powers are from the whole sign-off run and the notch figures from the
+notch curve run, both with every block extracted (section 4.1). Every whole-circuit bench runs at the bank code of least \|S11\| at
 915 MHz, chosen at each corner and in each range, so a system must trim the
-code in the same way. At tt that code is 8 in both ranges (ac curve run, core
-extracted).
+code in the same way. At tt that code is 8 in both ranges (ac curve run).
 
 4 Specification
 ===============
@@ -170,9 +168,11 @@ extracted).
 --------
 
 The figures of this datasheet come from the runs below. In a run marked
-"core extracted", ``leerx_core`` is simulated from its extracted layout
-while the buffer, replica, bias and bank stay schematic, since they are not
-drawn.
+"extracted", the core, buffer, replica, bias and bank are each simulated
+from their extracted layouts. The top level holds Cdc and Rser as kit
+devices, with the wire loads of bout and the branch node taken from the
+macro's extraction. A run marked "core extracted" was made while only the
+core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -183,21 +183,24 @@ drawn.
      - Netlist
    * - whole sign-off run
      - ``signoff run signoff/leerx.toml``
-     - core extracted, except the notch and replica benches, which hold no
-       core and are schematic
-   * - core sign-off run
-     - ``signoff run signoff/leerx_core.toml``
-     - core extracted, with DRC and LVS of the drawn core
+     - extracted
+   * - block sign-off runs
+     - ``signoff run`` of ``signoff/leerx_core.toml``, ``leerx_bank.toml``,
+       ``leerx_replica.toml``, ``leerx_bias.toml`` and ``leerx_buffer.toml``
+     - extracted, with DRC and LVS of each drawn block
+   * - macro sign-off run
+     - ``signoff run signoff/leerx_macro.toml``
+     - the whole macro extracted, routes included, with its DRC and LVS
    * - ac curve run
      - ``signoff sim scripts/datasheet.toml curves_ac --corner tt``
-     - core extracted
+     - extracted
    * - noise curve run
      - ``signoff sim scripts/datasheet.toml curves_noise --corner tt``
-     - core extracted
+     - extracted
    * - notch curve run
      - ``signoff sim scripts/datasheet.toml curves_notch --corner
        tt,ss_hot,ff_cold``
-     - schematic, bank and coil only
+     - bank extracted, with the coil
    * - blocker sweep
      - ``make blocker-sweep``
      - core extracted, design before attempt 7 (design notes, section 2.2)
@@ -215,8 +218,8 @@ drawn.
 in about one minute on one core, and ``make datasheet`` draws the curves and
 writes the table of section 4.3. Neither runs in CI. In the whole sign-off
 run the model bench fits the model at each corner from block runs of the
-cells, with the core extracted, and runs the reject bench on the model and
-on the transistors.
+cells, every block extracted, and runs the reject bench on the model and on
+the transistors.
 
 4.2 Corners
 -----------
@@ -258,10 +261,9 @@ tt. The NF rows also run 16 fixed-seed mismatch samples at tt.
 --------
 
 The table below gives every row of the specification with its worst value
-over the corners and samples, from the values of the whole and core
-sign-off runs. The source is "extracted" for a run with the core extracted,
-"schematic" for a bench that holds no core and "model" for the Verilog-A
-model. A pending row stands open on the sign-off's pending list with the
+over the corners and samples, from the values of the whole, block and
+macro sign-off runs. The source is "extracted" for a run in which every
+block ran from its extraction and "model" for the Verilog-A model. A pending row stands open on the sign-off's pending list with the
 reason given below the table, and a stretch row is printed but gates
 nothing. A row whose bench has not run yet reads "not run".
 
@@ -273,9 +275,8 @@ leave it near the incident voltage at 1015 MHz (section 5.3). The frontier
 mapped on the fitted model finds at best 4.53 dB with 45 deg of loop margin
 at tt, ss_hot and ff_cold with g a as built, and 5.46 dB if g a were held at
 its tt value over the corners (section 8). The design notes, section 2.2,
-record each attempt. The row ``tia_pm_core`` is within
-its limit with the core extracted, but it stays pending while the buffer,
-replica and bias that load the core have no layout.
+record each attempt. With every block drawn the worst rejection is 3.98 dB
+at ff_cold, against 4.05 dB when only the core was drawn.
 
 The corner crossings ran each block's shortest bench, with the core
 extracted, at ss and ff beyond the locked corners, on the design before the
@@ -290,67 +291,66 @@ the specification sets at the typical corner.
 5.1 Match and gain
 ------------------
 
-The ac curve run sweeps 600 MHz to 1.3 GHz at tt in both ranges with the core
-extracted, with the loop on and off at the bank code chosen with the loop on.
-With the loop on, \|S11\| is -18.8 dB at 915 MHz and at most -14.0 dB from
-902 to 928 MHz in the full range (-18.6 and -13.9 dB in low power). The gain
-to the differential output is 19.6 dB at 915 MHz in the full range and 19.7
-dB in low power, and it peaks near 897 MHz. With the loop on, the two ranges
-lie within 0.3 dB of each other on both curves.
+The ac curve run sweeps 600 MHz to 1.3 GHz at tt in both ranges with every
+block extracted, with the loop on and off at the bank code chosen with the
+loop on. With the loop on, \|S11\| is -21.9 dB at 915 MHz and at most
+-15.3 dB from 902 to 928 MHz in the full range (-21.8 and -15.2 dB in low
+power). The gain to the differential output is 19.9 dB at 915 MHz in the
+full range and 20.0 dB in low power, and it peaks near 900 MHz. With the
+loop on, the two ranges lie within 0.3 dB of each other on both curves.
 
 .. figure:: datasheet_s11.png
 
-   S11 at tt, both ranges, loop on and off (ac curve run, core extracted).
+   S11 at tt, both ranges, loop on and off (ac curve run, extracted).
 
 .. figure:: datasheet_gain.png
 
    Gain from the incident voltage to the differential output at tt (ac
-   curve run, core extracted).
+   curve run, extracted).
 
 5.2 Noise figure
 ----------------
 
 The noise curve run takes .noise at the differential output from 850 to 980
-MHz at tt with the core extracted, and with the port held at 290 K. With the
-loop on, the full-range NF is 4.99, 4.76 and 4.67 dB at 902, 915 and 928 MHz,
-and the low-power NF 6.45, 6.30 and 6.32 dB. With the loop off it is 5.51 and
-7.20 dB at 915 MHz.
+MHz at tt with every block extracted, and with the port held at 290 K. With
+the loop on, the full-range NF is 5.15, 4.88 and 4.73 dB at 902, 915 and
+928 MHz, and the low-power NF 6.52, 6.32 and 6.28 dB. With the loop off it
+is 5.54 and 7.26 dB at 915 MHz.
 
 .. figure:: datasheet_nf.png
 
    NF at tt against frequency, both ranges, loop on and off (noise curve
-   run, core extracted).
+   run, extracted).
 
 5.3 Input voltage and reflection
 --------------------------------
 
 The input voltage \|v(rfin)\| over the incident voltage shows the
-reflection (ac curve run, core extracted). With the loop off it reads
-+0.08 dB at 1015 MHz, close to the incident voltage. With the loop on it
-reads -4.83 dB there, a rejection of 4.91 dB in both ranges, which agrees
-with the reject bench of the whole sign-off run at tt. The full-range
-rejection is 1.8 dB at 815 MHz and 5.5 dB at 1115 MHz, 100 MHz either side
-of the channel.
+reflection (ac curve run, extracted). With the loop off it reads 0.00 dB
+at 1015 MHz, the incident voltage. With the loop on it reads -4.61 dB there,
+a rejection of 4.61 dB in both ranges, which agrees with the reject bench of
+the whole sign-off run at tt. The full-range rejection is 1.6 dB at 815 MHz
+and 5.2 dB at 1115 MHz, 100 MHz either side of the channel.
 
 .. figure:: datasheet_input.png
 
    Input voltage over the incident voltage at tt, loop on and off (ac curve
-   run, core extracted).
+   run, extracted).
 
 5.4 Notch centre
 ----------------
 
 The notch curve run sweeps every bank code at tt, ss_hot and ff_cold on the
-schematic of the bank with the board coil, and takes the centre where the
-phase of the tank impedance crosses zero. Code 0 reaches 948.7 MHz at ss_hot
-and code 15 reaches 834.7 MHz at ff_cold. These are the worst ends of the
+extracted bank with the board coil, and takes the centre where the phase of
+the tank impedance crosses zero. Code 0 reaches 960.5 MHz at ss_hot and
+code 15 reaches 843.0 MHz at ff_cold. These are the worst ends of the
 notch rows over the four corners of the whole sign-off run, which they
 match.
 
 .. figure:: datasheet_notch.png
 
    Notch centre against bank code at tt, ss_hot and ff_cold (notch curve
-   run, schematic of the bank with the board coil).
+   run, extracted bank with the board coil).
 
 5.5 Blocker
 -----------
@@ -358,8 +358,8 @@ match.
 The blocker sweep runs the blocker bench, a -40 dBm tone at 915 MHz with a
 blocker at 1015 MHz, for blocker levels from -18 to -8 dBm at tt and ss_hot
 in the full range, with the core extracted. It ran on the design before the
-seventh attempt on rejection, whose blocker row read 0.27 dB at ss_hot
-against 0.22 dB now. At -12 dBm the tone lost 0.10 dB at tt and 0.27 dB at
+seventh attempt on rejection, whose blocker row read 0.27 dB at ss_hot,
+against 0.25 dB with every block drawn. At -12 dBm the tone lost 0.10 dB at tt and 0.27 dB at
 ss_hot, and at -8 dBm 0.32 and 0.74 dB.
 
 .. figure:: datasheet_blocker.png
@@ -374,7 +374,7 @@ With loop_en low the buffer gates are held at the rails by wide switches,
 and the buffer's coupling capacitors then short outn at RF. The IP is a
 weak LNA in this state, which is also the reference of the rejection rows.
 The table below gives its figures over the four corners from the whole
-sign-off run, with the core extracted.
+sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -383,17 +383,17 @@ sign-off run, with the core extracted.
      - Full range
      - Low power
    * - gain (dB)
-     - 15.7 to 17.8
-     - 16.3 to 17.9
+     - 15.6 to 17.7
+     - 16.2 to 17.9
    * - worst S11, 902 to 928 MHz (dB)
-     - -9.1 to -10.2
-     - -9.1 to -10.3
+     - -8.5 to -9.4
+     - -8.5 to -9.4
    * - NF at 915 MHz (dB)
-     - 4.9 to 6.3
-     - 6.4 to 8.2
+     - 5.0 to 6.3
+     - 6.5 to 8.2
 
-At tt the curve runs give a loop-off gain of 16.7 dB (full range) and
-17.1 dB (low power) at 915 MHz and an NF of 5.51 and 7.20 dB. Two repairs
+At tt the curve runs give a loop-off gain of 16.6 dB (full range) and
+17.0 dB (low power) at 915 MHz and an NF of 5.54 and 7.26 dB. Two repairs
 that keep the CG path working with the loop off were built and measured.
 Neither kept the loop margin within the 3 deg allowed at ss_hot, so neither
 was kept (design notes, section 2.3).
@@ -401,18 +401,115 @@ was kept (design notes, section 2.3).
 7 Layout
 ========
 
-The core is drawn by one Magic script with the kit's device generators. The
-slice row and the CG with its input coupling sit on the left, rfin enters on
-metal4 at the left edge, and the three RF TIAs and the core bias sit on the
-right, with outp and outn on the far edge. The core sign-off run found no
-DRC error in Magic or KLayout and an LVS match. It gives an area of
-40,907 um2 (333.1 by 122.8 um) and 3,112 fF of wiring capacitance, and the
-extraction holds 685 devices. The buffer, replica, bias and bank have no
-layout yet.
+7.1 Blocks
+----------
+
+Each block is drawn by one Magic script with the kit's device generators
+and straight metal, and each passed its own sign-off run with no DRC error
+in Magic or KLayout and an LVS match. The table below gives their figures
+from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 16 14 14
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Devices
+     - Wiring (fF)
+   * - leerx_core
+     - 333.1 by 122.8
+     - 40,907
+     - 685
+     - 3,118
+   * - leerx_buffer
+     - 123.0 by 114.4
+     - 14,077
+     - 132
+     - 1,124
+   * - leerx_replica
+     - 87.1 by 54.4
+     - 4,739
+     - 25
+     - 280
+   * - leerx_bias
+     - 49.9 by 65.4
+     - 3,260
+     - 21
+     - 415
+   * - leerx_bank
+     - 121.0 by 133.2
+     - 16,124
+     - 100
+     - 1,246
+
+The core holds the slice row and the CG with its input coupling on the
+left, where rfin enters on metal5 and metal4, and the three RF TIAs and the
+core bias on the right, with outp and outn on the far edge. The buffer's
+followers are rows of equal fingers with the output strap between them, the
+nfet in a p-well isolated by deep n-well, and the coupling capacitors in a
+column beside the gates. The replica's follower diodes have the buffer's
+finger width, length and direction. The bias draws its constant-gm pair
+common-centroid with a dummy at each end. The bank builds every capacitor
+from one MIM unit of 12.7 um, each bit over its own switch.
 
 .. figure:: leerx_core_layout.png
 
-   Drawn core (``make layout-png``, from the GDS of ``make layout``).
+   Core (``make layout-png``, from the GDS of ``make layout``).
+
+.. figure:: leerx_buffer_layout.png
+
+   Buffer.
+
+.. figure:: leerx_replica_layout.png
+
+   Replica.
+
+.. figure:: leerx_bias_layout.png
+
+   Bias.
+
+.. figure:: leerx_bank_layout.png
+
+   Bank.
+
+7.2 Macro
+---------
+
+The macro ``leerx_open`` holds the five blocks, Cdc (24 plates of 30 um in
+a 12 by 2 array) and Rser, with the routes between them. It measures
+620.2 by 306.8 um (190,263 um2), and its extraction holds 988 devices
+and 9,165 fF of wiring capacitance. The pins sit on
+three edges as listed below. ``leerx`` joins bufin to outn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Edge
+     - Pins
+     - Layer
+   * - left
+     - tka, rfin
+     - metal3, side by side, 10 um apart
+   * - right
+     - outp, outn, bufin
+     - metal5 (outp, outn) and metal4 (bufin)
+   * - bottom
+     - bank3 to bank0, iref, lp, loop_en
+     - metal4
+   * - left, on the straps
+     - vdd, vss
+     - metal5, vdd above the block row and vss along the bottom edge
+
+.. figure:: leerx_open_pins.png
+
+   Pin map of the macro (``make layout-png``).
+
+.. figure:: leerx_open_layout.png
+
+   Macro.
 
 8 Model
 =======
@@ -429,12 +526,12 @@ Section III-D), and it maps the rejection that the loop can reach against
 its least loop margin.
 
 The model agrees with the transistors on the full-range rejection within
-0.052 dB at the four corners (model bench, whole sign-off run), and its least
+0.041 dB at the four corners (model bench, whole sign-off run), and its least
 loop margin agrees with the loop bench within 1.4 deg at tt, ss_hot and
 ff_cold (frontier run). Its out-of-band IIP3 for tones at 1015 and 1115 MHz
-is 6.63 dBm at tt and 2.37 dBm at ss_cold, the worst corner. B1dB 100 MHz
-above the channel is -4.39 dBm at tt and -7.62 dBm at ss_hot, and the loop
-raises it by 5.0 to 6.4 dB over the loop-off state.
+is 6.51 dBm at tt and 1.72 dBm at ss_cold, the worst corner. B1dB 100 MHz
+above the channel is -4.63 dBm at tt and -8.05 dBm at ss_hot, and the loop
+raises it by 4.4 to 6.1 dB over the loop-off state.
 
 Against blocker offset, B1dB follows the closed form of eq. (14) within
 0.5 dB. The IIP3 of the model lies up to 4.6 dB below eq. (13) above the

@@ -350,8 +350,9 @@ The plan for the seventh attempt on rejection, for drawing the remaining
 blocks and for the N-path notch was reviewed in the same way. The table
 below carries each finding. Its figures come from the whole sign-off run
 and ``make loop-budget``, both with the core extracted, and from the tia
-bench on the schematic where the entry says so. R24 to R26 belong to work
-that is not built yet, so their runs have not been made.
+bench on the schematic where the entry says so. R24 and R25 belong to the
+N-path mode, which is not built yet, so their runs have not been made. R26
+was run with every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +417,18 @@ that is not built yet, so their runs have not been made.
        whole circuit's devices and bring the ff_cold function run near
        30 minutes.
      - serious
-     - Static switches as few wide fingers, and each configuration's time
-       recorded.
+     - Static switches as few wide fingers: the bank's extraction holds 100
+       devices, 60 of them switch fingers of 47.5 um. The buffer's nfet
+       follower stays at 64 fingers of 5 um, because 10 um fingers gave
+       about 33 ohm of gate resistance (one-end contacts), which the
+       capacitance-only extraction hides and which cost 2.9 deg of loop
+       margin at ss_hot on the schematic; its pfet follower is 32 fingers
+       of 12.5 um, and the buffer holds 132 devices. The blocks together
+       hold 963 devices (core 685, buffer 132, bank 100, replica 25, bias
+       21) and the macro 988. The function and blocker transients take a
+       40 ps step and the start-up run a 10 ns step, each checked at tt
+       against the shorter step. The clean-clone CI run took
+       26.4 min on 8 cores and 176 CPU minutes.
      - device count of each extraction and CI time per configuration in
-       the README; not yet run, since those blocks are not drawn
+       the README; ss_cold loop run and ff_cold function run timed on the
+       full extraction (design notes, section 1.8)

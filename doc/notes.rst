@@ -396,7 +396,11 @@ With 13 units code 0 centres at 960.5 MHz at ss_hot and code 15 at
 843.0 MHz at ff_cold (bank sign-off run).
 
 **Bank NF cost.** With the bank extracted, the NF at ss_hot rose from 5.21
-to 5.39 dB at the same bank code. The cause is not found.
+to 5.39 dB at the same bank code, and to 5.30 dB with every block extracted.
+The cause is not found. The 16 mismatch samples at ss_hot, a record outside
+CI, now reach 5.501 dB in the full range (sample 4), 0.001 dB over the
+limit that the specification holds at tt, where the samples read at most
+5.10 dB.
 
 **Bias drops.** Metal2 drops of different nets met at the ends of the bias
 rows. The bias script now stops where two would touch, and moves a gate tap
@@ -425,6 +429,24 @@ the branch node in ``leerx.spice`` are ideal capacitors, which the macro's
 LVS refuses. The macro is checked against ``leerx.spice`` without them, and
 their values now come from the macro's extraction (0.61 pF on bout, 87 fF
 on the branch node, against the estimates of 0.72 pF and 60 fF).
+
+**Run times with every block extracted.** The five blocks hold 963
+devices in their extractions, against 685 for the core alone. On that
+netlist one ss_cold loop run took 147 s and one ff_cold function run 998 s
+at its 10 ps step, with other runs sharing the cores. The first run of every
+configuration took 44.6 min and 215 CPU minutes for ``signoff/leerx.toml``
+alone, with the blocker runs near 13.5 min each at a 20 ps step and the
+start-up runs near 5 min at a 2 ns step. The steps were then lengthened and
+each checked at tt with ``signoff sim``. At 40 ps the blocker's gain change
+read 0.0828 dB against 0.0840 dB, in 353 s against 812 s. The function
+gain read 19.624 dB at 10 ps, 19.608 dB at 20 ps in 697 s against 1321 s,
+and 19.543 dB at 40 ps in 461 s. At 10 ns the start-up settled in 2.043 us
+against 2.045 us with the same powers, in 67 s against 275 s. The blocker
+and function runs now take a 40 ps step and the start-up run a 10 ns step.
+A clean-clone CI run with the function at 20 ps took 32.6 min on 8 cores
+and 186 CPU minutes. The 40 ps step, and every core for the whole circuit's
+configuration beside the two of the block configurations, brought it to
+26.4 min and 176 CPU minutes.
 
 **Planted faults behind drawn blocks.** Once the bank and replica are
 simulated from their extractions, a patch to their schematics changes
@@ -681,6 +703,14 @@ res_high_po corner through the TIA's transimpedance, and holding it within
 held within 10 % stops near 5.3 dB, 1.7 dB short. The best figure of the
 built circuit is 4.05 dB (ff_cold), with 48.1 deg of margin. Both rows stay
 in ``signoff/pending`` with these figures.
+
+With every block drawn and extracted (clean-clone CI run), the worst
+rejection is 3.98 dB (ff_cold) and the least loop margin 53.6 deg (ss_hot).
+The extracted wiring of the buffer's gate nodes cost rejection, and the
+redrawn core's shorter CG TIA input and the drawn blocks gave margin
+(section 1.8). The margin above the 48 deg that attempt 7 kept is not yet
+traded into rejection: the model frontier's slope of about 0.04 dB a degree
+along g a puts that near 0.2 dB, far from the 3 dB missing.
 
 2.3 Loop-off mode
 -----------------

@@ -33,65 +33,83 @@ outputs, whose LO runs only in the function bench.
 
 ## 2 Results
 
-The figures below come from the last whole runs of `signoff run
-signoff/leerx.toml` and `signoff run signoff/leerx_core.toml`, at the four
-corners of the specification (tt, ss_hot, ss_cold, ff_cold) and 16 mismatch
-samples at tt. In every bench that holds the core, `leerx_core` is simulated
-from its extracted layout and the buffer, replica, bias and bank from their
-schematics ("core extracted" below). The replica and notch benches hold no
-core and are schematic only. signoff labels every figure of
-`signoff/leerx.toml` "schematic" (the netlist column of its `values.csv` and
-its "met on the schematic" notes), because the configuration is of kind
-models. The `cells.spice` of each run folder shows that the core ran from its
-extraction. The worst value and its corner are given with the range over the
-corners.
+The figures below come from the whole runs of `signoff run` on every
+configuration in `signoff/` in the last clean-clone `.ci/run` (section 4),
+at the four corners of the specification (tt,
+ss_hot, ss_cold, ff_cold) and 16 mismatch samples at tt. Every block is
+drawn, and in every bench each block (core, buffer, replica, bias and bank)
+is simulated from its extracted layout ("extracted" below). The top level
+`leerx_open` of `spice/leerx.spice` holds Cdc and Rser as kit devices, with
+the wire loads of bout and the branch node taken from the macro's
+extraction; the macro's own row simulates the whole macro extracted, routes
+included. signoff labels every figure of `signoff/leerx.toml` "schematic"
+(the netlist column of its `values.csv` and its "met on the schematic"
+notes), because the configuration is of kind models. The `cells.spice` of
+each run folder shows that every block ran from its extraction. The worst
+value and its corner are given with the range over the corners.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gain_full (dB) | >= 12 | 18.5 | ff_cold | 18.5 to 20.6 | core extracted | met |
-| nf_full (dB) | <= 5.5 | 5.21 | ss_hot | 4.00 to 5.21 | core extracted | met |
-| nf_lowpower (dB) | <= 7.5 | 6.87 | ss_hot | 5.55 to 6.87 | core extracted | met |
-| s11_full (dB) | <= -9 | -14.0 | tt | -15.8 to -14.0 | core extracted | met |
-| s11_lowpower (dB) | <= -9 | -13.9 | tt | -15.7 to -13.9 | core extracted | met |
-| rejection_full (dB) | >= 7 | 4.05 | ff_cold | 4.05 to 5.08 | core extracted | missed, open |
-| rejection_lowpower (dB) | >= 7 | 4.05 | ff_cold | 4.05 to 5.09 | core extracted | missed, open |
-| blocker (dB) | -1 to 1 | 0.22 | ss_hot | 0.04 to 0.22 | core extracted | met |
-| loop_pm_full (deg) | >= 45 | 48.1 | ss_hot | 48.1 to 82.6 | core extracted | met |
-| loop_pm_lowpower (deg) | >= 45 | 48.9 | ss_hot | 48.9 to 83.3 | core extracted | met |
-| rezin_full (ohm) | >= 0 | 0.35 | ff_cold | 0.35 to 0.46 | core extracted | met |
-| rezin_lowpower (ohm) | >= 0 | 0.35 | ff_cold | 0.35 to 0.46 | core extracted | met |
-| replica_pm (deg) | >= 60 | 82.6 | ff_cold | 82.6 to 85.5 | schematic | met |
-| power_full (mW) | <= 32 | 23.6 | tt | | core extracted | met |
-| power_lowpower (mW) | <= 20 | 18.4 | tt | | core extracted | met |
-| notch_low (MHz) | <= 860 | 835 | ff_cold | 740 to 835 | schematic | met |
-| notch_high (MHz) | >= 940 | 949 | ss_hot | 949 to 1056 | schematic | met |
-| function_typical (dB) | >= 12 | 19.4 | tt | | core extracted | met |
-| function (dB) | >= 12 | 18.3 | ff_cold | 18.3 to 20.4 | core extracted | met |
-| tia_pm (deg) | >= 45 | 61.0 | ss_cold | 61.0 to 69.9 | core extracted | met |
-| tia_pm_core (deg) | >= 45 | 61.0 | ss_cold | 61.0 to 69.9 | core extracted | open, loads not drawn |
-| startup (us) | <= 10 | 2.32 | ss_cold | 1.73 to 2.32 | core extracted | met |
-| nf_full_mismatch (dB) | <= 5.5 | 4.97 | tt, sample 4 | 4.64 to 4.97 | core extracted | met |
-| nf_lowpower_mismatch (dB) | <= 7.5 | 6.47 | tt, sample 4 | 6.14 to 6.47 | core extracted | met |
-| model_rejection (dB) | <= 1.5 | 0.052 | ss_cold | 0.0016 to 0.052 | model, core extracted | met |
-| iip3_oob (dBm), stretch | >= 5 | 2.37 | ss_cold | 2.37 to 8.38 | model | missed at ss_hot and ss_cold |
-| nf_full_typical (dB), stretch | <= 4.5 | 4.76 | tt | | core extracted | missed |
+| gain_full (dB) | >= 12 | 18.6 | ff_cold | 18.6 to 21.0 | extracted | met |
+| nf_full (dB) | <= 5.5 | 5.30 | ss_hot | 4.06 to 5.30 | extracted | met |
+| nf_lowpower (dB) | <= 7.5 | 6.83 | ss_hot | 5.49 to 6.83 | extracted | met |
+| s11_full (dB) | <= -9 | -15.3 | tt | -17.5 to -15.3 | extracted | met |
+| s11_lowpower (dB) | <= -9 | -15.2 | tt | -17.6 to -15.2 | extracted | met |
+| rejection_full (dB) | >= 7 | 3.98 | ff_cold | 3.98 to 4.61 | extracted | missed, open |
+| rejection_lowpower (dB) | >= 7 | 3.98 | ff_cold | 3.98 to 4.61 | extracted | missed, open |
+| blocker (dB) | -1 to 1 | 0.25 | ss_hot | 0.05 to 0.25 | extracted | met |
+| loop_pm_full (deg) | >= 45 | 53.6 | ss_hot | 53.6 to 83.0 | extracted | met |
+| loop_pm_lowpower (deg) | >= 45 | 53.8 | ss_hot | 53.8 to 83.5 | extracted | met |
+| rezin_full (ohm) | >= 0 | 0.23 | ff_cold | 0.23 to 0.27 | extracted | met |
+| rezin_lowpower (ohm) | >= 0 | 0.23 | ff_cold | 0.23 to 0.28 | extracted | met |
+| replica_pm (deg) | >= 60 | 81.3 | ff_cold | 81.3 to 84.3 | extracted | met |
+| power_full (mW) | <= 32 | 23.6 | tt | | extracted | met |
+| power_lowpower (mW) | <= 20 | 18.3 | tt | | extracted | met |
+| notch_low (MHz) | <= 860 | 843 | ff_cold | 749 to 843 | extracted | met |
+| notch_high (MHz) | >= 940 | 961 | ss_hot | 961 to 1066 | extracted | met |
+| function_typical (dB) | >= 12 | 19.5 | tt | | extracted | met |
+| function (dB) | >= 12 | 18.4 | ff_cold | 18.4 to 20.7 | extracted | met |
+| tia_pm (deg) | >= 45 | 60.1 | ss_cold | 60.1 to 68.4 | extracted | met |
+| startup (us) | <= 10 | 2.37 | ss_cold | 1.78 to 2.37 | extracted | met |
+| nf_full_mismatch (dB) | <= 5.5 | 5.10 | tt, sample 4 | 4.75 to 5.10 | extracted | met |
+| nf_lowpower_mismatch (dB) | <= 7.5 | 6.49 | tt, sample 4 | 6.16 to 6.49 | extracted | met |
+| model_rejection (dB) | <= 1.5 | 0.041 | ss_hot | 0.0029 to 0.041 | model, extracted | met |
+| iip3_oob (dBm), stretch | >= 5 | 1.72 | ss_cold | 1.72 to 8.77 | model | missed at ss_hot and ss_cold |
+| nf_full_typical (dB), stretch | <= 4.5 | 4.88 | tt | | extracted | missed |
+
+Each drawn block has a configuration of its own, which checks its DRC in
+Magic and KLayout and its LVS, and holds one row on its extraction with
+every block that its bench needs drawn. Every one ended in `SIGNOFF PASS`.
+
+| Row | Configuration | Bench | Limit | Worst | At | Range |
+|---|---|---|---|---|---|---|
+| tia_pm_core (deg) | leerx_core | tia | >= 45 | 60.1 | ss_cold | 60.1 to 68.4 |
+| notch_high_bank (MHz) | leerx_bank | notch | >= 940 | 961 | ss_hot | 961 to 1066 |
+| replica_pm_drawn (deg) | leerx_replica | replica | >= 60 | 81.3 | ff_cold | 81.3 to 84.3 |
+| startup_drawn (us) | leerx_bias | startup | <= 10 | 2.37 | ss_cold | 1.78 to 2.37 |
+| loop_pm_drawn (deg) | leerx_buffer | loop | >= 45 | 53.6 | ss_hot | 53.6 to 83.0 |
+| loop_pm_macro (deg) | leerx_macro | loop on the macro | >= 45 | 51.1 | ss_hot | 51.1 to 79.5 |
 
 The same 16 mismatch samples run once at ss_hot, where the NF margin is
-thinnest (`make nf-mismatch-ss-hot`, `results/nf_mismatch_ss_hot.csv`, core
-extracted), give at worst 5.39 dB full range and 7.01 dB low power (sample 4),
-against the same limits of 5.5 and 7.5 dB. That run is a record and not part
-of CI.
+thinnest (`make nf-mismatch-ss-hot`, `results/nf_mismatch_ss_hot.csv`, every
+block extracted), give at worst 5.501 dB full range (sample 4, 0.001 dB over
+the 5.5 dB limit, the other 15 within it) and 6.98 dB low power, against
+7.5 dB. The specification takes its mismatch samples at tt, where they are
+met (5.10 dB worst), so this run is a record and not part of CI. With only
+the core drawn the same run gave 5.39 dB, and the NF at ss_hot without
+mismatch rose from 5.21 to 5.30 dB with the blocks drawn (design notes,
+section 1.8).
 
 The project adds two rows of its own on the model, at the same offset as the
 specification's blocker row (100 MHz above the channel).
 
 | Project row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| model_b1db (dBm) | >= -12 | -7.62 | ss_hot | -7.62 to -1.99 | model | met |
-| model_b1db_loop (dB) | >= 3 | 4.96 | ss_cold | 4.96 to 6.36 | model | met |
+| model_b1db (dBm) | >= -12 | -8.05 | ss_hot | -8.05 to -3.21 | model | met |
+| model_b1db_loop (dB) | >= 3 | 4.44 | ss_cold | 4.44 to 6.14 | model | met |
 
 The model rows come from the model bench, which fits the Verilog-A model at
-each corner from block runs of the cells (the core extracted) and runs the
+each corner from block runs of the cells (every block extracted) and runs the
 reject bench on the model and on the transistors. The IIP3 stretch row is
 taken on the model with tones at 1015 and 1115 MHz.
 
@@ -109,15 +127,19 @@ The frontier refitted on the model (`make frontier`,
 `results/rejection_frontier.csv`) finds at best 4.53 dB with 45 deg at tt,
 ss_hot and ff_cold with g a as built, 5.46 dB if g a were held over the
 corners, and about 5.3 dB with a forward path twice as fast and g a held
-within 10 %. The core's own row tia_pm_core is met with the core extracted,
-but signoff holds it open while the buffer, replica and bias that load the
-core have no layout. `signoff/pending` lists these open rows.
+within 10 %. With every block drawn and extracted, the worst rejection is
+3.98 dB at ff_cold and the least loop margin 53.6 deg at ss_hot (48.1 deg
+with only the core drawn). The margin rose with the shorter wiring of the
+CG TIA's input in the redrawn core and with the extractions of the drawn
+blocks, and the rejection fell mostly with the wiring of the buffer's gate
+nodes (design notes, section 1.8). The margin is not traded back into
+rejection here. `signoff/pending` lists the two open rows.
 
 Beside the rows, the benches print what a designer reads at each corner. At
-tt the closed loop has g a of 4.0 at -29 deg, a forward path (rfin to outn)
-lagging 18 deg at 915 MHz (29 deg at ss_hot), CS and CG path gains of 5.6
+tt the closed loop has g a of 4.0 at -31 deg, a forward path (rfin to outn)
+lagging 20 deg at 915 MHz (32 deg at ss_hot), CS and CG path gains of 5.6
 and 5.0, and the least-\|S11\| bank code 8. The CS over CG path gain ratio
-is 1.02 to 1.21 over the corners and 0.99 to 1.26 over the 16 mismatch
+is 1.03 to 1.20 over the corners and 1.01 to 1.25 over the 16 mismatch
 samples at tt (1.12 nominal).
 
 With loop_en low, the IP is a weak LNA, because the buffer's coupling
@@ -125,9 +147,13 @@ capacitors short outn at RF. The figures below are from the same runs.
 
 | Loop off | Full range | Low power |
 |---|---|---|
-| gain (dB) | 15.7 to 17.8 | 16.3 to 17.9 |
-| worst S11, 902 to 928 MHz (dB) | -9.1 to -10.2 | -9.1 to -10.3 |
-| NF (dB) | 4.9 to 6.3 | 6.4 to 8.2 |
+| gain (dB) | 15.6 to 17.7 | 16.2 to 17.9 |
+| worst S11, 902 to 928 MHz (dB) | -8.5 to -9.4 | -8.5 to -9.4 |
+| NF (dB) | 5.0 to 6.3 | 6.5 to 8.2 |
+
+With the bank drawn, its switch coupling moved the loop-off S11 above
+-9 dB at tt, ss_hot and ff_cold. The loop-off state is the reference of the
+rejection rows and no row of its own.
 
 Two repairs of the loop-off mode were built and measured. Neither kept the
 loop margin within the 3 deg allowed at ss_hot, so neither was kept (design
@@ -150,16 +176,44 @@ branch current times Ro (design notes, section 4). The
 [datasheet](doc/datasheet.rst) gives the curves of both ranges with the loop
 on and off.
 
-## 3 Layout of the core
+## 3 Layout
 
-The core is drawn by one Magic script, `layout/leerx_core.tcl`, with the
-kit's device generators. The slice row and the CG with its input coupling
-sit on the left, rfin enters on metal4 at the left edge, and the three RF
-TIAs and the core bias sit on the right with outp and outn on the far edge.
-The whole signoff run of `signoff/leerx_core.toml` found no DRC error in
-Magic or KLayout and an LVS match. It gives an area of 40,907 um2
-(333.1 by 122.8 um) and 3,112 fF of wiring capacitance. The extraction
-holds 685 devices.
+Each block is drawn by one short Magic script in `layout/` with the kit's
+device generators and straight metal, its sizes set once at the top from
+its schematic. Every script sources the drawing primitives of
+`layout/draw.tcl` (box, wire, via stack, pin and net labels, tap strips,
+guard and deep n-well rings, kit devices). The table below gives each
+cell's figures from the sign-off runs of its configuration, each with no
+DRC error in Magic or KLayout and an LVS match. The extraction writes one
+device per finger, so the finger counts were chosen for the simulated
+netlist as well: the bank's static switches are 60 fingers of 47.5 um, and
+the buffer's followers 64 fingers of 5 um (nfet, short for its one-end gate
+contacts) and 32 of 12.5 um (pfet).
+
+The devices are those of the extracted netlist that the benches simulate.
+
+| Cell | Size (um) | Area (um2) | Devices | Wiring (fF) |
+|---|---|---|---|---|
+| leerx_core | 333.1 by 122.8 | 40,907 | 685 | 3,118 |
+| leerx_buffer | 123.0 by 114.4 | 14,077 | 132 | 1,124 |
+| leerx_replica | 87.1 by 54.4 | 4,739 | 25 | 280 |
+| leerx_bias | 49.9 by 65.4 | 3,260 | 21 | 415 |
+| leerx_bank | 121.0 by 133.2 | 16,124 | 100 | 1,246 |
+| leerx_open, the macro | 620.2 by 306.8 | 190,263 | 988 | 9,165 |
+
+The macro `leerx_open` (`layout/leerx_open.tcl`) places the five blocks, Cdc
+as 24 plates in a 12 by 2 array and Rser, and routes the nets between them.
+The bank, core and buffer sit in one row, with the bias and replica below
+the core and Cdc above. rfin and tka leave side by side on the left edge,
+outp, outn and bufin on the right edge, and lp, loop_en, iref and bank[3:0]
+on the bottom edge. vdd and vss are metal5 straps, vdd above the middle row
+and vss along the bottom edge. bufin is the buffer's input, which `leerx`
+joins to outn in `spice/leerx.spice`, so the loop bench can still break the
+loop at the macro.
+
+![Pin map of the macro](doc/leerx_open_pins.png)
+
+![Drawn macro](doc/leerx_open_layout.png)
 
 ![Drawn core](doc/leerx_core_layout.png)
 
@@ -169,17 +223,30 @@ Two commands set up and check the design on a new machine of this kind:
 
 | Command | What it does |
 |---|---|
-| `make characterise` | netlists the cells, draws the core and runs every bench at the typical corner |
+| `make characterise` | netlists the cells, draws every block and runs every bench at the typical corner |
 | `make test` | netlists the cells and runs the measurement tests |
 
-`make signoff` draws the core and runs `signoff run` on every configuration
-in `signoff/`, as CI does (`.ci/run`). The last `.ci/run`, in a clean clone
-with an empty HOME on 8 cores, took 22.6 min and 151 CPU minutes (user
-time). In the sign-off of `signoff/leerx.toml` the benches took 17.7 min
-and the planted faults 3.2 min, and the sign-off of
-`signoff/leerx_core.toml` took under 2 min.
-`make layout` draws the core into `build/layout/`, and `make layout-png`
-remakes its picture. `make model` compiles the Verilog-A model with OpenVAF.
+`make signoff` draws every cell and runs `signoff run` on every
+configuration in `signoff/`, as CI does (`.ci/run`). The whole circuit's
+configuration runs beside the block configurations, which run one after
+another. The last `.ci/run`, in a clean clone with an empty HOME on 8
+cores, took 26.4 min and 176 CPU minutes (user time). Each configuration's
+time in that run is given below, with the devices that its benches simulate.
+At 176 CPU minutes a 2-core machine would need about 90 min, within CI's
+limit of 120 min; that was not run.
+
+| Configuration | Rows | Time (min) | Devices simulated |
+|---|---|---|---|
+| `signoff/leerx.toml` | every row of the specification, the model's rows | 23.8 (benches 19.2, planted faults 4.6) | 963 |
+| `signoff/leerx_core.toml` | tia_pm_core | 2.9 | 863 |
+| `signoff/leerx_bank.toml` | notch_high_bank | 0.8 | 100 |
+| `signoff/leerx_replica.toml` | replica_pm_drawn | 1.2 | 178 |
+| `signoff/leerx_bias.toml` | startup_drawn | 4.4 | 963 |
+| `signoff/leerx_buffer.toml` | loop_pm_drawn | 9.2 | 963 |
+| `signoff/leerx_macro.toml` | loop_pm_macro | 6.8 | 988 |
+
+`make layout` draws every cell into `build/layout/`, and `make layout-png`
+remakes the layout pictures and the macro's pin map. `make model` compiles the Verilog-A model with OpenVAF.
 `make loop-sweep`, `make blocker-sweep`, `make crossings`, `make model-sweep`
 and `make frontier` run the longer design maps and write `results/`. The loop
 map runs on the schematic of the core, and the last two run on the model
@@ -188,8 +255,9 @@ benches of the datasheet and `make datasheet` draws its plots and remakes
 its table from the last whole sign-off runs in `build/signoff/`.
 `make loop-budget` splits the loop gain into its segments at every unity
 crossing and at 915 and 1015 MHz, fits the CG TIA's poles and takes g a
-apart into its factors, with the core extracted, at tt, ss_hot and ff_cold
-(`results/loop_budget.csv`, `results/ga_factors.csv`). It also runs the loop
+apart into its factors at tt, ss_hot and ff_cold, with every block
+extracted (`results/loop_budget.csv`, `results/ga_factors.csv`, both
+recorded while only the core was drawn). It also runs the loop
 bench's mismatched sources and splits the loop gain at the source and
 crossing of least margin, beside the matched source at that frequency, and
 fails where that margin and the loop bench's differ by more than 2 deg.
@@ -215,13 +283,13 @@ The sources are laid out as follows.
 | `xschem/` | the seven leaf cells, one schematic and symbol each, and the symbol of the top cell `leerx` |
 | `spice/leerx_core.spice` | CG, eight slices, TIAs, input coupling and bias |
 | `spice/leerx.spice` | top level with buffer, replica, bias, bank, Rser and Cdc |
-| `layout/leerx_core.tcl` | Magic drawing of the core |
+| `layout/` | Magic drawings of the core, buffer, replica, bias, bank and the macro, and the drawing primitives they share |
 | `board/board.spice` | port side parts, mixer load, LO and reference current |
 | `benches/` | one ngspice deck for each bench of the specification, and the curve decks of the datasheet |
 | `leerx/measure.py` | raw-file reader and the RF figures of the benches |
 | `leerx/budget.py` | loop gain by segments, the CG TIA's poles and the factors of g a |
 | `model/` | Verilog-A model, its block decks and fit, the model bench, closed form, sweeps and frontier |
-| `scripts/` | loop map, corner crossings, datasheet table and plots, and the layout picture |
+| `scripts/` | loop map, corner crossings, datasheet table and plots, the layout pictures and the pin map |
 | `signoff/` | sign-off configurations, locked limits and open items |
 | `tests/` | tests of the measurement module, the fit, the closed form, the sweeps and the symbol, their inputs and the planted faults |
 | `doc/` | datasheet, design review, design notes and their pictures |
