@@ -71,13 +71,13 @@ rport    rfin    0       50
 ecmn_d   cmn_d   0  vdd  0        1
 ecmn_g   cmn_g   0  vgn  0        1
 ecmn_s   cmn_s   0  out  0        1
-xcmn     cmn_d   cmn_g  cmn_s  cmn_s  sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcmn     cmn_d   cmn_g  cmn_s  cmn_s  sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ecmp_g   cmp_g   0  vgp  0        1
 ecmp_s   cmp_s   0  out  0        1
 xcmp     0       cmp_g  cmp_s  cmp_s  sky130_fd_pr__pfet_01v8_lvt W=12.5 L=0.35 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
 ecmrn_g  cmrn_g  0  vgn  0        1
 ecmrn_s  cmrn_s  0  xrep.mid  0   1
-xcmrn    cmn_d   cmrn_g cmrn_s cmrn_s sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcmrn    cmn_d   cmrn_g cmrn_s cmrn_s sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ecmrp_g  cmrp_g  0  vgp  0        1
 ecmrp_s  cmrp_s  0  xrep.mid  0   1
 xcmrp    cmrp_g  cmrp_g cmrp_s cmrp_s sky130_fd_pr__pfet_01v8_lvt W=12.5 L=0.35 nf=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
