@@ -35,22 +35,6 @@ namespace eval bias {
     array set reach {}
 }
 
-# Every metal2 drop is kept, so that two drops of different nets that
-# would touch stop the script instead of shorting.
-proc bias::drop {net x y1 y2} {
-    variable drops
-    set ya [expr {min($y1, $y2) - 0.2}]
-    set yb [expr {max($y1, $y2) + 0.2}]
-    foreach {other xo yoa yob} $drops {
-        if {$other ne $net && abs($xo - $x) < 0.5 && $ya < $yob && $yoa < $yb} {
-            error "bias::drop: $net at $x meets $other at $xo"
-        }
-    }
-    lappend drops $net $x $ya $yb
-    draw::via $x $y1 m1 m2
-    draw::wire m2 $x $y1 $x $y2 0.3
-}
-
 # Whether a metal2 drop of a net at x from y1 to y2 keeps clear of the others
 proc bias::clear {net x y1 y2} {
     variable drops
@@ -62,6 +46,18 @@ proc bias::clear {net x y1 y2} {
         }
     }
     return 1
+}
+
+# Every metal2 drop is kept, so that two drops of different nets that
+# would touch stop the script instead of shorting.
+proc bias::drop {net x y1 y2} {
+    variable drops
+    if {![bias::clear $net $x $y1 $y2]} {
+        error "bias::drop: $net at $x meets another net's drop"
+    }
+    lappend drops $net $x [expr {min($y1, $y2) - 0.2}] [expr {max($y1, $y2) + 0.2}]
+    draw::via $x $y1 m1 m2
+    draw::wire m2 $x $y1 $x $y2 0.3
 }
 
 # A gate taken to its track from the contact at the centre of its row, or

@@ -78,6 +78,25 @@ proc ring_via {xa xb y} {
     draw::rect m2 $xa [expr {$y - 0.2}] $xb [expr {$y + 0.2}]
 }
 
+# Drain strip 1 of a bottom-row nfet banded near its top and risen to a
+# track
+proc drain_up {d track} {
+    set s1 [dict get $d s1]
+    band $d {1} [expr {$s1 - 1.2}] [expr {$s1 - 0.2}] [left $d] [right $d]
+    riser [strip $d 1] [expr {$s1 - 0.7}] $track [list [expr {$s1 - 0.7}] $track]
+}
+
+# Gates of a mirror's diode and its copy, each barred from the left and
+# risen to the diode's track
+proc mirror_gates {diode copy track} {
+    foreach d [list $diode $copy] {
+        set j [expr {[dict get $d x1] - 0.6}]
+        gate_bars $d [list $j]
+        draw::via $j [dict get $d ptop] m1 m3 0.26 0.26
+        riser $j [dict get $d ptop] $track [list $track]
+    }
+}
+
 # =============================================================================
 # Replica
 # =============================================================================
@@ -173,40 +192,18 @@ proc draw_replica {} {
     }
 
     # ibrep: MBD drain and gate, MBS gate
-    set s1 [dict get $mbd s1]
-    band $mbd {1} [expr {$s1 - 1.2}] [expr {$s1 - 0.2}] [left $mbd] [right $mbd]
-    riser [strip $mbd 1] [expr {$s1 - 0.7}] $track(ibrep) [list [expr {$s1 - 0.7}] $track(ibrep)]
-    set jd [expr {[dict get $mbd x1] - 0.6}]
-    set js [expr {[dict get $mbs x1] - 0.6}]
-    gate_bars $mbd [list $jd]
-    gate_bars $mbs [list $js]
-    foreach j [list $jd $js] d [list $mbd $mbs] {
-        draw::via $j [dict get $d ptop] m1 m3 0.26 0.26
-        riser $j [dict get $d ptop] $track(ibrep) [list $track(ibrep)]
-    }
+    drain_up $mbd $track(ibrep)
+    mirror_gates $mbd $mbs $track(ibrep)
 
     # vgp: MBS drain
-    set s1 [dict get $mbs s1]
-    band $mbs {1} [expr {$s1 - 1.2}] [expr {$s1 - 0.2}] [left $mbs] [right $mbs]
-    riser [strip $mbs 1] [expr {$s1 - 0.7}] $track(vgp) [list [expr {$s1 - 0.7}] $track(vgp)]
+    drain_up $mbs $track(vgp)
 
     # ibota: MOD drain and gate, MOT gate
-    set s1 [dict get $mod s1]
-    band $mod {1} [expr {$s1 - 1.2}] [expr {$s1 - 0.2}] [left $mod] [right $mod]
-    riser [strip $mod 1] [expr {$s1 - 0.7}] $track(ibota) [list [expr {$s1 - 0.7}] $track(ibota)]
-    set jd [expr {[dict get $mod x1] - 0.6}]
-    set jt [expr {[dict get $mot x1] - 0.6}]
-    gate_bars $mod [list $jd]
-    gate_bars $mot [list $jt]
-    foreach j [list $jd $jt] d [list $mod $mot] {
-        draw::via $j [dict get $d ptop] m1 m3 0.26 0.26
-        riser $j [dict get $d ptop] $track(ibota) [list $track(ibota)]
-    }
+    drain_up $mod $track(ibota)
+    mirror_gates $mod $mot $track(ibota)
 
     # tail: MOT drain, pair sources on strips 1 and 3
-    set s1 [dict get $mot s1]
-    band $mot {1} [expr {$s1 - 1.2}] [expr {$s1 - 0.2}] [left $mot] [right $mot]
-    riser [strip $mot 1] [expr {$s1 - 0.7}] $track(tail) [list [expr {$s1 - 0.7}] $track(tail)]
+    drain_up $mot $track(tail)
     set m0 [dict get $mo s0]
     set m1 [dict get $mo s1]
     band $mo {1 3} [expr {$m0 + 0.6}] [expr {$m0 + 1.6}] [left $mo] [right $mo]
