@@ -428,7 +428,7 @@ was run with every block drawn.
        21) and the macro 988. The function and blocker transients take a
        40 ps step and the start-up run a 10 ns step, each checked at tt
        against the shorter step. The last clean-clone CI run took
-       24.4 min on 8 cores and 163 CPU minutes.
+       24.0 min on 8 cores and 162 CPU minutes.
      - device count of each extraction and CI time per configuration in
        the README; ss_cold loop run and ff_cold function run timed on the
        full extraction (design notes, section 1.8)

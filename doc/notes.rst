@@ -446,8 +446,8 @@ and function runs now take a 40 ps step and the start-up run a 10 ns step.
 A clean-clone CI run with the function at 20 ps took 32.6 min on 8 cores
 and 186 CPU minutes. The 40 ps step, and every core for the whole circuit's
 configuration beside the two of the block configurations, brought it to
-26.4 min and 176 CPU minutes, and the last clean-clone run took 24.4 min and
-163 CPU minutes.
+26.4 min and 176 CPU minutes, and the last clean-clone run took 24.0 min and
+162 CPU minutes.
 
 **Planted faults behind drawn blocks.** Once the bank and replica are
 simulated from their extractions, a patch to their schematics changes

@@ -230,21 +230,21 @@ Two commands set up and check the design on a new machine of this kind:
 configuration in `signoff/`, as CI does (`.ci/run`). The whole circuit's
 configuration runs beside the block configurations, which run one after
 another. The last `.ci/run`, in a clean clone with an empty HOME on 8
-cores, took 24.4 min and 163 CPU minutes (user time). Each configuration's
+cores, took 24.0 min and 162 CPU minutes (user time). Each configuration's
 time in that run is given below, with the devices that its benches simulate.
-The block configurations took 23.2 min together. At 163 CPU minutes a
+The block configurations took 23.1 min together. At 162 CPU minutes a
 2-core machine would need about 85 min, within CI's limit of 120 min; that
 was not run.
 
 | Configuration | Rows | Time (min) | Devices simulated |
 |---|---|---|---|
-| `signoff/leerx.toml` | every row of the specification, the model's rows | 22.2 (benches 17.7, planted faults 4.5) | 963 |
-| `signoff/leerx_core.toml` | tia_pm_core | 2.8 | 863 |
-| `signoff/leerx_bank.toml` | notch_high_bank | 0.7 | 100 |
-| `signoff/leerx_replica.toml` | replica_pm_drawn | 1.1 | 178 |
-| `signoff/leerx_bias.toml` | startup_drawn | 4.7 | 963 |
-| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.3 | 963 |
-| `signoff/leerx_macro.toml` | loop_pm_macro | 6.7 | 988 |
+| `signoff/leerx.toml` | every row of the specification, the model's rows | 21.6 (benches 17.6, planted faults 4.0) | 963 |
+| `signoff/leerx_core.toml` | tia_pm_core | 3.0 | 863 |
+| `signoff/leerx_bank.toml` | notch_high_bank | 0.6 | 100 |
+| `signoff/leerx_replica.toml` | replica_pm_drawn | 0.9 | 178 |
+| `signoff/leerx_bias.toml` | startup_drawn | 4.4 | 963 |
+| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.9 | 963 |
+| `signoff/leerx_macro.toml` | loop_pm_macro | 6.3 | 988 |
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png`
 remakes the layout pictures and the macro's pin map. `make model` compiles the Verilog-A model with OpenVAF.
