@@ -10,8 +10,8 @@ blocker bench: leerx small-signal gain under a 1015 MHz blocker
 .param emf_blocker = 0.15887
 
 vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
+vlp    lp_set   0  0
+ven    en_set   0  {vdd}
 
 vemf   emf   mid   dc 0 ac 1 sin(0 {emf_tone} 915meg 0 0 0)
 vblk   mid   0     dc 0 sin(0 {emf_blocker} 1015meg 0 0 0)

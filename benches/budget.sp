@@ -6,8 +6,8 @@ budget bench: leerx loop gain split into its segments in both ranges
 .include rig.cir
 
 vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
+vlp    lp_set   0  0
+ven    en_set   0  {vdd}
 
 * port at the far end of the loop bench's line, and static LO
 vemf   emf   0  dc 0 ac 1

@@ -10,8 +10,8 @@ function bench: whole leerx in transient with the LO running
 .param flo      = 900meg
 
 vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
+vlp    lp_set   0  0
+ven    en_set   0  {vdd}
 
 vemf   emf   mid   dc 0 ac 1 sin(0 {emf_tone} 915meg 0 0 0)
 vblk   mid   0     dc 0 sin(0 {emf_tone} 1015meg 0 0 0)

@@ -6,8 +6,8 @@ loop bench: leerx buffer loop gain and input resistance in both ranges
 .include rig.cir
 
 vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
+vlp    lp_set   0  0
+ven    en_set   0  {vdd}
 
 * The port is 50 or 150 ohm at the far end of an ideal 50 ohm line, so a
 * reflection of 0 or 0.5 whose phase turns with the line delay. Both are

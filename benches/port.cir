@@ -5,8 +5,8 @@
 .include rig.cir
 
 vdd    vdd      0  {vdd}
-vlp    lp       0  0
-ven    loop_en  0  {vdd}
+vlp    lp_set   0  0
+ven    en_set   0  {vdd}
 
 * port and LO in its I phase
 vemf   emf   0  dc 0 ac 1

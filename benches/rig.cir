@@ -6,11 +6,12 @@
 .include ../spice/leerx.spice
 .include ../board/board.spice
 
-* bank pins, set by the code search
-vb3    b3       0  0
-vb2    b2       0  0
-vb1    b1       0  0
-vb0    b0       0  0
+* bank pins, set by the code search, and the pin drivers
+vb3    b3_set   0  0
+vb2    b2_set   0  0
+vb1    b1_set   0  0
+vb0    b0_set   0  0
+.include pins.cir
 
 * board parts and mixer load
 xfront rfin tka 0                      board_front

@@ -7,11 +7,12 @@ startup bench: leerx start-up from a supply ramp, and idle power
 .include ../spice/leerx.spice
 .include ../board/board.spice
 
-* bank pins, set by the code search
-vb3    b3       0  0
-vb2    b2       0  0
-vb1    b1       0  0
-vb0    b0       0  0
+* bank pins, set by the code search, and the pin drivers
+vb3    b3_set   0  0
+vb2    b2_set   0  0
+vb1    b1_set   0  0
+vb0    b0_set   0  0
+.include pins.cir
 
 * The choke returns through vcg, which carries the CG bias current less the
 * few tens of uA that the port takes.
@@ -23,8 +24,8 @@ xiref  vdd iref                        board_iref
 * The DC values serve the working point and the bank search, the ramps the
 * transient.
 vdd    vdd      0  dc {vdd}  pwl(0 0  1u {vdd})
-ven    loop_en  0  dc {vdd}  pwl(0 0  1u {vdd})
-vlp    lp       0  dc 0      pwl(0 0  12u 0  12.05u {vdd})
+ven    en_set   0  dc {vdd}  pwl(0 0  1u {vdd})
+vlp    lp_set   0  dc 0      pwl(0 0  12u 0  12.05u {vdd})
 
 vemf   emf   0  dc 0 ac 1
 rport  emf   rfin  50

@@ -5,6 +5,8 @@ b1db deck: leerx 915 MHz gain under one out-of-band blocker
 
 * Filled in by model/sweep.py. The board lines repeat those of
 * benches/rig.cir, which also loads the transistor netlists of leerx.
+* The model's bank reads its pins as levels, so ideal sources set them
+* here, where the benches' rig drives them from logic cells.
 
 ${header}
 ${netlists}

@@ -5,6 +5,8 @@ iip3 deck: leerx IM3 at 915 MHz from two out-of-band tones
 
 * Filled in by model/sweep.py. The board lines repeat those of
 * benches/rig.cir, which also loads the transistor netlists of leerx.
+* The model's bank reads its pins as levels, so ideal sources set them
+* here, where the benches' rig drives them from logic cells.
 
 ${header}
 ${netlists}
