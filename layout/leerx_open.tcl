@@ -38,10 +38,15 @@ foreach cell {leerx_core leerx_buffer leerx_replica leerx_bias leerx_bank} {
     gds read ../$cell.gds
 }
 
-proc open::size {cell} {
+# Bounding box of a block in its own coordinates, and its size
+proc open::bounds {cell} {
     load $cell
     select top cell
-    lassign [lmap value [box values] {magic::i2u $value}] x1 y1 x2 y2
+    return [lmap value [box values] {magic::i2u $value}]
+}
+
+proc open::size {cell} {
+    lassign [open::bounds $cell] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 }
 
@@ -125,7 +130,9 @@ proc open::stubv {cell name y layer {width 0.3}} {
 
 # Middle row: bank, core and the buffer, the buffer turned so that its input
 # faces the right edge, where bufin is. Bottom row: bias and replica under
-# the core, below the core's pins. Top row: Cdc and Rser.
+# the core, below the core's pins. Top row: Cdc and Rser. The bank's gate
+# drivers and decoupling hang below its origin down to the bottom edge, so
+# the bank rises as far as they need.
 draw::new leerx_open
 
 lassign [open::size leerx_core]    core_w core_h
@@ -137,7 +144,8 @@ lassign [open::size leerx_bias]    bias_w bias_h
 set core_x  [expr {$edge + $bank_w + $gap}]
 set core_y  [expr {$foot + max($bias_h, $rep_h) + $gap}]
 set bank_x  $edge
-set bank_y  [expr {$core_y - 5}]
+set bank_y1 [lindex [open::bounds leerx_bank] 1]
+set bank_y  [expr {max($core_y - 5, 1 - $bank_y1)}]
 set buf_x   [expr {$core_x + $core_w + $gap}]
 set buf_y   [expr {$core_y - 4.8}]
 set bias_x  [expr {$core_x + 95}]
@@ -150,7 +158,7 @@ open::put leerx_bias    $bias_x $foot
 open::put leerx_replica $rep_x  $foot
 
 set right   [expr {$buf_x + $buf_w + 3}]
-set middle  [expr {max($core_y + $core_h, $bank_y + $bank_h, $buf_y + $buf_h)}]
+set middle  [expr {max($core_y + $core_h, $bank_y + $bank_y1 + $bank_h, $buf_y + $buf_h)}]
 set vdd_y   [expr {$middle + 4 + $strap / 2.0}]
 set vss_y   [expr {2 + $strap / 2.0}]
 set cdc_y   [expr {$vdd_y + $strap / 2.0 + 6}]
@@ -320,7 +328,7 @@ proc open::rail {cell name strap_y {dx 0} {dy 0}} {
 
 open::rail leerx_core    vdd $vdd_y
 open::rail leerx_core    vss $vss_y
-open::rail leerx_bank    vdd $vdd_y 7
+open::rail leerx_bank    vdd $vdd_y 13
 open::rail leerx_bank    vss $vss_y 10
 open::rail leerx_buffer  vdd $vdd_y 0 2
 open::rail leerx_buffer  vss $vss_y 0 -2
