@@ -11,7 +11,10 @@ xdrvb2  b2_set  0 0 vdd vdd b2       sky130_fd_sc_hd__buf_1
 xdrvb1  b1_set  0 0 vdd vdd b1       sky130_fd_sc_hd__buf_1
 xdrvb0  b0_set  0 0 vdd vdd b0       sky130_fd_sc_hd__buf_1
 
-* With lp low, Newton's first guess left the driver's output near vdd, and
-* every operating point of the whole circuit failed Newton and fell back to
-* source stepping, doubling the run times. The guess starts lp low.
-.nodeset v(lp)=0
+* Newton's first guess leaves each driver's output low, and from there the
+* inverter chains behind the pins kept every operating point of the whole
+* circuit from converging, so ngspice fell back to source stepping and the
+* runs took twice as long (at ff_cold with lp high, and on lp low at every
+* corner). These guesses let Newton converge at once. They are only first
+* guesses, so the levels that a deck sets still hold.
+.nodeset v(lp)=0 v(loop_en)={vdd} v(b3)={vdd} v(b2)={vdd} v(b1)={vdd} v(b0)={vdd}
