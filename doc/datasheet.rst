@@ -48,7 +48,9 @@ are listed below.
      - constant-gm reference with start-up, and the iref mirrors
    * - ``leerx_bank``
      - on chip
-     - 4-bit binary MIM bank with nfet switches, between tka and rfin
+     - 4-bit binary MIM bank with nfet switches between tka and rfin, each
+       bit's switch gates driven by a local two-inverter driver and held at
+       RF ground by MIM decoupling
    * - Cdc, Rser
      - on chip
      - 43 pF MIM DC block and res_high_po series resistor of the branch
@@ -127,8 +129,15 @@ that places the symbol and checks the pin order of the instance.
 3 Modes
 =======
 
-The pins select the modes below. lp and loop_en are static CMOS levels, and
-the bank code is a static setting.
+The pins select the modes below. lp, loop_en and bank3 to bank0 take static
+CMOS levels from the chip's logic, and every figure of this datasheet was
+taken with each of them driven by a sky130_fd_sc_hd__buf_1 on vdd and vss.
+Each bank pin drives only a local driver in the bank, whose output is the
+switch gate line. That line carries 1.7 pF of MIM decoupling for each 190 um
+of switch, about six times the gate capacitance that an on switch puts on
+rfin, so the match and the loop margin do not hang on the pin's driver. The
+ac bench at tt reads the same figures with the bank pins driven through
+1 kohm from ideal levels (design notes, section 1.9).
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +162,8 @@ the bank code is a static setting.
        the rejection rows (section 6)
    * - bank code
      - bank3 to bank0
-     - notch centre from 1011 MHz at code 0 to 793 MHz at code 15 at tt,
-       14.5 MHz a code
+     - notch centre from 1012 MHz at code 0 to 793 MHz at code 15 at tt,
+       14.6 MHz a code
 
 The powers are from the whole sign-off run and the notch figures from the
 notch curve run, both with every block extracted (section 4.1). Every whole-circuit bench runs at the bank code of least \|S11\| at
@@ -169,9 +178,10 @@ code in the same way. At tt that code is 8 in both ranges (ac curve run).
 
 The figures of this datasheet come from the runs below. In a run marked
 "extracted", the core, buffer, replica, bias and bank are each simulated
-from their extracted layouts. The top level holds Cdc and Rser as kit
-devices, with the wire loads of bout and the branch node taken from the
-macro's extraction. A run marked "core extracted" was made while only the
+from their extracted layouts. Every bench drives lp, loop_en and bank3 to
+bank0 from a sky130_fd_sc_hd__buf_1 (section 3). The top level holds Cdc
+and Rser as kit devices, with the wire loads of bout and the branch node
+taken from the macro's extraction. A run marked "core extracted" was made while only the
 core was drawn.
 
 .. list-table::
@@ -275,8 +285,12 @@ leave it near the incident voltage at 1015 MHz (section 5.3). The frontier
 mapped on the fitted model finds at best 4.53 dB with 45 deg of loop margin
 at tt, ss_hot and ff_cold with g a as built, and 5.46 dB if g a were held at
 its tt value over the corners (section 8). The design notes, section 2.2,
-record each attempt. With every block drawn the worst rejection is 3.98 dB
-at ff_cold, against 4.05 dB when only the core was drawn.
+record each attempt. With every block drawn and the pins driven by logic
+cells, the worst rejection is 4.15 dB full range and 4.05 dB low power,
+both at ff_cold. The loop-off points at ff_cold are the only operating
+points that fall back to source stepping. With the loop off only leakage
+sets the DC level of bout, and the two ranges' rejection at ff_cold differs
+by 0.1 dB (design notes, section 1.9).
 
 The corner crossings ran each block's shortest bench, with the core
 extracted, at ss and ff beyond the locked corners, on the design before the
@@ -293,10 +307,10 @@ the specification sets at the typical corner.
 
 The ac curve run sweeps 600 MHz to 1.3 GHz at tt in both ranges with every
 block extracted, with the loop on and off at the bank code chosen with the
-loop on. With the loop on, \|S11\| is -21.9 dB at 915 MHz and at most
--15.3 dB from 902 to 928 MHz in the full range (-21.8 and -15.2 dB in low
-power). The gain to the differential output is 19.9 dB at 915 MHz in the
-full range and 20.0 dB in low power, and it peaks near 900 MHz. With the
+loop on. With the loop on, \|S11\| is -22.6 dB at 915 MHz and at most
+-16.6 dB from 902 to 928 MHz in the full range (-22.5 and -16.5 dB in low
+power). The gain to the differential output is 19.8 dB at 915 MHz in the
+full range and 19.9 dB in low power, and it peaks near 900 MHz. With the
 loop on, the two ranges lie within 0.3 dB of each other on both curves.
 
 .. figure:: datasheet_s11.png
@@ -313,9 +327,9 @@ loop on, the two ranges lie within 0.3 dB of each other on both curves.
 
 The noise curve run takes .noise at the differential output from 850 to 980
 MHz at tt with every block extracted, and with the port held at 290 K. With
-the loop on, the full-range NF is 5.15, 4.88 and 4.73 dB at 902, 915 and
-928 MHz, and the low-power NF 6.52, 6.32 and 6.28 dB. With the loop off it
-is 5.54 and 7.26 dB at 915 MHz.
+the loop on, the full-range NF is 4.98, 4.70 and 4.55 dB at 902, 915 and
+928 MHz, and the low-power NF 6.40, 6.19 and 6.14 dB. With the loop off it
+is 5.50 and 7.19 dB at 915 MHz.
 
 .. figure:: datasheet_nf.png
 
@@ -326,11 +340,12 @@ is 5.54 and 7.26 dB at 915 MHz.
 --------------------------------
 
 The input voltage \|v(rfin)\| over the incident voltage shows the
-reflection (ac curve run, extracted). With the loop off it reads 0.00 dB
-at 1015 MHz, the incident voltage. With the loop on it reads -4.61 dB there,
-a rejection of 4.61 dB in both ranges, which agrees with the reject bench of
-the whole sign-off run at tt. The full-range rejection is 1.6 dB at 815 MHz
-and 5.2 dB at 1115 MHz, 100 MHz either side of the channel.
+reflection (ac curve run, extracted). With the loop off it reads 0.25 dB
+at 1015 MHz, about the incident voltage. With the loop on it reads -4.54 dB
+there, a rejection of 4.79 dB full range and 4.80 dB in low power, which
+agrees with the reject bench of the whole sign-off run at tt. The
+full-range rejection is 1.7 dB at 815 MHz and 5.4 dB at 1115 MHz, 100 MHz
+either side of the channel.
 
 .. figure:: datasheet_input.png
 
@@ -342,7 +357,7 @@ and 5.2 dB at 1115 MHz, 100 MHz either side of the channel.
 
 The notch curve run sweeps every bank code at tt, ss_hot and ff_cold on the
 extracted bank with the board coil, and takes the centre where the phase of
-the tank impedance crosses zero. Code 0 reaches 960.5 MHz at ss_hot and
+the tank impedance crosses zero. Code 0 reaches 961.2 MHz at ss_hot and
 code 15 reaches 843.0 MHz at ff_cold. These are the worst ends of the
 notch rows over the four corners of the whole sign-off run, which they
 match.
@@ -359,7 +374,7 @@ The blocker sweep runs the blocker bench, a -40 dBm tone at 915 MHz with a
 blocker at 1015 MHz, for blocker levels from -18 to -8 dBm at tt and ss_hot
 in the full range, with the core extracted. It ran on the design before the
 seventh attempt on rejection, whose blocker row read 0.27 dB at ss_hot,
-against 0.25 dB with every block drawn. At -12 dBm the tone lost 0.10 dB at tt and 0.27 dB at
+against 0.21 dB in the whole sign-off run. At -12 dBm the tone lost 0.10 dB at tt and 0.27 dB at
 ss_hot, and at -8 dBm 0.32 and 0.74 dB.
 
 .. figure:: datasheet_blocker.png
@@ -383,17 +398,17 @@ sign-off run.
      - Full range
      - Low power
    * - gain (dB)
-     - 15.6 to 17.7
-     - 16.2 to 17.9
+     - 15.7 to 17.8
+     - 16.3 to 17.9
    * - worst S11, 902 to 928 MHz (dB)
-     - -8.5 to -9.4
-     - -8.5 to -9.4
+     - -9.4 to -10.4
+     - -9.4 to -10.5
    * - NF at 915 MHz (dB)
      - 5.0 to 6.3
-     - 6.5 to 8.2
+     - 6.4 to 8.1
 
-At tt the curve runs give a loop-off gain of 16.6 dB (full range) and
-17.0 dB (low power) at 915 MHz and an NF of 5.54 and 7.26 dB. Two repairs
+At tt the curve runs give a loop-off gain of 16.7 dB (full range) and
+17.1 dB (low power) at 915 MHz and an NF of 5.50 and 7.19 dB. Two repairs
 that keep the CG path working with the loop off were built and measured.
 Neither kept the loop margin within the 3 deg allowed at ss_hot, so neither
 was kept (design notes, section 2.3).
@@ -439,10 +454,10 @@ from those runs.
      - 21
      - 415
    * - leerx_bank
-     - 121.0 by 133.2
-     - 16,124
-     - 100
-     - 1,246
+     - 126.9 by 279.3
+     - 35,440
+     - 146
+     - 2,654
 
 The core holds the slice row and the CG with its input coupling on the
 left, where rfin enters on metal5 and metal4, and the three RF TIAs and the
@@ -452,7 +467,10 @@ nfet in a p-well isolated by deep n-well, and the coupling capacitors in a
 column beside the gates. The replica's follower diodes have the buffer's
 finger width, length and direction. The bias draws its constant-gm pair
 common-centroid with a dummy at each end. The bank builds every capacitor
-from one MIM unit of 12.7 um, each bit over its own switch.
+from one MIM unit of 12.7 um, each bit over its own switch. Below the
+switches the local drivers sit under the hold inverters, and the gate line
+decoupling fills four rows of 14 by 30 um units with their bottom plates on
+vss, each bit's units joined to the riser beside its switch.
 
 .. figure:: leerx_core_layout.png
 
@@ -479,8 +497,8 @@ from one MIM unit of 12.7 um, each bit over its own switch.
 
 The macro ``leerx_open`` holds the five blocks, Cdc (24 plates of 30 um in
 a 12 by 2 array) and Rser, with the routes between them. It measures
-620.2 by 306.8 um (190,263 um2), and its extraction holds 988 devices
-and 9,165 fF of wiring capacitance. The pins sit on
+626.0 by 363.5 um (227,580 um2), and its extraction holds 1,034 devices
+and 10,586 fF of wiring capacitance. The pins sit on
 three edges as listed below. ``leerx`` joins bufin to outn.
 
 .. list-table::
@@ -529,9 +547,9 @@ The model agrees with the transistors on the full-range rejection within
 0.041 dB at the four corners (model bench, whole sign-off run), and its least
 loop margin agrees with the loop bench within 1.4 deg at tt, ss_hot and
 ff_cold (frontier run). Its out-of-band IIP3 for tones at 1015 and 1115 MHz
-is 6.51 dBm at tt and 1.72 dBm at ss_cold, the worst corner. B1dB 100 MHz
-above the channel is -4.63 dBm at tt and -8.05 dBm at ss_hot, and the loop
-raises it by 4.4 to 6.1 dB over the loop-off state.
+is 6.50 dBm at tt and 1.78 dBm at ss_cold, the worst corner. B1dB 100 MHz
+above the channel is -4.64 dBm at tt and -8.00 dBm at ss_hot, and the loop
+raises it by 4.6 to 6.0 dB over the loop-off state.
 
 Against blocker offset, B1dB follows the closed form of eq. (14) within
 0.5 dB. The IIP3 of the model lies up to 4.6 dB below eq. (13) above the

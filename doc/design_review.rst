@@ -352,7 +352,7 @@ below carries each finding. Its figures come from the whole sign-off run
 and ``make loop-budget``, both with the core extracted, and from the tia
 bench on the schematic where the entry says so. R24 and R25 belong to the
 N-path mode, which is not built yet, so their runs have not been made. R26
-was run with every block drawn.
+and R31 were run with every block drawn.
 
 .. list-table::
    :header-rows: 1
@@ -417,18 +417,25 @@ was run with every block drawn.
        whole circuit's devices and bring the ff_cold function run near
        30 minutes.
      - serious
-     - Static switches as few wide fingers: the bank's extraction holds 100
-       devices, 60 of them switch fingers of 47.5 um. The buffer's nfet
+     - Static switches as few wide fingers: the bank's extraction holds 146
+       devices, 60 of them switch fingers of 47.5 um and 30 the MIM units
+       of its gate line decoupling. The buffer's nfet
        follower stays at 64 fingers of 5 um, because 10 um fingers gave
        about 33 ohm of gate resistance (one-end contacts), which the
        capacitance-only extraction hides and which cost 2.9 deg of loop
        margin at ss_hot on the schematic; its pfet follower is 32 fingers
        of 12.5 um, and the buffer holds 132 devices. The blocks together
-       hold 963 devices (core 685, buffer 132, bank 100, replica 25, bias
-       21) and the macro 988. The function and blocker transients take a
+       hold 1,009 devices (core 685, bank 146, buffer 132, replica 25, bias
+       21) and the macro 1,034. The function and blocker transients take a
        40 ps step and the start-up run a 10 ns step, each checked at tt
        against the shorter step. The last clean-clone CI run took
-       24.0 min on 8 cores and 162 CPU minutes.
+       22.6 min on 8 cores and 140 CPU minutes.
      - device count of each extraction and CI time per configuration in
        the README; ss_cold loop run and ff_cold function run timed on the
        full extraction (design notes, section 1.8)
+   * - R31
+     - A logic cell on the bank pins leaves the switch gates off RF
+       ground: 38.8 deg at ss_hot.
+     - serious
+     - Local two-inverter driver, 1.7 pF MIM per 190 um switch unit.
+     - buf_1 on every bench pin; macro rows at ss, 1.89 V, -20 C

@@ -398,9 +398,10 @@ With 13 units code 0 centres at 960.5 MHz at ss_hot and code 15 at
 **Bank NF cost.** With the bank extracted, the NF at ss_hot rose from 5.21
 to 5.39 dB at the same bank code, and to 5.30 dB with every block extracted.
 The cause is not found. The 16 mismatch samples at ss_hot, a record outside
-CI, now reach 5.501 dB in the full range (sample 4), 0.001 dB over the
+CI, then reached 5.501 dB in the full range (sample 4), 0.001 dB over the
 limit that the specification holds at tt, where the samples read at most
-5.10 dB.
+5.10 dB. With the bank's gates held at RF ground they reach 5.493 dB
+(section 1.9).
 
 **Bias drops.** Metal2 drops of different nets met at the ends of the bias
 rows. The bias script now stops where two would touch, and moves a gate tap
@@ -446,14 +447,118 @@ and function runs now take a 40 ps step and the start-up run a 10 ns step.
 A clean-clone CI run with the function at 20 ps took 32.6 min on 8 cores
 and 186 CPU minutes. The 40 ps step, and every core for the whole circuit's
 configuration beside the two of the block configurations, brought it to
-26.4 min and 176 CPU minutes, and the last clean-clone run took 24.0 min and
-162 CPU minutes.
+26.4 min and 176 CPU minutes, and a later clean-clone run of the same
+design took 24.0 min and 162 CPU minutes.
 
 **Planted faults behind drawn blocks.** Once the bank and replica are
 simulated from their extractions, a patch to their schematics changes
 nothing that runs. The bank fault is now the same slip made in the layout
 script, and the replica fault sizes the sink at 5 um in both views, so the
 replica's LVS still matches.
+
+1.9 Control pins
+----------------
+
+**Bank switch gates on the pins.** The bank's switch gates hung straight on
+bank3 to bank0, and every bench drove those pins from ideal 0 V sources. An
+on switch puts its gate capacitance between rfin and its gate (0.29 pF for
+each 190 um unit at tt, 0.17 pF when off), so a logic cell's output
+resistance in series took part of it off the input node, and a reflected
+source found a crossing with less than 45 deg. With every control pin on a
+sky130_fd_sc_hd__buf_1 (``benches/pins.cir``) and the bank as it was, the
+loop bench at ss_hot read 38.8 deg in both ranges, with four crossings of
+the matched source from 573 to 1421 MHz, and the ac bench at tt chose code
+9 with a worst in-band S11 of -13.7 dB and 18.95 dB of gain (``signoff
+sim``, every block extracted).
+
+**Fix.** Each pin now drives a local driver of two minimum inverters, whose
+output is the switch gate line, and each gate line carries MIM decoupling
+to vss beside its switch. The decoupling sits in series with the gate
+capacitance, so the input node still loses Cg/(1 + Cd/Cg) of it, and some
+margin with it. Trials with ideal decoupling on the extracted blocks sized
+it before the drawing. The whole circuit's figures come from the loop bench
+of ``signoff/leerx.toml`` with the extracted bank wrapped in the driver and
+the capacitor, and the macro's from the extracted macro with both at its
+pins. The last row is the last clean-clone CI run before the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling per 190 um unit
+     - Whole circuit, ss_hot (deg)
+     - Macro, ss_hot (deg)
+     - Macro, ss, 1.89 V, -20 C (deg)
+   * - none (driver alone)
+     - 39.3
+     - not run
+     - not run
+   * - 0.85 pF
+     - not run
+     - 47.9
+     - 45.2
+   * - 1.25 pF
+     - 51.1
+     - 48.8
+     - 46.1
+   * - 2.0 pF
+     - not run
+     - 49.7
+     - 47.0
+   * - 2.5 pF
+     - 52.4
+     - not run
+     - not run
+   * - ideal pin sources, no driver
+     - 53.6
+     - 51.1
+     - not run
+
+Two 14 by 30 um units per switch unit (1.7 pF, about six times the gate of
+an on unit) were drawn: 16, 8, 4 and 2 units for bits 3 to 0 in four rows
+below the switches, each bit's top plates joined to the riser beside its
+switch, so that the gates' RF current takes short, wide metal and never the
+long line to the driver. With kit MIMs in place of the ideal capacitor the
+macro read 49.6 deg at ss_hot.
+
+**Built.** The clean-clone CI run of the built bank reads 52.0 deg at
+ss_hot on the whole circuit (53.6 deg before, with ideal pin sources),
+49.7 deg on the macro (51.1 deg before), and 47.0 and 47.7 deg on the
+macro at ss, 1.89 V, -20 C with high R and C in the two ranges, the project
+rows that keep this case. The worst in-band S11 is -15.4 dB (ss_hot, against
+-15.3 dB at tt before), the NF at ss_hot 5.17 dB (5.30 dB), and code 0 centres
+at 961.2 MHz at ss_hot (960.5 MHz). Every met row stays met at every
+corner. The 16 mismatch samples at ss_hot, a record outside CI, reach
+5.493 dB in the full range, every one within 5.5 dB. The bank grew from
+16,124 to 35,440 um2 and from 100 to 146 extracted devices, and the macro
+from 620.2 by 306.8 to 626.0 by 363.5 um. The ac bench at tt with the bank
+pins driven through 1 kohm from ideal levels, in place of buf_1, printed
+the same figures to the last digit.
+
+**Operating points with drivers on the pins.** Newton's first guess leaves
+each buf_1 output low. With lp low, and at ff_cold with any driver on
+loop_en or a bank pin, every operating point of the whole circuit then
+failed Newton and fell back to source stepping. A whole ``make signoff``
+in the working tree took 34.6 min and 208 CPU minutes, the ac bench at tt 61 s
+against 30 s with ideal pins, and at ff_cold 78 s against 29 s. Nodesets of
+0 V on lp and of vdd on loop_en and bank3 to bank0 let Newton converge at
+once, in both states of each pin. The ac bench then reads the same loop-on
+figures within 1e-4 dB, at tt in 35 s with no source stepping and at
+ff_cold with source stepping only at its two loop-off points. With the loop
+off both buffer followers are cut off, so only leakage sets the DC level of
+bout, and the loop-off points at ff_cold still step. There the loop-off S11
+moved by 0.15 dB with the nodesets, and the full-range rejection from 4.05
+to 4.15 dB, while the low-power rejection stayed at 4.05 dB. In the run in
+which every point stepped, the two ranges agreed within 0.002 dB.
+
+**Macro shorts and spacing.** The bank's vdd rise in the channel crossed
+rfin's metal5 once the bank was wider (an LVS short of vdd and rfin), so it
+rises 13 um right of the pin. The macro's via stacks on the bank pins came
+within 1.34 um of the decoupling's bottom plates (capm.11, capm.2b), so the
+pins sit 2 um under the array.
+
+**Run time.** With the drivers, the decoupling and the two project rows,
+the clean-clone CI run took 22.6 min on 8 cores and 140 CPU minutes, the
+whole circuit's configuration 18.0 min of it.
 
 2 Rows still open
 =================
@@ -709,7 +814,11 @@ With every block drawn and extracted (clean-clone CI run), the worst
 rejection is 3.98 dB (ff_cold) and the least loop margin 53.6 deg (ss_hot).
 The extracted wiring of the buffer's gate nodes cost rejection, and the
 redrawn core's shorter CG TIA input and the drawn blocks gave margin
-(section 1.8). The margin above the 48 deg that attempt 7 kept is not yet
+(section 1.8). With the bank's switch gates held at RF ground and every pin
+driven by a logic cell (section 1.9, clean-clone CI run), the worst
+rejection is 4.15 dB full range and 4.05 dB low power, both at ff_cold,
+with 52.0 deg of margin at ss_hot. This is the built point with the
+repaired bank, not a new attempt. The margin above the 48 deg that attempt 7 kept is not yet
 traded into rejection: the model frontier's slope of about 0.04 dB a degree
 along g a puts that near 0.2 dB, far from the 3 dB missing.
 

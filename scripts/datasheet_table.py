@@ -119,7 +119,9 @@ def source(run_folder, row, where):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
-    cells = run_folder / bench / where.replace(" ", "_") / "cells.spice"
+    # signoff names a run folder after its corner, samples and --at values,
+    # with spaces and equals signs as underscores (ss_cold_vdd_1.89)
+    cells = run_folder / bench / re.sub(r"[ =]", "_", where) / "cells.spice"
     if not cells.is_file():
         raise TableError(f"{cells} is missing, so the netlist of row {row['name']} is unknown")
     kind = cells_kind(cells.read_text())

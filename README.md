@@ -29,7 +29,11 @@ The diagram shows the signal path, with the off-core parts on the left.
 The benches place leerx on one board: a 50 ohm port, the 4 nH coil and a
 6 nH choke, both of Q 15 at 915 MHz, 0.2 pF pads on rfin and tka, 20 uA into
 iref through 1 Mohm, and a voltage-mode mixer quad of kit nfets on the
-outputs, whose LO runs only in the function bench.
+outputs, whose LO runs only in the function bench. A sky130_fd_sc_hd__buf_1
+on vdd and vss drives each control pin (lp, loop_en, bank3 to bank0), as a
+register of the chip's logic would. Each bank pin drives a local driver in
+the bank, whose switch gate line is held at RF ground by MIM decoupling, so
+the figures do not hang on that logic.
 
 ## 2 Results
 
@@ -51,62 +55,65 @@ value and its corner are given with the range over the corners.
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
 | gain_full (dB) | >= 12 | 18.6 | ff_cold | 18.6 to 21.0 | extracted | met |
-| nf_full (dB) | <= 5.5 | 5.30 | ss_hot | 4.06 to 5.30 | extracted | met |
-| nf_lowpower (dB) | <= 7.5 | 6.83 | ss_hot | 5.49 to 6.83 | extracted | met |
-| s11_full (dB) | <= -9 | -15.3 | tt | -17.5 to -15.3 | extracted | met |
-| s11_lowpower (dB) | <= -9 | -15.2 | tt | -17.6 to -15.2 | extracted | met |
-| rejection_full (dB) | >= 7 | 3.98 | ff_cold | 3.98 to 4.61 | extracted | missed, open |
-| rejection_lowpower (dB) | >= 7 | 3.98 | ff_cold | 3.98 to 4.61 | extracted | missed, open |
-| blocker (dB) | -1 to 1 | 0.25 | ss_hot | 0.05 to 0.25 | extracted | met |
-| loop_pm_full (deg) | >= 45 | 53.6 | ss_hot | 53.6 to 83.0 | extracted | met |
-| loop_pm_lowpower (deg) | >= 45 | 53.8 | ss_hot | 53.8 to 83.5 | extracted | met |
-| rezin_full (ohm) | >= 0 | 0.23 | ff_cold | 0.23 to 0.27 | extracted | met |
-| rezin_lowpower (ohm) | >= 0 | 0.23 | ff_cold | 0.23 to 0.28 | extracted | met |
+| nf_full (dB) | <= 5.5 | 5.17 | ss_hot | 3.96 to 5.17 | extracted | met |
+| nf_lowpower (dB) | <= 7.5 | 6.74 | ss_hot | 5.41 to 6.74 | extracted | met |
+| s11_full (dB) | <= -9 | -15.4 | ss_hot | -16.6 to -15.4 | extracted | met |
+| s11_lowpower (dB) | <= -9 | -15.4 | ss_hot | -16.5 to -15.4 | extracted | met |
+| rejection_full (dB) | >= 7 | 4.15 | ff_cold | 4.15 to 4.79 | extracted | missed, open |
+| rejection_lowpower (dB) | >= 7 | 4.05 | ff_cold | 4.05 to 4.80 | extracted | missed, open |
+| blocker (dB) | -1 to 1 | 0.21 | ss_hot | 0.05 to 0.21 | extracted | met |
+| loop_pm_full (deg) | >= 45 | 52.0 | ss_hot | 52.0 to 76.3 | extracted | met |
+| loop_pm_lowpower (deg) | >= 45 | 51.9 | ss_hot | 51.9 to 76.4 | extracted | met |
+| rezin_full (ohm) | >= 0 | 0.25 | ff_cold | 0.25 to 0.29 | extracted | met |
+| rezin_lowpower (ohm) | >= 0 | 0.26 | ff_cold | 0.26 to 0.29 | extracted | met |
 | replica_pm (deg) | >= 60 | 81.3 | ff_cold | 81.3 to 84.3 | extracted | met |
 | power_full (mW) | <= 32 | 23.6 | tt | | extracted | met |
 | power_lowpower (mW) | <= 20 | 18.3 | tt | | extracted | met |
 | notch_low (MHz) | <= 860 | 843 | ff_cold | 749 to 843 | extracted | met |
-| notch_high (MHz) | >= 940 | 961 | ss_hot | 961 to 1066 | extracted | met |
+| notch_high (MHz) | >= 940 | 961 | ss_hot | 961 to 1068 | extracted | met |
 | function_typical (dB) | >= 12 | 19.5 | tt | | extracted | met |
-| function (dB) | >= 12 | 18.4 | ff_cold | 18.4 to 20.7 | extracted | met |
+| function (dB) | >= 12 | 18.4 | ff_cold | 18.4 to 20.6 | extracted | met |
 | tia_pm (deg) | >= 45 | 60.1 | ss_cold | 60.1 to 68.4 | extracted | met |
-| startup (us) | <= 10 | 2.37 | ss_cold | 1.78 to 2.37 | extracted | met |
-| nf_full_mismatch (dB) | <= 5.5 | 5.10 | tt, sample 4 | 4.75 to 5.10 | extracted | met |
-| nf_lowpower_mismatch (dB) | <= 7.5 | 6.49 | tt, sample 4 | 6.16 to 6.49 | extracted | met |
-| model_rejection (dB) | <= 1.5 | 0.041 | ss_hot | 0.0029 to 0.041 | model, extracted | met |
-| iip3_oob (dBm), stretch | >= 5 | 1.72 | ss_cold | 1.72 to 8.77 | model | missed at ss_hot and ss_cold |
-| nf_full_typical (dB), stretch | <= 4.5 | 4.88 | tt | | extracted | missed |
+| startup (us) | <= 10 | 2.36 | ss_cold | 1.78 to 2.36 | extracted | met |
+| nf_full_mismatch (dB) | <= 5.5 | 5.05 | tt, sample 10 | 4.61 to 5.05 | extracted | met |
+| nf_lowpower_mismatch (dB) | <= 7.5 | 6.49 | tt, sample 10 | 6.07 to 6.49 | extracted | met |
+| model_rejection (dB) | <= 1.5 | 0.041 | ss_hot | 0.0042 to 0.041 | model, extracted | met |
+| iip3_oob (dBm), stretch | >= 5 | 1.78 | ss_cold | 1.78 to 8.61 | model | missed at ss_hot and ss_cold |
+| nf_full_typical (dB), stretch | <= 4.5 | 4.70 | tt | | extracted | missed |
 
 Each drawn block has a configuration of its own, which checks its DRC in
 Magic and KLayout and its LVS, and holds one row on its extraction with
-every block that its bench needs drawn. Every one ended in `SIGNOFF PASS`.
+every block that its bench needs drawn. The macro's configuration also
+holds two project rows, the loop margin in both ranges at ss, 1.89 V and
+-20 C with high R and C, the crossing of the corners where the macro's
+margin is least (design notes, section 1.9). Every one ended in
+`SIGNOFF PASS`.
 
 | Row | Configuration | Bench | Limit | Worst | At | Range |
 |---|---|---|---|---|---|---|
 | tia_pm_core (deg) | leerx_core | tia | >= 45 | 60.1 | ss_cold | 60.1 to 68.4 |
-| notch_high_bank (MHz) | leerx_bank | notch | >= 940 | 961 | ss_hot | 961 to 1066 |
+| notch_high_bank (MHz) | leerx_bank | notch | >= 940 | 961 | ss_hot | 961 to 1068 |
 | replica_pm_drawn (deg) | leerx_replica | replica | >= 60 | 81.3 | ff_cold | 81.3 to 84.3 |
-| startup_drawn (us) | leerx_bias | startup | <= 10 | 2.37 | ss_cold | 1.78 to 2.37 |
-| loop_pm_drawn (deg) | leerx_buffer | loop | >= 45 | 53.6 | ss_hot | 53.6 to 83.0 |
-| loop_pm_macro (deg) | leerx_macro | loop on the macro | >= 45 | 51.1 | ss_hot | 51.1 to 79.5 |
+| startup_drawn (us) | leerx_bias | startup | <= 10 | 2.36 | ss_cold | 1.78 to 2.36 |
+| loop_pm_drawn (deg) | leerx_buffer | loop | >= 45 | 52.0 | ss_hot | 52.0 to 76.3 |
+| loop_pm_macro (deg) | leerx_macro | loop on the macro | >= 45 | 49.7 | ss_hot | 49.7 to 73.5 |
+| loop_pm_macro_ss_cold_high_supply (deg), project | leerx_macro | loop on the macro | >= 45 | 47.0 | ss, 1.89 V, -20 C | |
+| loop_pm_macro_lowpower_ss_cold_high_supply (deg), project | leerx_macro | loop on the macro | >= 45 | 47.7 | ss, 1.89 V, -20 C | |
 
 The same 16 mismatch samples run once at ss_hot, where the NF margin is
 thinnest (`make nf-mismatch-ss-hot`, `results/nf_mismatch_ss_hot.csv`, every
-block extracted), give at worst 5.501 dB full range (sample 4, 0.001 dB over
-the 5.5 dB limit, the other 15 within it) and 6.98 dB low power, against
-7.5 dB. The specification takes its mismatch samples at tt, where they are
-met (5.10 dB worst), so this run is a record and not part of CI. With only
-the core drawn the same run gave 5.39 dB, and the NF at ss_hot without
-mismatch rose from 5.21 to 5.30 dB with the blocks drawn (design notes,
-section 1.8).
+block extracted), give at worst 5.493 dB full range (sample 10, every sample
+within the 5.5 dB limit) and 7.02 dB low power, against 7.5 dB. The
+specification takes its mismatch samples at tt, where they are met (5.05 dB
+worst), so this run is a record and not part of CI.
 
 The project adds two rows of its own on the model, at the same offset as the
 specification's blocker row (100 MHz above the channel).
 
 | Project row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| model_b1db (dBm) | >= -12 | -8.05 | ss_hot | -8.05 to -3.21 | model | met |
-| model_b1db_loop (dB) | >= 3 | 4.44 | ss_cold | 4.44 to 6.14 | model | met |
+| model_b1db (dBm) | >= -12 | -8.00 | ss_hot | -8.00 to -3.11 | model | met |
+| model_b1db_loop (dB) | >= 3 | 4.63 | ss_cold | 4.63 to 5.96 | model | met |
 
 The model rows come from the model bench, which fits the Verilog-A model at
 each corner from block runs of the cells (every block extracted) and runs the
@@ -127,19 +134,20 @@ The frontier refitted on the model (`make frontier`,
 `results/rejection_frontier.csv`) finds at best 4.53 dB with 45 deg at tt,
 ss_hot and ff_cold with g a as built, 5.46 dB if g a were held over the
 corners, and about 5.3 dB with a forward path twice as fast and g a held
-within 10 %. With every block drawn and extracted, the worst rejection is
-3.98 dB at ff_cold and the least loop margin 53.6 deg at ss_hot (48.1 deg
-with only the core drawn). The margin rose with the shorter wiring of the
-CG TIA's input in the redrawn core and with the extractions of the drawn
-blocks, and the rejection fell mostly with the wiring of the buffer's gate
-nodes (design notes, section 1.8). The margin is not traded back into
-rejection here. `signoff/pending` lists the two open rows.
+within 10 %. With every block drawn and extracted and the pins driven by
+logic cells, the worst rejection is 4.15 dB full range and 4.05 dB low
+power, both at ff_cold, and the least loop margin 52.0 deg at ss_hot. The
+loop-off points at ff_cold are the only operating points that fall back to
+source stepping. With the loop off both followers are cut off and only
+leakage sets the DC level of bout, and the two ranges' rejection at ff_cold
+differs by 0.1 dB (design notes, section 1.9). The margin is not traded back into rejection here. `signoff/pending`
+lists the two open rows.
 
 Beside the rows, the benches print what a designer reads at each corner. At
 tt the closed loop has g a of 4.0 at -31 deg, a forward path (rfin to outn)
 lagging 20 deg at 915 MHz (32 deg at ss_hot), CS and CG path gains of 5.6
 and 5.0, and the least-\|S11\| bank code 8. The CS over CG path gain ratio
-is 1.03 to 1.20 over the corners and 1.01 to 1.25 over the 16 mismatch
+is 1.03 to 1.20 over the corners and 0.92 to 1.23 over the 16 mismatch
 samples at tt (1.12 nominal).
 
 With loop_en low, the IP is a weak LNA, because the buffer's coupling
@@ -147,13 +155,12 @@ capacitors short outn at RF. The figures below are from the same runs.
 
 | Loop off | Full range | Low power |
 |---|---|---|
-| gain (dB) | 15.6 to 17.7 | 16.2 to 17.9 |
-| worst S11, 902 to 928 MHz (dB) | -8.5 to -9.4 | -8.5 to -9.4 |
-| NF (dB) | 5.0 to 6.3 | 6.5 to 8.2 |
+| gain (dB) | 15.7 to 17.8 | 16.3 to 17.9 |
+| worst S11, 902 to 928 MHz (dB) | -9.4 to -10.4 | -9.4 to -10.5 |
+| NF (dB) | 5.0 to 6.3 | 6.4 to 8.1 |
 
-With the bank drawn, its switch coupling moved the loop-off S11 above
--9 dB at tt, ss_hot and ff_cold. The loop-off state is the reference of the
-rejection rows and no row of its own.
+The loop-off state is the reference of the rejection rows and no row of its
+own.
 
 Two repairs of the loop-off mode were built and measured. Neither kept the
 loop margin within the 3 deg allowed at ss_hot, so neither was kept (design
@@ -186,8 +193,8 @@ guard and deep n-well rings, kit devices). The table below gives each
 cell's figures from the sign-off runs of its configuration, each with no
 DRC error in Magic or KLayout and an LVS match. The extraction writes one
 device per finger, so the finger counts were chosen for the simulated
-netlist as well: the bank's static switches are 60 fingers of 47.5 um, and
-the buffer's followers 64 fingers of 5 um (nfet, short for its one-end gate
+netlist as well: the bank's static switches are 60 fingers of 47.5 um, its
+gate line decoupling 30 MIM units of 14 by 30 um, and the buffer's followers 64 fingers of 5 um (nfet, short for its one-end gate
 contacts) and 32 of 12.5 um (pfet).
 
 The devices are those of the extracted netlist that the benches simulate.
@@ -198,13 +205,14 @@ The devices are those of the extracted netlist that the benches simulate.
 | leerx_buffer | 123.0 by 114.4 | 14,077 | 132 | 1,124 |
 | leerx_replica | 87.1 by 54.4 | 4,739 | 25 | 280 |
 | leerx_bias | 49.9 by 65.4 | 3,260 | 21 | 415 |
-| leerx_bank | 121.0 by 133.2 | 16,124 | 100 | 1,246 |
-| leerx_open, the macro | 620.2 by 306.8 | 190,263 | 988 | 9,165 |
+| leerx_bank | 126.9 by 279.3 | 35,440 | 146 | 2,654 |
+| leerx_open, the macro | 626.0 by 363.5 | 227,580 | 1,034 | 10,586 |
 
 The macro `leerx_open` (`layout/leerx_open.tcl`) places the five blocks, Cdc
 as 24 plates in a 12 by 2 array and Rser, and routes the nets between them.
 The bank, core and buffer sit in one row, with the bias and replica below
-the core and Cdc above. rfin and tka leave side by side on the left edge,
+the core and Cdc above. The bank's gate drivers and decoupling reach down
+from it to the bottom edge. rfin and tka leave side by side on the left edge,
 outp, outn and bufin on the right edge, and lp, loop_en, iref and bank[3:0]
 on the bottom edge. vdd and vss are metal5 straps, vdd above the middle row
 and vss along the bottom edge. bufin is the buffer's input, which `leerx`
@@ -230,21 +238,21 @@ Two commands set up and check the design on a new machine of this kind:
 configuration in `signoff/`, as CI does (`.ci/run`). The whole circuit's
 configuration runs beside the block configurations, which run one after
 another. The last `.ci/run`, in a clean clone with an empty HOME on 8
-cores, took 24.0 min and 162 CPU minutes (user time). Each configuration's
-time in that run is given below, with the devices that its benches simulate.
-The block configurations took 23.1 min together. At 162 CPU minutes a
-2-core machine would need about 85 min, within CI's limit of 120 min; that
-was not run.
+cores, took 22.6 min and 140 CPU minutes (user time). Each configuration's
+time in that run is given below, with the extracted devices that its
+benches simulate (the six pin drivers add 24 more). The block
+configurations took 21.9 min together. At 140 CPU minutes a 2-core machine
+would need about 75 min, within CI's limit of 120 min; that was not run.
 
 | Configuration | Rows | Time (min) | Devices simulated |
 |---|---|---|---|
-| `signoff/leerx.toml` | every row of the specification, the model's rows | 21.6 (benches 17.6, planted faults 4.0) | 963 |
-| `signoff/leerx_core.toml` | tia_pm_core | 3.0 | 863 |
-| `signoff/leerx_bank.toml` | notch_high_bank | 0.6 | 100 |
-| `signoff/leerx_replica.toml` | replica_pm_drawn | 0.9 | 178 |
-| `signoff/leerx_bias.toml` | startup_drawn | 4.4 | 963 |
-| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.9 | 963 |
-| `signoff/leerx_macro.toml` | loop_pm_macro | 6.3 | 988 |
+| `signoff/leerx.toml` | every row of the specification, the model's rows | 18.0 (benches 14.9, planted faults 3.1) | 1,009 |
+| `signoff/leerx_core.toml` | tia_pm_core | 2.0 | 863 |
+| `signoff/leerx_bank.toml` | notch_high_bank | 0.7 | 146 |
+| `signoff/leerx_replica.toml` | replica_pm_drawn | 0.6 | 178 |
+| `signoff/leerx_bias.toml` | startup_drawn | 3.8 | 1,009 |
+| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.5 | 1,009 |
+| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 7.4 | 1,034 |
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png`
 remakes the layout pictures and the macro's pin map. `make model` compiles the Verilog-A model with OpenVAF.
