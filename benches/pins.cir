@@ -12,9 +12,10 @@ xdrvb1  b1_set  0 0 vdd vdd b1       sky130_fd_sc_hd__buf_1
 xdrvb0  b0_set  0 0 vdd vdd b0       sky130_fd_sc_hd__buf_1
 
 * Newton's first guess leaves each driver's output low, and from there the
-* inverter chains behind the pins kept every operating point of the whole
-* circuit from converging, so ngspice fell back to source stepping and the
-* runs took twice as long (at ff_cold with lp high, and on lp low at every
-* corner). These guesses let Newton converge at once. They are only first
-* guesses, so the levels that a deck sets still hold.
+* inverter chains behind the pins kept the whole circuit's operating points
+* from converging (with lp low at every corner, and at ff_cold with a driver
+* on loop_en or on any bank pin), so ngspice fell back to source stepping and
+* the runs took twice as long. With these guesses Newton converges at once at
+* every loop-on point. They are only first guesses, so the levels that a deck
+* sets still hold.
 .nodeset v(lp)=0 v(loop_en)={vdd} v(b3)={vdd} v(b2)={vdd} v(b1)={vdd} v(b0)={vdd}
