@@ -21,11 +21,8 @@ vb2     b2_set  0       {vdd*bit2}
 vb1     b1_set  0       {vdd*bit1}
 vb0     b0_set  0       {vdd*bit0}
 
-* bank pins from kit logic cells, as in pins.cir
-xdrvb3  b3_set  0 0 vdd vdd b3  sky130_fd_sc_hd__buf_1
-xdrvb2  b2_set  0 0 vdd vdd b2  sky130_fd_sc_hd__buf_1
-xdrvb1  b1_set  0 0 vdd vdd b1  sky130_fd_sc_hd__buf_1
-xdrvb0  b0_set  0 0 vdd vdd b0  sky130_fd_sc_hd__buf_1
+* bank pins from kit logic cells
+.include bank_pins.cir
 
 * =============================================================================
 * Tank

@@ -24,7 +24,7 @@ VERILOG_A = MODEL / "leerx.va"
 NETLIST = MODEL / "leerx_model.spice"
 
 BLOCK_DECKS = ("core_tran", "core_ac", "buffer_ac", "buffer_tran", "bank", "passives")
-BENCH_FILES = ("rig.cir", "pins.cir", "port.cir", "bank_search.cir", "bank_code.cir")
+BENCH_FILES = ("rig.cir", "pins.cir", "bank_pins.cir", "port.cir", "bank_search.cir", "bank_code.cir")
 JOBS = 3
 MINUTES = 10
 
