@@ -462,7 +462,8 @@ replica's LVS still matches.
 **Bank switch gates on the pins.** The bank's switch gates hung straight on
 bank3 to bank0, and every bench drove those pins from ideal 0 V sources. An
 on switch puts its gate capacitance between rfin and its gate (0.29 pF for
-each 190 um unit at tt, 0.17 pF when off), so a logic cell's output
+each 190 um unit at tt, 0.17 pF when off, from a one-device ac run of the
+schematic unit on the kit's models, not kept as a bench), so a logic cell's output
 resistance in series took part of it off the input node, and a reflected
 source found a crossing with less than 45 deg. With every control pin on a
 sky130_fd_sc_hd__buf_1 (``benches/pins.cir``) and the bank as it was, the
