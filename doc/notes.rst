@@ -558,8 +558,10 @@ within 1.34 um of the decoupling's bottom plates (capm.11, capm.2b), so the
 pins sit 2 um under the array.
 
 **Run time.** With the drivers, the decoupling and the two project rows,
-the clean-clone CI run took 22.6 min on 8 cores and 140 CPU minutes, the
-whole circuit's configuration 18.0 min of it.
+the last clean-clone CI run took 24.0 min on 8 cores and 150 CPU minutes,
+the whole circuit's configuration 19.1 min of it. An earlier one, before
+the notch benches took the bank pins' guesses, took 22.6 min and 140 CPU
+minutes with the same figures in every row.
 
 2 Rows still open
 =================

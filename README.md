@@ -238,21 +238,21 @@ Two commands set up and check the design on a new machine of this kind:
 configuration in `signoff/`, as CI does (`.ci/run`). The whole circuit's
 configuration runs beside the block configurations, which run one after
 another. The last `.ci/run`, in a clean clone with an empty HOME on 8
-cores, took 22.6 min and 140 CPU minutes (user time). Each configuration's
+cores, took 24.0 min and 150 CPU minutes (user time). Each configuration's
 time in that run is given below, with the extracted devices that its
 benches simulate (the six pin drivers add 24 more). The block
-configurations took 21.9 min together. At 140 CPU minutes a 2-core machine
-would need about 75 min, within CI's limit of 120 min; that was not run.
+configurations took 23.5 min together. At 150 CPU minutes a 2-core machine
+would need about 80 min, within CI's limit of 120 min; that was not run.
 
 | Configuration | Rows | Time (min) | Devices simulated |
 |---|---|---|---|
-| `signoff/leerx.toml` | every row of the specification, the model's rows | 18.0 (benches 14.9, planted faults 3.1) | 1,009 |
-| `signoff/leerx_core.toml` | tia_pm_core | 2.0 | 863 |
-| `signoff/leerx_bank.toml` | notch_high_bank | 0.7 | 146 |
+| `signoff/leerx.toml` | every row of the specification, the model's rows | 19.1 (benches 16.0, planted faults 3.1) | 1,009 |
+| `signoff/leerx_core.toml` | tia_pm_core | 2.5 | 863 |
+| `signoff/leerx_bank.toml` | notch_high_bank | 0.9 | 146 |
 | `signoff/leerx_replica.toml` | replica_pm_drawn | 0.6 | 178 |
-| `signoff/leerx_bias.toml` | startup_drawn | 3.8 | 1,009 |
-| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.5 | 1,009 |
-| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 7.4 | 1,034 |
+| `signoff/leerx_bias.toml` | startup_drawn | 4.3 | 1,009 |
+| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.3 | 1,009 |
+| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 7.9 | 1,034 |
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png`
 remakes the layout pictures and the macro's pin map. `make model` compiles the Verilog-A model with OpenVAF.
