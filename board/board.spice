@@ -10,7 +10,8 @@
 * =============================================================================
 
 .subckt board_front rfin tka vss
-* coil, Q 15 at 915 MHz
+* coil, 4 nH in all from the tka pad to the rfin pad, package and bond wires
+* included, so no package or bond wire part is added here; Q 15 at 915 MHz
 Lt      tka    lt_r    4n
 Rt      lt_r   rfin    1.53
 

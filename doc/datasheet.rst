@@ -56,7 +56,8 @@ are listed below.
      - 43 pF MIM DC block and res_high_po series resistor of the branch
    * - notch coil
      - board
-     - 4 nH from tka to rfin, Q of 15 at 915 MHz
+     - 4 nH in all from the tka pad to the rfin pad, package and bond wires
+       included, Q of 15 at 915 MHz
    * - choke
      - board
      - 6 nH from rfin to ground, Q of 15 at 915 MHz, which holds rfin at

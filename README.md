@@ -26,7 +26,8 @@ The diagram shows the signal path, with the off-core parts on the left.
                                        iref -> leerx_bias -> leerx_replica
 ```
 
-The benches place leerx on one board: a 50 ohm port, the 4 nH coil and a
+The benches place leerx on one board: a 50 ohm port, a coil of 4 nH in all
+from the tka pad to the rfin pad (package and bond wires included) and a
 6 nH choke, both of Q 15 at 915 MHz, 0.2 pF pads on rfin and tka, 20 uA into
 iref through 1 Mohm, and a voltage-mode mixer quad of kit nfets on the
 outputs, whose LO runs only in the function bench. A sky130_fd_sc_hd__buf_1
