@@ -167,9 +167,10 @@ ac bench at tt reads the same figures with the bank pins driven through
        14.6 MHz a code
 
 The powers are from the whole sign-off run and the notch figures from the
-notch curve run, both with every block extracted (section 4.1). Every whole-circuit bench runs at the bank code of least \|S11\| at
-915 MHz, chosen at each corner and in each range, so a system must trim the
-code in the same way. At tt that code is 8 in both ranges (ac curve run).
+notch curve run, both with every block extracted (section 4.1). Every
+whole-circuit bench runs at the bank code of least \|S11\| at 915 MHz,
+chosen at each corner and in each range, so a system must trim the code in
+the same way. At tt that code is 8 in both ranges (ac curve run).
 
 4 Specification
 ===============
@@ -180,10 +181,10 @@ code in the same way. At tt that code is 8 in both ranges (ac curve run).
 The figures of this datasheet come from the runs below. In a run marked
 "extracted", the core, buffer, replica, bias and bank are each simulated
 from their extracted layouts. Every bench drives lp, loop_en and bank3 to
-bank0 from a sky130_fd_sc_hd__buf_1 (section 3). The top level holds Cdc
-and Rser as kit devices, with the wire loads of bout and the branch node
-taken from the macro's extraction. A run marked "core extracted" was made while only the
-core was drawn.
+bank0 from a sky130_fd_sc_hd__buf_1 (section 3). The top level holds Cdc and
+Rser as kit devices, with the wire loads of bout and the branch node taken
+from the macro's extraction. A run marked "core extracted" was made while
+only the core was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -217,10 +218,12 @@ core was drawn.
      - core extracted, design before attempt 7 (design notes, section 2.2)
    * - model sweep
      - ``make model-sweep``
-     - model fitted at tt, ss_hot and ff_cold
+     - model fitted at tt, ss_hot and ff_cold, core extracted, design of
+       attempt 7
    * - frontier
      - ``make frontier``
-     - model fitted at tt, ss_hot and ff_cold
+     - model fitted at tt, ss_hot and ff_cold, core extracted, design of
+       attempt 7
    * - corner crossings
      - ``make crossings``
      - core extracted, design before attempt 7
@@ -272,11 +275,12 @@ tt. The NF rows also run 16 fixed-seed mismatch samples at tt.
 --------
 
 The table below gives every row of the specification with its worst value
-over the corners and samples, from the values of the whole, block and
-macro sign-off runs. The source is "extracted" for a run in which every
-block ran from its extraction and "model" for the Verilog-A model. A pending row stands open on the sign-off's pending list with the
-reason given below the table, and a stretch row is printed but gates
-nothing. A row whose bench has not run yet reads "not run".
+over the corners and samples, from the values of the whole, block and macro
+sign-off runs. The source is "extracted" for a run in which every block ran
+from its extraction and "model" for the Verilog-A model. A pending row
+stands open on the sign-off's pending list with the reason given below the
+table, and a stretch row is printed but gates nothing. A row whose bench has
+not run yet reads "not run".
 
 .. include:: datasheet_table.rst
 
@@ -375,8 +379,8 @@ The blocker sweep runs the blocker bench, a -40 dBm tone at 915 MHz with a
 blocker at 1015 MHz, for blocker levels from -18 to -8 dBm at tt and ss_hot
 in the full range, with the core extracted. It ran on the design before the
 seventh attempt on rejection, whose blocker row read 0.27 dB at ss_hot,
-against 0.21 dB in the whole sign-off run. At -12 dBm the tone lost 0.10 dB at tt and 0.27 dB at
-ss_hot, and at -8 dBm 0.32 and 0.74 dB.
+against 0.21 dB in the whole sign-off run. At -12 dBm the tone lost 0.10 dB
+at tt and 0.27 dB at ss_hot, and at -8 dBm 0.32 and 0.74 dB.
 
 .. figure:: datasheet_blocker.png
 
@@ -537,12 +541,12 @@ The Verilog-A model holds the core as an input admittance and two paths,
 each with a cubic term and the poles that set its phase up to 5 GHz, the
 buffer as a two-port with gm and Ro and one cubic term on the follower's
 gate-source voltage, and the bank with the board coil, Rser and Cdc as R, L
-and C. It is fitted from block runs at each corner. The model sweeps B1dB and out-of-band
-IIP3 against blocker offset from 20 to 300 MHz beside the closed-form
-predictions of the interferer-reflecting loop ("Field-Programmable LNAs With
-Interferer-Reflecting Loop for Input Linearity Enhancement", IEEE JSSC 2015,
-Section III-D), and it maps the rejection that the loop can reach against
-its least loop margin.
+and C. It is fitted from block runs at each corner. The model sweeps B1dB
+and out-of-band IIP3 against blocker offset from 20 to 300 MHz beside the
+closed-form predictions of the interferer-reflecting loop
+("Field-Programmable LNAs With Interferer-Reflecting Loop for Input
+Linearity Enhancement", IEEE JSSC 2015, Section III-D), and it maps the
+rejection that the loop can reach against its least loop margin.
 
 The model agrees with the transistors on the full-range rejection within
 0.041 dB at the four corners (model bench, whole sign-off run), and its least

@@ -371,15 +371,15 @@ and R31 were run with every block drawn.
      - The spread was split into its factors. The CG TIA's transimpedance
        moves from 0.80 to 1.22 of its tt value with the res_high_po corner
        (0.84 and 1.15 from the passive corner alone at tt), the CG's
-       effective transconductance offsets a little of it (0.94 to 1.05),
-       and the buffer gain moves under 0.5 %. At sf and fs g a moves by
-       -2.3 and +2.0 %. Every resistor of the loop and of the constant-gm
-       bias is res_high_po, so no lever within the plan holds g a within
-       10 %. A feedback capacitor that flattens the transimpedance to
-       5 % costs 40 to 50 deg of forward lag (tia bench, schematic). As built after attempt 7,
-       g a runs from 3.42 (ff_cold) to 4.58 (ss_hot), 0.85 to 1.14 of tt.
-       The frontier now reports g a as built and held apart, and only the
-       as-built figure counts.
+       effective transconductance offsets a little of it (0.94 to 1.05), and
+       the buffer gain moves under 0.5 %. At sf and fs g a moves by -2.3 and
+       +2.0 %. Every resistor of the loop and of the constant-gm bias is
+       res_high_po, so no lever within the plan holds g a within 10 %. A
+       feedback capacitor that flattens the transimpedance to 5 % costs 40
+       to 50 deg of forward lag (tia bench, schematic). As built after
+       attempt 7, g a runs from 3.42 (ff_cold) to 4.58 (ss_hot), 0.85 to
+       1.14 of tt. The frontier now reports g a as built and held apart, and
+       only the as-built figure counts.
      - ``make loop-budget`` (``results/ga_factors.csv``, tt, ss_hot,
        ff_cold, sf, fs); ``make frontier``
    * - R23
@@ -428,8 +428,8 @@ and R31 were run with every block drawn.
        hold 1,009 devices (core 685, bank 146, buffer 132, replica 25, bias
        21) and the macro 1,034. The function and blocker transients take a
        40 ps step and the start-up run a 10 ns step, each checked at tt
-       against the shorter step. The last clean-clone CI run took
-       24.0 min on 8 cores and 150 CPU minutes.
+       against the shorter step. A clean-clone CI run of this design
+       took 25.7 min on 8 cores and 158 CPU minutes.
      - device count of each extraction and CI time per configuration in
        the README; ss_cold loop run and ff_cold function run timed on the
        full extraction (design notes, section 1.8)

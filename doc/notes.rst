@@ -312,11 +312,11 @@ which gives less rejection, so each line is read along g a rather than
 point by point.
 
 **Planted fault on the model.** The fault must be a slip read by the fit
-that moves a row of the model at every corner. Each slip below was run with ``signoff sim`` of the model bench on a
-copy of the project (the loop's gain in B1dB at tt, ss_hot, ss_cold and
-ff_cold, against the 3 dB floor, unless stated). None moves the row at every
-corner with a fit that holds, so the planted fault is the first of the list,
-caught at three corners.
+that moves a row of the model at every corner. Each slip below was run with
+``signoff sim`` of the model bench on a copy of the project (the loop's gain
+in B1dB at tt, ss_hot, ss_cold and ff_cold, against the 3 dB floor, unless
+stated). None moves the row at every corner with a fit that holds, so the
+planted fault is the first of the list, caught at three corners.
 
 1. Replica sink MBS at 5 um in place of 15 um: 2.5, 2.5, -3.5 and 3.2 dB.
 2. Replica sink at 1.5 um, or the replica diode MBD ten times wider: 2.2 and
@@ -332,9 +332,9 @@ caught at three corners.
 6. The pfet follower's coupling capacitor at a hundredth: 4.3 dB at tt.
 7. In the bias, the cascode and slice currents at a tenth and ten times
    (tt only, before the loop row was added): B1dB on the model -4.1 to
-   1.3 dBm, against -4.2 dBm as built, because the gain falls. The CG current at a
-   tenth or ten times, and the replica's reference divider at a tenth, make
-   the fit refuse the block at tt.
+   1.3 dBm, against -4.2 dBm as built, because the gain falls. The CG
+   current at a tenth or ten times, and the replica's reference divider at
+   a tenth, make the fit refuse the block at tt.
 
 1.8 Drawn blocks and the macro
 ------------------------------
@@ -463,14 +463,14 @@ replica's LVS still matches.
 bank3 to bank0, and every bench drove those pins from ideal 0 V sources. An
 on switch puts its gate capacitance between rfin and its gate (0.29 pF for
 each 190 um unit at tt, 0.17 pF when off, from a one-device ac run of the
-schematic unit on the kit's models, not kept as a bench), so a logic cell's output
-resistance in series took part of it off the input node, and a reflected
-source found a crossing with less than 45 deg. With every control pin on a
-sky130_fd_sc_hd__buf_1 (``benches/pins.cir``) and the bank as it was, the
-loop bench at ss_hot read 38.8 deg in both ranges, with four crossings of
-the matched source from 573 to 1421 MHz, and the ac bench at tt chose code
-9 with a worst in-band S11 of -13.7 dB and 18.95 dB of gain (``signoff
-sim``, every block extracted).
+schematic unit on the kit's models, not kept as a bench), so a logic cell's
+output resistance in series took part of it off the input node, and a
+reflected source found a crossing with less than 45 deg. With every control
+pin on a sky130_fd_sc_hd__buf_1 (``benches/pins.cir``) and the bank as it
+was, the loop bench at ss_hot read 38.8 deg in both ranges, with four
+crossings of the matched source from 573 to 1421 MHz, and the ac bench at tt
+chose code 9 with a worst in-band S11 of -13.7 dB and 18.95 dB of gain
+(``signoff sim``, every block extracted).
 
 **Fix.** Each pin now drives a local driver of two minimum inverters, whose
 output is the switch gate line, and each gate line carries MIM decoupling
@@ -558,10 +558,12 @@ within 1.34 um of the decoupling's bottom plates (capm.11, capm.2b), so the
 pins sit 2 um under the array.
 
 **Run time.** With the drivers, the decoupling and the two project rows,
-the last clean-clone CI run took 24.0 min on 8 cores and 150 CPU minutes,
-the whole circuit's configuration 19.1 min of it. An earlier one, before
-the notch benches took the bank pins' guesses, took 22.6 min and 140 CPU
-minutes with the same figures in every row.
+a clean-clone CI run took 24.0 min on 8 cores and 150 CPU minutes, the
+whole circuit's configuration 19.1 min of it. An earlier one, before the
+notch benches took the bank pins' guesses, took 22.6 min and 140 CPU
+minutes, and a later one, after a change to documents and comments alone,
+25.7 min and 158 CPU minutes. All three gave the same figures in every
+row.
 
 2 Rows still open
 =================
@@ -819,11 +821,11 @@ The extracted wiring of the buffer's gate nodes cost rejection, and the
 redrawn core's shorter CG TIA input and the drawn blocks gave margin
 (section 1.8). With the bank's switch gates held at RF ground and every pin
 driven by a logic cell (section 1.9, clean-clone CI run), the worst
-rejection is 4.15 dB full range and 4.05 dB low power, both at ff_cold,
-with 52.0 deg of margin at ss_hot. This is the built point with the
-repaired bank, not a new attempt. The margin above the 48 deg that attempt 7 kept is not yet
-traded into rejection: the model frontier's slope of about 0.04 dB a degree
-along g a puts that near 0.2 dB, far from the 3 dB missing.
+rejection is 4.15 dB full range and 4.05 dB low power, both at ff_cold, with
+52.0 deg of margin at ss_hot. This is the built point with the repaired
+bank, not a new attempt. The margin above the 48 deg that attempt 7 kept is
+not yet traded into rejection: the model frontier's slope of about 0.04 dB a
+degree along g a puts that near 0.2 dB, far from the 3 dB missing.
 
 2.3 Loop-off mode
 -----------------

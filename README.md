@@ -132,7 +132,8 @@ near 1.5 GHz, just under the CG TIA's own resonance, and g a's spread of
 transimpedance. A half-width pfet follower in the buffer and a longer CG
 trim raised the worst rejection from 3.81 to 4.05 dB at 48.1 deg of margin.
 The frontier refitted on the model (`make frontier`,
-`results/rejection_frontier.csv`) finds at best 4.53 dB with 45 deg at tt,
+`results/rejection_frontier.csv`, fitted with the core extracted on the
+design of the seventh attempt) finds at best 4.53 dB with 45 deg at tt,
 ss_hot and ff_cold with g a as built, 5.46 dB if g a were held over the
 corners, and about 5.3 dB with a forward path twice as fast and g a held
 within 10 %. With every block drawn and extracted and the pins driven by
@@ -141,8 +142,8 @@ power, both at ff_cold, and the least loop margin 52.0 deg at ss_hot. The
 loop-off points at ff_cold are the only operating points that fall back to
 source stepping. With the loop off both followers are cut off and only
 leakage sets the DC level of bout, and the two ranges' rejection at ff_cold
-differs by 0.1 dB (design notes, section 1.9). The margin is not traded back into rejection here. `signoff/pending`
-lists the two open rows.
+differs by 0.1 dB (design notes, section 1.9). The margin is not traded back
+into rejection here. `signoff/pending` lists the two open rows.
 
 Beside the rows, the benches print what a designer reads at each corner. At
 tt the closed loop has g a of 4.0 at -31 deg, a forward path (rfin to outn)
@@ -171,12 +172,14 @@ The corner crossings (`make crossings`, `results/crossings.csv`) ran every
 block's shortest bench once on the design before the seventh attempt on
 rejection (design notes, section 2.2), with the core extracted, at ss with
 typical passives at 1.71 V and -20 C, ff at 1.71 V and 85 C, and ss and ff
-with the passive corners swapped. Every binding row held there. The low-power supply
-power reached 23.4 and 23.5 mW at the two hot crossings with low passives,
-above the 20 mW that the specification sets at the typical corner.
+with the passive corners swapped. Every binding row held there. The
+low-power supply power reached 23.4 and 23.5 mW at the two hot crossings
+with low passives, above the 20 mW that the specification sets at the
+typical corner.
 
 The fitted model also sweeps B1dB and out-of-band IIP3 against blocker
-offset (`make model-sweep`, `results/model_sweep.csv`). B1dB follows the
+offset (`make model-sweep`, `results/model_sweep.csv`, fitted with the core
+extracted on the design of the seventh attempt). B1dB follows the
 closed form of the interferer-reflecting loop within 0.5 dB. The model's
 IIP3 lies up to 4.6 dB below it above the channel, because the closed form
 takes the loop as open in band and the buffer's control voltage as the
@@ -187,16 +190,16 @@ on and off.
 ## 3 Layout
 
 Each block is drawn by one short Magic script in `layout/` with the kit's
-device generators and straight metal, its sizes set once at the top from
-its schematic. Every script sources the drawing primitives of
-`layout/draw.tcl` (box, wire, via stack, pin and net labels, tap strips,
-guard and deep n-well rings, kit devices). The table below gives each
-cell's figures from the sign-off runs of its configuration, each with no
-DRC error in Magic or KLayout and an LVS match. The extraction writes one
-device per finger, so the finger counts were chosen for the simulated
-netlist as well: the bank's static switches are 60 fingers of 47.5 um, its
-gate line decoupling 30 MIM units of 14 by 30 um, and the buffer's followers 64 fingers of 5 um (nfet, short for its one-end gate
-contacts) and 32 of 12.5 um (pfet).
+device generators and straight metal, its sizes set once at the top from its
+schematic. Every script sources the drawing primitives of `layout/draw.tcl`
+(box, wire, via stack, pin and net labels, tap strips, guard and deep n-well
+rings, kit devices). The table below gives each cell's figures from the
+sign-off runs of its configuration, each with no DRC error in Magic or
+KLayout and an LVS match. The extraction writes one device per finger, so
+the finger counts were chosen for the simulated netlist as well: the bank's
+static switches are 60 fingers of 47.5 um, its gate line decoupling 30 MIM
+units of 14 by 30 um, and the buffer's followers 64 fingers of 5 um (nfet,
+short for its one-end gate contacts) and 32 of 12.5 um (pfet).
 
 The devices are those of the extracted netlist that the benches simulate.
 
@@ -238,47 +241,47 @@ Two commands set up and check the design on a new machine of this kind:
 `make signoff` draws every cell and runs `signoff run` on every
 configuration in `signoff/`, as CI does (`.ci/run`). The whole circuit's
 configuration runs beside the block configurations, which run one after
-another. The last `.ci/run`, in a clean clone with an empty HOME on 8
-cores, took 24.0 min and 150 CPU minutes (user time). Each configuration's
+another. A `.ci/run` of this design, in a clean clone with an empty HOME on
+8 cores, took 25.7 min and 158 CPU minutes (user time). Each configuration's
 time in that run is given below, with the extracted devices that its
 benches simulate (the six pin drivers add 24 more). The block
-configurations took 23.5 min together. At 150 CPU minutes a 2-core machine
+configurations took 25.1 min together. At 158 CPU minutes a 2-core machine
 would need about 80 min, within CI's limit of 120 min; that was not run.
 
 | Configuration | Rows | Time (min) | Devices simulated |
 |---|---|---|---|
-| `signoff/leerx.toml` | every row of the specification, the model's rows | 19.1 (benches 16.0, planted faults 3.1) | 1,009 |
-| `signoff/leerx_core.toml` | tia_pm_core | 2.5 | 863 |
-| `signoff/leerx_bank.toml` | notch_high_bank | 0.9 | 146 |
+| `signoff/leerx.toml` | every row of the specification, the model's rows | 20.1 (benches 16.6, planted faults 3.4) | 1,009 |
+| `signoff/leerx_core.toml` | tia_pm_core | 2.1 | 863 |
+| `signoff/leerx_bank.toml` | notch_high_bank | 1.0 | 146 |
 | `signoff/leerx_replica.toml` | replica_pm_drawn | 0.6 | 178 |
-| `signoff/leerx_bias.toml` | startup_drawn | 4.3 | 1,009 |
-| `signoff/leerx_buffer.toml` | loop_pm_drawn | 7.3 | 1,009 |
-| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 7.9 | 1,034 |
+| `signoff/leerx_bias.toml` | startup_drawn | 4.0 | 1,009 |
+| `signoff/leerx_buffer.toml` | loop_pm_drawn | 8.6 | 1,009 |
+| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 8.7 | 1,034 |
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png`
-remakes the layout pictures and the macro's pin map. `make model` compiles the Verilog-A model with OpenVAF.
-`make loop-sweep`, `make blocker-sweep`, `make crossings`, `make model-sweep`
-and `make frontier` run the longer design maps and write `results/`. The loop
-map runs on the schematic of the core, and the last two run on the model
-fitted at tt, ss_hot and ff_cold. `make datasheet-curves` runs the curve
-benches of the datasheet and `make datasheet` draws its plots and remakes
-its table from the last whole sign-off runs in `build/signoff/`.
-`make loop-budget` splits the loop gain into its segments at every unity
-crossing and at 915 and 1015 MHz, fits the CG TIA's poles and takes g a
-apart into its factors at tt, ss_hot and ff_cold, with every block
-extracted (`results/loop_budget.csv`, `results/ga_factors.csv`, both
-recorded while only the core was drawn). It also runs the loop
-bench's mismatched sources and splits the loop gain at the source and
-crossing of least margin, beside the matched source at that frequency, and
-fails where that margin and the loop bench's differ by more than 2 deg.
-`make loop-budget BUDGET_CORNERS=sf,fs` adds the skewed corners to both tables.
-`make nf-mismatch-ss-hot` runs the noise bench's 16 mismatch samples at
-ss_hot (`results/nf_mismatch_ss_hot.csv`).
+remakes the layout pictures and the macro's pin map. `make model` compiles
+the Verilog-A model with OpenVAF. `make loop-sweep`, `make blocker-sweep`,
+`make crossings`, `make model-sweep` and `make frontier` run the longer
+design maps and write `results/`. The loop map runs on the schematic of the
+core, and the last two run on the model fitted at tt, ss_hot and ff_cold.
+`make datasheet-curves` runs the curve benches of the datasheet and
+`make datasheet` draws its plots and remakes its table from the last whole
+sign-off runs in `build/signoff/`. `make loop-budget` splits the loop gain
+into its segments at every unity crossing and at 915 and 1015 MHz, fits the
+CG TIA's poles and takes g a apart into its factors at tt, ss_hot and
+ff_cold, with every block extracted (`results/loop_budget.csv`,
+`results/ga_factors.csv`, both recorded while only the core was drawn). It
+also runs the loop bench's mismatched sources and splits the loop gain at
+the source and crossing of least margin, beside the matched source at that
+frequency, and fails where that margin and the loop bench's differ by more
+than 2 deg. `make loop-budget BUDGET_CORNERS=sf,fs` adds the skewed corners
+to both tables. `make nf-mismatch-ss-hot` runs the noise bench's 16 mismatch
+samples at ss_hot (`results/nf_mismatch_ss_hot.csv`).
 
 The project needs these tools on PATH: ngspice 45, OpenVAF, xschem, Magic,
-Netgen, KLayout, GNU make, Python 3 with the packages of `requirements.txt`, and
-`signoff`, the project's sign-off command. `signoff` judges every row of the
-specification at every corner, with DRC, LVS and extraction of the drawn
+Netgen, KLayout, GNU make, Python 3 with the packages of `requirements.txt`,
+and `signoff`, the project's sign-off command. `signoff` judges every row of
+the specification at every corner, with DRC, LVS and extraction of the drawn
 core. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, with its
 reason. The sky130A kit is taken from `$PDK_ROOT`. `make layout-png` needs a
