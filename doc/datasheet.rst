@@ -134,9 +134,10 @@ The pins select the modes below. lp, loop_en and bank3 to bank0 take static
 CMOS levels from the chip's logic, and every figure of this datasheet was
 taken with each of them driven by a sky130_fd_sc_hd__buf_1 on vdd and vss.
 Each bank pin drives only a local driver in the bank, whose output is the
-switch gate line. That line carries 1.7 pF of MIM decoupling for each 190 um
-of switch, about six times the gate capacitance that an on switch puts on
-rfin, so the match and the loop margin do not hang on the pin's driver. The
+switch gate line. That line carries 1.7 pF of MIM decoupling for each 150 um
+unit of switch, about seven times the 0.23 pF gate capacitance that an on
+unit puts on rfin at tt, so the match and the loop margin do not hang on the
+pin's driver. The
 ac bench at tt reads the same figures with the bank pins driven through
 1 kohm from ideal levels (design notes, section 1.9).
 
@@ -163,14 +164,14 @@ ac bench at tt reads the same figures with the bank pins driven through
        the rejection rows (section 6)
    * - bank code
      - bank3 to bank0
-     - notch centre from 1012 MHz at code 0 to 793 MHz at code 15 at tt,
-       14.6 MHz a code
+     - notch centre from 1030 MHz at code 0 to 793 MHz at code 15 at tt,
+       15.8 MHz a code
 
 The powers are from the whole sign-off run and the notch figures from the
 notch curve run, both with every block extracted (section 4.1). Every
 whole-circuit bench runs at the bank code of least \|S11\| at 915 MHz,
 chosen at each corner and in each range, so a system must trim the code in
-the same way. At tt that code is 8 in both ranges (ac curve run).
+the same way. At tt that code is 9 in both ranges (ac curve run).
 
 4 Specification
 ===============
@@ -226,7 +227,7 @@ only the core was drawn.
        attempt 7
    * - corner crossings
      - ``make crossings``
-     - core extracted, design before attempt 7
+     - extracted
 
 ``make datasheet-curves`` makes the three curve runs in ``build/datasheet``
 in about one minute on one core, and ``make datasheet`` draws the curves and
@@ -240,7 +241,10 @@ the transistors.
 
 Every row is judged at the four corners below, except the power rows,
 ``function_typical`` and ``nf_full_typical``, which the specification sets at
-tt. The NF rows also run 16 fixed-seed mismatch samples at tt.
+tt. The NF rows also run 16 fixed-seed mismatch samples at tt. The project
+row ``nf_full_ff_hot`` holds the full-range NF with ff devices and low R and
+C at 85 C, at 1.71 and 1.89 V, since the locked corners run fast devices
+only cold.
 
 .. list-table::
    :header-rows: 1
@@ -284,25 +288,34 @@ not run yet reads "not run".
 
 .. include:: datasheet_table.rst
 
+With fast devices and low R and C at 85 C, outside the four corners of this
+table, the full-range NF is 5.23 dB at 1.71 V and 5.09 dB at 1.89 V (the
+project row ``nf_full_ff_hot``).
+
 The rejection rows are out of reach of the present loop. They are measured
 against the loop-off state, in which the coil and bank stay on rfin and
 leave it near the incident voltage at 1015 MHz (section 5.3). The frontier
 mapped on the fitted model finds at best 4.53 dB with 45 deg of loop margin
 at tt, ss_hot and ff_cold with g a as built, and 5.46 dB if g a were held at
 its tt value over the corners (section 8). The design notes, section 2.2,
-record each attempt. With every block drawn and the pins driven by logic
-cells, the worst rejection is 4.15 dB full range and 4.05 dB low power,
-both at ff_cold. The loop-off points at ff_cold are the only operating
-points that fall back to source stepping. With the loop off only leakage
-sets the DC level of bout, and the two ranges' rejection at ff_cold differs
-by 0.1 dB (design notes, section 1.9).
+record each attempt, and the two rows stand as out of reach on the records
+that the locked rows name: the design notes, ``results/rejection_frontier.csv``
+and ``results/loop_budget.csv``. With every block drawn, the pins driven by
+logic cells and the bank's switch units at 150 um, the worst rejection is
+4.77 dB full range and 4.64 dB low power, both at ff_cold. At the four
+corners the loop-off points at ff_cold are the only operating points that
+fall back to source stepping. With the loop off only leakage sets the DC
+level of bout, and the two ranges' rejection at ff_cold differs by 0.13 dB
+(design notes, section 1.9).
 
-The corner crossings ran each block's shortest bench, with the core
-extracted, at ss and ff beyond the locked corners, on the design before the
-seventh attempt on rejection. Every binding row held
-there. The low-power supply power reached 23.4 mW (ss, 1.71 V, 85 C, low
-passives) and 23.5 mW (ff, 1.71 V, 85 C, low passives), above the 20 mW that
-the specification sets at the typical corner.
+The corner crossings ran each block's shortest bench and the noise bench,
+every block extracted, at ss and ff beyond the locked corners. Every binding
+row held there except the full-range NF with slow devices and low R and C
+at 1.71 V and 85 C, 5.73 dB against 5.5 dB, a pairing of devices and
+passives that the locked corners do not take. The low-power supply power
+reached 22.9 mW (ss, 1.71 V, 85 C, low passives) and 23.4 mW (ff, 1.71 V,
+85 C, low passives), above the 20 mW that the specification sets at the
+typical corner.
 
 5 Curves
 ========
@@ -312,10 +325,10 @@ the specification sets at the typical corner.
 
 The ac curve run sweeps 600 MHz to 1.3 GHz at tt in both ranges with every
 block extracted, with the loop on and off at the bank code chosen with the
-loop on. With the loop on, \|S11\| is -22.6 dB at 915 MHz and at most
--16.6 dB from 902 to 928 MHz in the full range (-22.5 and -16.5 dB in low
-power). The gain to the differential output is 19.8 dB at 915 MHz in the
-full range and 19.9 dB in low power, and it peaks near 900 MHz. With the
+loop on. With the loop on, \|S11\| is -17.3 dB at 915 MHz and at most
+-13.7 dB from 902 to 928 MHz in the full range (-17.2 and -13.6 dB in low
+power). The gain to the differential output is 19.0 dB at 915 MHz in the
+full range and 19.1 dB in low power, and it peaks near 890 MHz. With the
 loop on, the two ranges lie within 0.3 dB of each other on both curves.
 
 .. figure:: datasheet_s11.png
@@ -332,9 +345,9 @@ loop on, the two ranges lie within 0.3 dB of each other on both curves.
 
 The noise curve run takes .noise at the differential output from 850 to 980
 MHz at tt with every block extracted, and with the port held at 290 K. With
-the loop on, the full-range NF is 4.98, 4.70 and 4.55 dB at 902, 915 and
-928 MHz, and the low-power NF 6.40, 6.19 and 6.14 dB. With the loop off it
-is 5.50 and 7.19 dB at 915 MHz.
+the loop on, the full-range NF is 4.38, 4.31 and 4.38 dB at 902, 915 and
+928 MHz, and the low-power NF 6.04, 6.04 and 6.19 dB. With the loop off it
+is 5.39 and 7.04 dB at 915 MHz.
 
 .. figure:: datasheet_nf.png
 
@@ -345,11 +358,11 @@ is 5.50 and 7.19 dB at 915 MHz.
 --------------------------------
 
 The input voltage \|v(rfin)\| over the incident voltage shows the
-reflection (ac curve run, extracted). With the loop off it reads 0.25 dB
-at 1015 MHz, about the incident voltage. With the loop on it reads -4.54 dB
-there, a rejection of 4.79 dB full range and 4.80 dB in low power, which
+reflection (ac curve run, extracted). With the loop off it reads 0.66 dB
+at 1015 MHz, about the incident voltage. With the loop on it reads -4.81 dB
+there, a rejection of 5.47 dB full range and 5.47 dB in low power, which
 agrees with the reject bench of the whole sign-off run at tt. The
-full-range rejection is 1.7 dB at 815 MHz and 5.4 dB at 1115 MHz, 100 MHz
+full-range rejection is 1.9 dB at 815 MHz and 6.0 dB at 1115 MHz, 100 MHz
 either side of the channel.
 
 .. figure:: datasheet_input.png
@@ -362,7 +375,7 @@ either side of the channel.
 
 The notch curve run sweeps every bank code at tt, ss_hot and ff_cold on the
 extracted bank with the board coil, and takes the centre where the phase of
-the tank impedance crosses zero. Code 0 reaches 961.2 MHz at ss_hot and
+the tank impedance crosses zero. Code 0 reaches 978.3 MHz at ss_hot and
 code 15 reaches 843.0 MHz at ff_cold. These are the worst ends of the
 notch rows over the four corners of the whole sign-off run, which they
 match.
@@ -379,7 +392,7 @@ The blocker sweep runs the blocker bench, a -40 dBm tone at 915 MHz with a
 blocker at 1015 MHz, for blocker levels from -18 to -8 dBm at tt and ss_hot
 in the full range, with the core extracted. It ran on the design before the
 seventh attempt on rejection, whose blocker row read 0.27 dB at ss_hot,
-against 0.21 dB in the whole sign-off run. At -12 dBm the tone lost 0.10 dB
+against 0.15 dB in the whole sign-off run. At -12 dBm the tone lost 0.10 dB
 at tt and 0.27 dB at ss_hot, and at -8 dBm 0.32 and 0.74 dB.
 
 .. figure:: datasheet_blocker.png
@@ -403,17 +416,17 @@ sign-off run.
      - Full range
      - Low power
    * - gain (dB)
-     - 15.7 to 17.8
-     - 16.3 to 17.9
+     - 16.0 to 17.9
+     - 16.6 to 18.1
    * - worst S11, 902 to 928 MHz (dB)
-     - -9.4 to -10.4
-     - -9.4 to -10.5
+     - -10.7 to -12.1
+     - -10.7 to -12.3
    * - NF at 915 MHz (dB)
-     - 5.0 to 6.3
-     - 6.4 to 8.1
+     - 4.8 to 6.2
+     - 6.3 to 8.0
 
-At tt the curve runs give a loop-off gain of 16.7 dB (full range) and
-17.1 dB (low power) at 915 MHz and an NF of 5.50 and 7.19 dB. Two repairs
+At tt the curve runs give a loop-off gain of 16.9 dB (full range) and
+17.3 dB (low power) at 915 MHz and an NF of 5.39 and 7.04 dB. Two repairs
 that keep the CG path working with the loop off were built and measured.
 Neither kept the loop margin within the 3 deg allowed at ss_hot, so neither
 was kept (design notes, section 2.3).
@@ -462,7 +475,7 @@ from those runs.
      - 126.9 by 279.3
      - 35,440
      - 146
-     - 2,654
+     - 2,539
 
 The core holds the slice row and the CG with its input coupling on the
 left, where rfin enters on metal5 and metal4, and the three RF TIAs and the
@@ -503,7 +516,7 @@ vss, each bit's units joined to the riser beside its switch.
 The macro ``leerx_open`` holds the five blocks, Cdc (24 plates of 30 um in
 a 12 by 2 array) and Rser, with the routes between them. It measures
 626.0 by 363.5 um (227,580 um2), and its extraction holds 1,034 devices
-and 10,586 fF of wiring capacitance. The pins sit on
+and 10,470 fF of wiring capacitance. The pins sit on
 three edges as listed below. ``leerx`` joins bufin to outn.
 
 .. list-table::
@@ -549,12 +562,13 @@ Linearity Enhancement", IEEE JSSC 2015, Section III-D), and it maps the
 rejection that the loop can reach against its least loop margin.
 
 The model agrees with the transistors on the full-range rejection within
-0.041 dB at the four corners (model bench, whole sign-off run), and its least
-loop margin agrees with the loop bench within 1.4 deg at tt, ss_hot and
-ff_cold (frontier run). Its out-of-band IIP3 for tones at 1015 and 1115 MHz
-is 6.50 dBm at tt and 1.78 dBm at ss_cold, the worst corner. B1dB 100 MHz
-above the channel is -4.64 dBm at tt and -8.00 dBm at ss_hot, and the loop
-raises it by 4.6 to 6.0 dB over the loop-off state.
+0.033 dB at the four corners (model bench, whole sign-off run), and its least
+loop margin agreed with the loop bench within 1.4 deg at tt, ss_hot and
+ff_cold on the design of attempt 7 (frontier run). Its out-of-band IIP3 for
+tones at 1015 and 1115 MHz is 7.56 dBm at tt and 3.04 dBm at ss_cold, the
+worst corner. B1dB 100 MHz above the channel is -3.94 dBm at tt and
+-7.08 dBm at ss_hot, and the loop raises it by 6.0 to 7.0 dB over the
+loop-off state (model bench, whole sign-off run).
 
 Against blocker offset, B1dB follows the closed form of eq. (14) within
 0.5 dB. The IIP3 of the model lies up to 4.6 dB below eq. (13) above the

@@ -418,7 +418,7 @@ and R31 were run with every block drawn.
        30 minutes.
      - serious
      - Static switches as few wide fingers: the bank's extraction holds 146
-       devices, 60 of them switch fingers of 47.5 um and 30 the MIM units
+       devices, 60 of them switch fingers of 37.5 um and 30 the MIM units
        of its gate line decoupling. The buffer's nfet
        follower stays at 64 fingers of 5 um, because 10 um fingers gave
        about 33 ohm of gate resistance (one-end contacts), which the
@@ -437,5 +437,11 @@ and R31 were run with every block drawn.
      - A logic cell on the bank pins leaves the switch gates off RF
        ground: 38.8 deg at ss_hot.
      - serious
-     - Local two-inverter driver, 1.7 pF MIM per 190 um switch unit.
+     - Local two-inverter driver, 1.7 pF MIM per 150 um switch unit.
      - buf_1 on every bench pin; macro rows at ss, 1.89 V, -20 C
+   * - R32
+     - Fast devices, low R and C, 85 C: more bank switches on at the low
+       MIM corner load rfin with their gates; NF 5.88 dB.
+     - serious
+     - Switch units of 150 um, CG trim 0.55 um.
+     - nf_full_ff_hot row

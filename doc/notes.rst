@@ -565,6 +565,177 @@ minutes, and a later one, after a change to documents and comments alone,
 25.7 min and 158 CPU minutes. All three gave the same figures in every
 row.
 
+1.10 NF with fast devices at 85 C
+---------------------------------
+
+**Fault.** The locked corners run fast devices only cold. With ff devices
+and low R and C at 85 C, the full-range NF read 5.88 dB at 1.71 V and
+5.75 dB at 1.89 V against 5.5 dB (``signoff sim`` of the noise bench, every
+block extracted, design of section 1.9). The corner crossings had not run
+the noise bench. The project row
+``nf_full_ff_hot`` now holds the full-range NF at ff, 85 C, low R and C,
+at both supplies, and the crossings run the noise bench too.
+
+**Cause.** A split of the .noise contributions by device put most of the
+rise in the CG path: the CG input nfet's share of F - 1 rose from 0.29 at tt
+to 0.43, and that of its TIA's feedback and trim from 0.28 to 0.42
+(schematic, least-\|S11\| code at each corner). The corner
+was then taken apart on the schematic at ff, 1.71 V and 85 C, by giving the
+res_high_po devices or the MIMs of one block their typical values (copies of
+the kit's models with the corner terms fixed, in scratch decks not kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Typical values given to
+     - Code
+     - NF (dB)
+   * - nothing (ff, low R and C)
+     - 12
+     - 5.93
+   * - every res_high_po of every block
+     - 12
+     - 5.93
+   * - the bias block's resistors alone
+     - 12
+     - 6.34
+   * - the MIMs of the bank
+     - 9
+     - 5.49
+   * - the MIMs of any one other block
+     - 12
+     - 5.91 to 5.93
+   * - every MIM
+     - 9
+     - 5.44
+
+So the cause is the low MIM corner acting through the bank, not the
+resistors. An on switch unit puts its gate capacitance on rfin (0.29 pF
+for a 190 um unit at tt, 0.23 pF for 150 um, one-device ac run of the kit's
+models, not kept as a bench), in series with its 1.7 pF of decoupling. With
+the units 12 % smaller, the code of least \|S11\| turns about three more
+units on, each adding about 0.25 pF on rfin through its decoupling, which
+the 6 nH choke does not tune out. The CG's noise current then splits
+differently between rfin and its TIA, and the cancellation at the output
+falls off: at the NF-best codes the CG cell's transistors held 0.43 of
+F - 1 with the low MIMs (code 13) against 0.21 with typical ones (code 10),
+and the NF read 5.80 against 5.31 dB. With the switches' junction areas set
+to zero the two read 5.15 and 4.90 dB. The switch width
+sets how much rfin moves with the code: at 95, 130, 190 and 250 um a unit
+the schematic read 4.92, 5.01, 5.93 and 7.48 dB at this corner.
+
+**Fix.** The gate capacitance on rfin also holds the loop's gain down near
+the band, so narrower switches cost loop margin, and the CG trim buys it
+back. Each step was run with ``signoff sim`` of the noise, loop and reject
+benches, every block extracted. The NF is the full range at ff, 1.71 V,
+85 C, low R and C, the margin the least at ss_hot and the rejection the
+full range at ff_cold. The margin and rejection of the first row are those
+of the clean-clone CI run of that design, not rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch unit, CG trim
+     - NF (dB)
+     - NF at tt (dB)
+     - Margin (deg)
+     - Rejection (dB)
+   * - 190 um, 0.85 um (design of section 1.9)
+     - 5.88
+     - 4.70
+     - 52.0
+     - 4.15
+   * - 120 um, 0.85 um
+     - 4.91
+     - 4.14
+     - 37.5
+     - 5.82
+   * - 120 um, 0.85 um, 1 pF fixed on rfin (``cin_extra``)
+     - 5.28
+     - 4.46
+     - 43.8
+     - not run
+   * - 120 um, 0.7 um
+     - not run
+     - not run
+     - 40.6
+     - 5.67
+   * - 120 um, 0.55 um
+     - not run
+     - not run
+     - 44.1
+     - 5.51
+   * - 150 um, 0.85 um
+     - 5.20
+     - 4.26
+     - 43.0
+     - 5.04
+   * - 150 um, 0.55 um (built)
+     - 5.23
+     - 4.31
+     - 50.8
+     - 4.77
+   * - 150 um, 0.5 um
+     - 5.24
+     - 4.32
+     - 51.8
+     - 4.73
+   * - 150 um, 0.45 um, below the kit's 0.5 um
+     - 5.24
+     - 4.41
+     - 53.4
+     - 4.68
+   * - 140 um, 0.5 um
+     - 5.16
+     - 4.27
+     - 49.6
+     - 4.80
+   * - 170 um, 0.7 um
+     - 5.43
+     - 4.52
+     - 52.2
+     - 4.19
+   * - 170 um, 0.6 um
+     - 5.43
+     - 4.52
+     - 54.3
+     - 4.11
+   * - 190 um, 0.85 um, 5 nH choke
+     - 5.31
+     - 4.42
+     - 48.8
+     - 4.93
+
+The trim at 0.5 um, the kit's shortest, left a 10 nm sliver of the
+resistor body that Magic's DRC flags (P+ poly.1a), so it is 0.55 um
+(206 ohm at tt). A smaller choke also lowers the NF, but it retunes the
+input for one code and leaves rfin moving with the code, so the bank was
+changed instead.
+
+These steps make one attempt on the row, and it met the row.
+
+**Built.** Switch units of 150 um (four fingers of 37.5 um, the bank's
+outline unchanged) and the CG trim at 0.55 um. A whole ``make signoff`` in
+the working tree, every block extracted, reads a full-range NF of 5.23 dB at
+ff, 1.71 V, 85 C and 5.09 dB at 1.89 V, 4.31 dB at tt (the 4.5 dB stretch
+row is now met) and 4.99 dB at ss_hot (5.17 dB before). The least loop
+margin is 50.8 deg at ss_hot (52.0 before), and 46.5 and 47.2 deg on the
+macro at ss, 1.89 V, -20 C (47.0 and 47.7 before). The worst in-band S11
+rose from -15.4 to -13.3 dB (ss_hot), and the rejection rose to 4.77 dB
+full range and 4.64 dB low power at ff_cold (4.15 and 4.05 before). Code 0
+centres at 978.3 MHz at ss_hot (961.2 before), and code 15 at 843.0 MHz at
+ff_cold as before. Every met row stays met at every corner. g a is 3.66 at
+tt and 4.10 at ss_hot. The bank's wiring fell from 2,654 to 2,539 fF.
+``signoff sim`` of the noise bench at the seven remaining combinations of
+tt, ss (high R and C) and ff (low R and C) with 1.71 or 1.89 V and -20 or
+85 C, from a configuration outside the project that includes
+``signoff/leerx.toml``, not kept, read 3.66 to 4.97 dB full range, the
+worst tt at 1.71 V and 85 C. The corner crossings, which now run the noise
+bench, read 5.73 dB full range with slow devices and low R and C at 1.71 V
+and 85 C against 5.5 dB; the locked corners pair slow devices with high R
+and C, so that crossing stays a record. The 16 mismatch samples at
+ss_hot read at most 5.26 dB full range (``make nf-mismatch-ss-hot``).
+
 2 Rows still open
 =================
 
@@ -826,6 +997,14 @@ rejection is 4.15 dB full range and 4.05 dB low power, both at ff_cold, with
 bank, not a new attempt. The margin above the 48 deg that attempt 7 kept is
 not yet traded into rejection: the model frontier's slope of about 0.04 dB a
 degree along g a puts that near 0.2 dB, far from the 3 dB missing.
+
+With the bank's switch units at 150 um and the CG trim at 0.55 um, made for
+the NF with fast devices at 85 C (section 1.10), the whole run reads 4.77 dB
+full range and 4.64 dB low power at ff_cold, with 50.8 deg of margin at
+ss_hot. Less gate capacitance on rfin raised the rejection, and the shorter
+trim gave back the margin. This is the built point after that repair, not a
+new attempt on rejection, and both rows stay out of reach by 2.2 dB or
+more.
 
 2.3 Loop-off mode
 -----------------

@@ -12,7 +12,7 @@ set unit_w        12.7    ;# MIM unit, one code step
 set fixed_units   13      ;# CF, code 0 centre with the switch coupling
 set fixed_rows    7       ;# CF in two columns beside the bits
 set bit_rows      4
-set switch_w      47.5    ;# switch finger, 190 um per unit in four
+set switch_w      37.5    ;# switch finger, 150 um per unit in four
 set switch_l      0.15
 set switch_nf     4       ;# fingers per unit
 set hold_l        110     ;# R0 to R3, 100 kohm

@@ -95,7 +95,7 @@ set bias_cap_w    20      ;# bias decoupling MIM caps
 set bias_cap_l    20
 
 # CG trim
-set back_rfb_l    0.85
+set back_rfb_l    0.55
 
 # =============================================================================
 # Slice row, common gate and input coupling

@@ -14,8 +14,8 @@ from pathlib import Path
 CONFIG = "scripts/crossings.toml"
 LIMITS = "signoff/leerx.limits.toml"
 
-# bank, bias and start-up, replica and buffer, TIAs, loop, whole match
-BENCHES = ["notch", "startup", "replica", "tia", "loop", "ac"]
+# bank, bias and start-up, replica and buffer, TIAs, loop, whole match, noise
+BENCHES = ["notch", "startup", "replica", "tia", "loop", "ac", "noise"]
 
 
 def own_corners(config):
@@ -78,9 +78,9 @@ def main():
         handle.write(f"#   {shlex.join(command)}\n")
         handle.write("# Each corner below crosses the locked corners' process, supply, temperature\n")
         handle.write("# or passives. 'tt only' rows bind at the typical corner and are shown here\n")
-        handle.write("# for reference. Benches that hold the core simulate its extraction, and\n")
-        handle.write("# the netlist column says 'schematic' there because the other cells are\n")
-        handle.write("# not drawn. The summary of every run follows, failed runs too:\n")
+        handle.write("# for reference. Every block runs from its extraction, and the netlist\n")
+        handle.write("# column says 'schematic' because the configuration is of kind models.\n")
+        handle.write("# The summary of every run follows, failed runs too:\n")
         for line in summaries:
             handle.write(f"# {line}\n")
         writer = csv.writer(handle, lineterminator="\n")

@@ -74,9 +74,9 @@ Xcg vdd vss rfin tincg ibcg leerx_cg
 
 * one TIA cell with lp tied low (R1 || R2), plus a series trim resistor
 * The CG drives the TIA without a mirror, and the series resistor trims the
-* CG gain to g a of about 4.0 at tt. The slow corners run about 14 % higher,
-* which leaves 48 deg of loop margin at ss_hot with the core extracted.
+* CG gain to g a of about 3.7 at tt. The slow corners run about 12 % higher,
+* which leaves 51 deg of loop margin at ss_hot with every block extracted.
 Xtiacg vdd vss tincg outn fbcgr vss ibcg leerx_tia
-XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.85 mult=1 m=1  $ 240 ohm at tt
+XRFB fbcgr fbcg vss sky130_fd_pr__res_high_po_2p85 L=0.55 mult=1 m=1  $ 206 ohm at tt
 
 .ends leerx_core

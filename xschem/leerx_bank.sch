@@ -22,7 +22,7 @@ T {binary units, bottom plate on tka} 200 -620 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C0 W=12.7 L=12.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -530 0 0 {name=l3 lab=sw0}
 C {devices/lab_pin.sym} 300 -470 0 0 {name=l4 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M0 W=190 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M0 W=150 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l5 lab=sw0}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l6 lab=rfin}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l7 lab=gate0}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 380 20 0 0 {name=l19 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=C1 W=12.7 L=12.7 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -530 0 0 {name=l20 lab=sw1}
 C {devices/lab_pin.sym} 720 -470 0 0 {name=l21 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 0 {name=M1 W=190 L=0.15 nf=4 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 720 -300 0 0 {name=M1 W=150 L=0.15 nf=4 mult=2 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 740 -330 0 0 {name=l22 lab=sw1}
 C {devices/lab_pin.sym} 740 -270 0 0 {name=l23 lab=rfin}
 C {devices/lab_pin.sym} 700 -300 0 0 {name=l24 lab=gate1}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 800 20 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -500 0 0 {name=C2 W=12.7 L=12.7 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -530 0 0 {name=l37 lab=sw2}
 C {devices/lab_pin.sym} 1140 -470 0 0 {name=l38 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=M2 W=190 L=0.15 nf=4 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=M2 W=150 L=0.15 nf=4 mult=4 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1160 -330 0 0 {name=l39 lab=sw2}
 C {devices/lab_pin.sym} 1160 -270 0 0 {name=l40 lab=rfin}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l41 lab=gate2}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1220 20 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 -500 0 0 {name=C3 W=12.7 L=12.7 MF=8 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -530 0 0 {name=l54 lab=sw3}
 C {devices/lab_pin.sym} 1560 -470 0 0 {name=l55 lab=tka}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 -300 0 0 {name=M3 W=190 L=0.15 nf=4 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 -300 0 0 {name=M3 W=150 L=0.15 nf=4 mult=8 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1580 -330 0 0 {name=l56 lab=sw3}
 C {devices/lab_pin.sym} 1580 -270 0 0 {name=l57 lab=rfin}
 C {devices/lab_pin.sym} 1540 -300 0 0 {name=l58 lab=gate3}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1640 50 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1600 20 0 0 {name=l69 lab=gate3}
 C {devices/lab_pin.sym} 1640 20 0 0 {name=l70 lab=vss}
 T {unit 12.7 um square, one code step} 340 -560 0 0 0.3 0.3 {}
-T {190 um per unit as 4 fingers of 47.5 um, in the 7 to 100 um bin} 340 -250 0 0 0.3 0.3 {}
+T {150 um per unit as 4 fingers of 37.5 um, in the 7 to 100 um bin; an on unit puts its gate on rfin} 340 -250 0 0 0.3 0.3 {}
 T {100 kohm, alone limits Q near 1700} 480 -250 0 0 0.3 0.3 {}
 T {minimum inverter, static load} 400 60 0 0 0.3 0.3 {}
 T {An off switch node is held at vdd to reverse-bias its junctions.} 200 120 0 0 0.3 0.3 {}
@@ -207,5 +207,5 @@ C {devices/lab_pin.sym} 1920 280 0 0 {name=l141 lab=gate3}
 C {devices/lab_pin.sym} 1920 340 0 0 {name=l142 lab=vss}
 T {local driver, two minimum inverters, static load} 340 440 0 0 0.3 0.3 {}
 T {gate line decoupling, 14 x 30 um units: 16, 8, 4 and 2 for bits 3 to 0} 340 470 0 0 0.3 0.3 {}
-T {1.7 pF per 190 um of switch, six times the 0.29 pF gate of an on unit, holds each gate at RF ground} 200 520 0 0 0.3 0.3 {}
+T {1.7 pF per 150 um unit of switch, about seven times the gate of an on unit, holds each gate at RF ground} 200 520 0 0 0.3 0.3 {}
 T {whatever logic drives the pin, since an on switch puts its gate capacitance on the input node.} 200 550 0 0 0.3 0.3 {}

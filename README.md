@@ -55,32 +55,36 @@ value and its corner are given with the range over the corners.
 
 | Row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| gain_full (dB) | >= 12 | 18.6 | ff_cold | 18.6 to 21.0 | extracted | met |
-| nf_full (dB) | <= 5.5 | 5.17 | ss_hot | 3.96 to 5.17 | extracted | met |
-| nf_lowpower (dB) | <= 7.5 | 6.74 | ss_hot | 5.41 to 6.74 | extracted | met |
-| s11_full (dB) | <= -9 | -15.4 | ss_hot | -16.6 to -15.4 | extracted | met |
-| s11_lowpower (dB) | <= -9 | -15.4 | ss_hot | -16.5 to -15.4 | extracted | met |
-| rejection_full (dB) | >= 7 | 4.15 | ff_cold | 4.15 to 4.79 | extracted | missed, open |
-| rejection_lowpower (dB) | >= 7 | 4.05 | ff_cold | 4.05 to 4.80 | extracted | missed, open |
-| blocker (dB) | -1 to 1 | 0.21 | ss_hot | 0.05 to 0.21 | extracted | met |
-| loop_pm_full (deg) | >= 45 | 52.0 | ss_hot | 52.0 to 76.3 | extracted | met |
-| loop_pm_lowpower (deg) | >= 45 | 51.9 | ss_hot | 51.9 to 76.4 | extracted | met |
-| rezin_full (ohm) | >= 0 | 0.25 | ff_cold | 0.25 to 0.29 | extracted | met |
-| rezin_lowpower (ohm) | >= 0 | 0.26 | ff_cold | 0.26 to 0.29 | extracted | met |
+| gain_full (dB) | >= 12 | 18.2 | ff_cold | 18.2 to 19.8 | extracted | met |
+| nf_full (dB) | <= 5.5 | 4.99 | ss_hot | 3.86 to 4.99 | extracted | met |
+| nf_lowpower (dB) | <= 7.5 | 6.83 | ss_hot | 5.42 to 6.83 | extracted | met |
+| s11_full (dB) | <= -9 | -13.3 | ss_hot | -16.5 to -13.3 | extracted | met |
+| s11_lowpower (dB) | <= -9 | -13.3 | ss_hot | -16.4 to -13.3 | extracted | met |
+| rejection_full (dB) | >= 7 | 4.77 | ff_cold | 4.77 to 5.50 | extracted | missed, out of reach, open |
+| rejection_lowpower (dB) | >= 7 | 4.64 | ff_cold | 4.64 to 5.50 | extracted | missed, out of reach, open |
+| blocker (dB) | -1 to 1 | 0.15 | ss_hot | 0.05 to 0.15 | extracted | met |
+| loop_pm_full (deg) | >= 45 | 50.8 | ss_hot | 50.8 to 74.6 | extracted | met |
+| loop_pm_lowpower (deg) | >= 45 | 50.4 | ss_hot | 50.4 to 74.6 | extracted | met |
+| rezin_full (ohm) | >= 0 | 0.31 | ff_cold | 0.31 to 0.34 | extracted | met |
+| rezin_lowpower (ohm) | >= 0 | 0.31 | ff_cold | 0.31 to 0.34 | extracted | met |
 | replica_pm (deg) | >= 60 | 81.3 | ff_cold | 81.3 to 84.3 | extracted | met |
 | power_full (mW) | <= 32 | 23.6 | tt | | extracted | met |
 | power_lowpower (mW) | <= 20 | 18.3 | tt | | extracted | met |
 | notch_low (MHz) | <= 860 | 843 | ff_cold | 749 to 843 | extracted | met |
-| notch_high (MHz) | >= 940 | 961 | ss_hot | 961 to 1068 | extracted | met |
-| function_typical (dB) | >= 12 | 19.5 | tt | | extracted | met |
-| function (dB) | >= 12 | 18.4 | ff_cold | 18.4 to 20.6 | extracted | met |
-| tia_pm (deg) | >= 45 | 60.1 | ss_cold | 60.1 to 68.4 | extracted | met |
-| startup (us) | <= 10 | 2.36 | ss_cold | 1.78 to 2.36 | extracted | met |
-| nf_full_mismatch (dB) | <= 5.5 | 5.05 | tt, sample 10 | 4.61 to 5.05 | extracted | met |
-| nf_lowpower_mismatch (dB) | <= 7.5 | 6.49 | tt, sample 10 | 6.07 to 6.49 | extracted | met |
-| model_rejection (dB) | <= 1.5 | 0.041 | ss_hot | 0.0042 to 0.041 | model, extracted | met |
-| iip3_oob (dBm), stretch | >= 5 | 1.78 | ss_cold | 1.78 to 8.61 | model | missed at ss_hot and ss_cold |
-| nf_full_typical (dB), stretch | <= 4.5 | 4.70 | tt | | extracted | missed |
+| notch_high (MHz) | >= 940 | 978 | ss_hot | 978 to 1087 | extracted | met |
+| function_typical (dB) | >= 12 | 18.7 | tt | | extracted | met |
+| function (dB) | >= 12 | 18.0 | ff_cold | 18.0 to 19.5 | extracted | met |
+| tia_pm (deg) | >= 45 | 60.6 | ss_cold | 60.6 to 68.6 | extracted | met |
+| startup (us) | <= 10 | 2.34 | ss_cold | 1.77 to 2.34 | extracted | met |
+| nf_full_mismatch (dB) | <= 5.5 | 4.74 | tt, sample 10 | 4.26 to 4.74 | extracted | met |
+| nf_lowpower_mismatch (dB) | <= 7.5 | 6.30 | tt, sample 10 | 5.86 to 6.30 | extracted | met |
+| model_rejection (dB) | <= 1.5 | 0.033 | ss_hot | 0.0039 to 0.033 | model, extracted | met |
+| iip3_oob (dBm), stretch | >= 5 | 3.04 | ss_cold | 3.04 to 9.48 | model | missed at ss_hot and ss_cold |
+| nf_full_typical (dB), stretch | <= 4.5 | 4.31 | tt | | extracted | met |
+
+With fast devices and low R and C at 85 C, outside the four corners of this
+table, the full-range NF is 5.23 dB at 1.71 V and 5.09 dB at 1.89 V (the
+project row `nf_full_ff_hot` below).
 
 Each drawn block has a configuration of its own, which checks its DRC in
 Magic and KLayout and its LVS, and holds one row on its extraction with
@@ -92,29 +96,32 @@ margin is least (design notes, section 1.9). Every one ended in
 
 | Row | Configuration | Bench | Limit | Worst | At | Range |
 |---|---|---|---|---|---|---|
-| tia_pm_core (deg) | leerx_core | tia | >= 45 | 60.1 | ss_cold | 60.1 to 68.4 |
-| notch_high_bank (MHz) | leerx_bank | notch | >= 940 | 961 | ss_hot | 961 to 1068 |
+| tia_pm_core (deg) | leerx_core | tia | >= 45 | 60.6 | ss_cold | 60.6 to 68.6 |
+| notch_high_bank (MHz) | leerx_bank | notch | >= 940 | 978 | ss_hot | 978 to 1087 |
 | replica_pm_drawn (deg) | leerx_replica | replica | >= 60 | 81.3 | ff_cold | 81.3 to 84.3 |
-| startup_drawn (us) | leerx_bias | startup | <= 10 | 2.36 | ss_cold | 1.78 to 2.36 |
-| loop_pm_drawn (deg) | leerx_buffer | loop | >= 45 | 52.0 | ss_hot | 52.0 to 76.3 |
-| loop_pm_macro (deg) | leerx_macro | loop on the macro | >= 45 | 49.7 | ss_hot | 49.7 to 73.5 |
-| loop_pm_macro_ss_cold_high_supply (deg), project | leerx_macro | loop on the macro | >= 45 | 47.0 | ss, 1.89 V, -20 C | |
-| loop_pm_macro_lowpower_ss_cold_high_supply (deg), project | leerx_macro | loop on the macro | >= 45 | 47.7 | ss, 1.89 V, -20 C | |
+| startup_drawn (us) | leerx_bias | startup | <= 10 | 2.34 | ss_cold | 1.77 to 2.34 |
+| loop_pm_drawn (deg) | leerx_buffer | loop | >= 45 | 50.8 | ss_hot | 50.8 to 74.6 |
+| loop_pm_macro (deg) | leerx_macro | loop on the macro | >= 45 | 48.3 | ss_hot | 48.3 to 71.6 |
+| loop_pm_macro_ss_cold_high_supply (deg), project | leerx_macro | loop on the macro | >= 45 | 46.5 | ss, 1.89 V, -20 C | |
+| loop_pm_macro_lowpower_ss_cold_high_supply (deg), project | leerx_macro | loop on the macro | >= 45 | 47.2 | ss, 1.89 V, -20 C | |
 
 The same 16 mismatch samples run once at ss_hot, where the NF margin is
 thinnest (`make nf-mismatch-ss-hot`, `results/nf_mismatch_ss_hot.csv`, every
-block extracted), give at worst 5.493 dB full range (sample 10, every sample
-within the 5.5 dB limit) and 7.02 dB low power, against 7.5 dB. The
-specification takes its mismatch samples at tt, where they are met (5.05 dB
-worst), so this run is a record and not part of CI.
+block extracted), give at worst 5.26 dB full range (sample 10) and 7.08 dB
+low power, against 5.5 and 7.5 dB. The specification takes its mismatch
+samples at tt, where they are met (4.74 dB worst), so this run is a record
+and not part of CI.
 
-The project adds two rows of its own on the model, at the same offset as the
-specification's blocker row (100 MHz above the channel).
+The project adds three rows of its own: two on the model, at the same offset
+as the specification's blocker row (100 MHz above the channel), and the
+full-range NF with fast devices and low R and C at 85 C at both supplies,
+which the locked corners do not reach (design notes, section 1.10).
 
 | Project row | Limit | Worst | At | Range | Netlist | Status |
 |---|---|---|---|---|---|---|
-| model_b1db (dBm) | >= -12 | -8.00 | ss_hot | -8.00 to -3.11 | model | met |
-| model_b1db_loop (dB) | >= 3 | 4.63 | ss_cold | 4.63 to 5.96 | model | met |
+| model_b1db (dBm) | >= -12 | -7.08 | ss_hot | -7.08 to -1.87 | model | met |
+| model_b1db_loop (dB) | >= 3 | 6.02 | ss_cold | 6.02 to 7.02 | model | met |
+| nf_full_ff_hot (dB) | <= 5.5 | 5.23 | ff, 1.71 V, 85 C | 5.09 to 5.23 | extracted | met |
 
 The model rows come from the model bench, which fits the Verilog-A model at
 each corner from block runs of the cells (every block extracted) and runs the
@@ -136,30 +143,33 @@ The frontier refitted on the model (`make frontier`,
 design of the seventh attempt) finds at best 4.53 dB with 45 deg at tt,
 ss_hot and ff_cold with g a as built, 5.46 dB if g a were held over the
 corners, and about 5.3 dB with a forward path twice as fast and g a held
-within 10 %. With every block drawn and extracted and the pins driven by
-logic cells, the worst rejection is 4.15 dB full range and 4.05 dB low
-power, both at ff_cold, and the least loop margin 52.0 deg at ss_hot. The
-loop-off points at ff_cold are the only operating points that fall back to
-source stepping. With the loop off both followers are cut off and only
+within 10 %. With every block drawn and extracted, the pins driven by logic
+cells and the bank's switch units at 150 um (design notes, section 1.10),
+the worst rejection is 4.77 dB full range and 4.64 dB low power, both at
+ff_cold, and the least loop margin 50.8 deg at ss_hot. At the four corners
+the loop-off points at ff_cold are the only operating points that fall back
+to source stepping. With the loop off both followers are cut off and only
 leakage sets the DC level of bout, and the two ranges' rejection at ff_cold
-differs by 0.1 dB (design notes, section 1.9). The margin is not traded back
-into rejection here. `signoff/pending` lists the two open rows.
+differs by 0.13 dB (design notes, section 1.9). The two rows stand as out of
+reach on the records that the locked rows name (design notes, section 2.2,
+`results/rejection_frontier.csv` and `results/loop_budget.csv`), and
+`signoff/pending` lists them.
 
 Beside the rows, the benches print what a designer reads at each corner. At
-tt the closed loop has g a of 4.0 at -31 deg, a forward path (rfin to outn)
-lagging 20 deg at 915 MHz (32 deg at ss_hot), CS and CG path gains of 5.6
-and 5.0, and the least-\|S11\| bank code 8. The CS over CG path gain ratio
-is 1.03 to 1.20 over the corners and 0.92 to 1.23 over the 16 mismatch
-samples at tt (1.12 nominal).
+tt the closed loop has g a of 3.7 at -31 deg, a forward path (rfin to outn)
+lagging 19 deg at 915 MHz (30 deg at ss_hot), CS and CG path gains of 5.6
+and 4.6, and the least-\|S11\| bank code 9. The CS over CG path gain ratio
+is 1.11 to 1.29 over the corners and 1.00 to 1.34 over the 16 mismatch
+samples at tt (1.21 nominal).
 
 With loop_en low, the IP is a weak LNA, because the buffer's coupling
 capacitors short outn at RF. The figures below are from the same runs.
 
 | Loop off | Full range | Low power |
 |---|---|---|
-| gain (dB) | 15.7 to 17.8 | 16.3 to 17.9 |
-| worst S11, 902 to 928 MHz (dB) | -9.4 to -10.4 | -9.4 to -10.5 |
-| NF (dB) | 5.0 to 6.3 | 6.4 to 8.1 |
+| gain (dB) | 16.0 to 17.9 | 16.6 to 18.1 |
+| worst S11, 902 to 928 MHz (dB) | -10.7 to -12.1 | -10.7 to -12.3 |
+| NF (dB) | 4.8 to 6.2 | 6.3 to 8.0 |
 
 The loop-off state is the reference of the rejection rows and no row of its
 own.
@@ -169,13 +179,15 @@ loop margin within the 3 deg allowed at ss_hot, so neither was kept (design
 notes, section 2.3).
 
 The corner crossings (`make crossings`, `results/crossings.csv`) ran every
-block's shortest bench once on the design before the seventh attempt on
-rejection (design notes, section 2.2), with the core extracted, at ss with
-typical passives at 1.71 V and -20 C, ff at 1.71 V and 85 C, and ss and ff
-with the passive corners swapped. Every binding row held there. The
-low-power supply power reached 23.4 and 23.5 mW at the two hot crossings
-with low passives, above the 20 mW that the specification sets at the
-typical corner.
+block's shortest bench and the noise bench once on this design, every block
+extracted, at ss with typical passives at 1.71 V and -20 C, ff at 1.71 V and
+85 C, and ss and ff with the passive corners swapped. Every binding row held
+there except the full-range NF with slow devices and low R and C at 1.71 V
+and 85 C, 5.73 dB against 5.5 dB, a pairing of devices and passives that the
+locked corners do not take (design notes, section 1.10). The low-power
+supply power reached 22.9 and 23.4 mW at the two hot crossings with low
+passives, above the 20 mW that the specification sets at the typical
+corner.
 
 The fitted model also sweeps B1dB and out-of-band IIP3 against blocker
 offset (`make model-sweep`, `results/model_sweep.csv`, fitted with the core
@@ -197,7 +209,7 @@ rings, kit devices). The table below gives each cell's figures from the
 sign-off runs of its configuration, each with no DRC error in Magic or
 KLayout and an LVS match. The extraction writes one device per finger, so
 the finger counts were chosen for the simulated netlist as well: the bank's
-static switches are 60 fingers of 47.5 um, its gate line decoupling 30 MIM
+static switches are 60 fingers of 37.5 um, its gate line decoupling 30 MIM
 units of 14 by 30 um, and the buffer's followers 64 fingers of 5 um (nfet,
 short for its one-end gate contacts) and 32 of 12.5 um (pfet).
 
@@ -209,8 +221,8 @@ The devices are those of the extracted netlist that the benches simulate.
 | leerx_buffer | 123.0 by 114.4 | 14,077 | 132 | 1,124 |
 | leerx_replica | 87.1 by 54.4 | 4,739 | 25 | 280 |
 | leerx_bias | 49.9 by 65.4 | 3,260 | 21 | 415 |
-| leerx_bank | 126.9 by 279.3 | 35,440 | 146 | 2,654 |
-| leerx_open, the macro | 626.0 by 363.5 | 227,580 | 1,034 | 10,586 |
+| leerx_bank | 126.9 by 279.3 | 35,440 | 146 | 2,539 |
+| leerx_open, the macro | 626.0 by 363.5 | 227,580 | 1,034 | 10,470 |
 
 The macro `leerx_open` (`layout/leerx_open.tcl`) places the five blocks, Cdc
 as 24 plates in a 12 by 2 array and Rser, and routes the nets between them.
