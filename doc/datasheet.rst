@@ -137,9 +137,10 @@ Each bank pin drives only a local driver in the bank, whose output is the
 switch gate line. That line carries 1.7 pF of MIM decoupling for each 150 um
 unit of switch, about seven times the 0.23 pF gate capacitance that an on
 unit puts on rfin at tt, so the match and the loop margin do not hang on the
-pin's driver. The
-ac bench at tt reads the same figures with the bank pins driven through
-1 kohm from ideal levels (design notes, section 1.9).
+pin's driver. With 190 um units, before the repair of the NF with fast
+devices at 85 C, the ac bench at tt read the same figures with the bank pins
+driven through 1 kohm from ideal levels (design notes, section 1.9); that
+run was not repeated on the 150 um units.
 
 .. list-table::
    :header-rows: 1

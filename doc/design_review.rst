@@ -429,7 +429,7 @@ and R31 were run with every block drawn.
        21) and the macro 1,034. The function and blocker transients take a
        40 ps step and the start-up run a 10 ns step, each checked at tt
        against the shorter step. A clean-clone CI run of this design
-       took 25.7 min on 8 cores and 158 CPU minutes.
+       took 13.0 min on 8 cores and 79 CPU minutes.
      - device count of each extraction and CI time per configuration in
        the README; ss_cold loop run and ff_cold function run timed on the
        full extraction (design notes, section 1.8)

@@ -715,8 +715,8 @@ changed instead.
 These steps make one attempt on the row, and it met the row.
 
 **Built.** Switch units of 150 um (four fingers of 37.5 um, the bank's
-outline unchanged) and the CG trim at 0.55 um. A whole ``make signoff`` in
-the working tree, every block extracted, reads a full-range NF of 5.23 dB at
+outline unchanged) and the CG trim at 0.55 um. The clean-clone CI run of
+this design, every block extracted, reads a full-range NF of 5.23 dB at
 ff, 1.71 V, 85 C and 5.09 dB at 1.89 V, 4.31 dB at tt (the 4.5 dB stretch
 row is now met) and 4.99 dB at ss_hot (5.17 dB before). The least loop
 margin is 50.8 deg at ss_hot (52.0 before), and 46.5 and 47.2 deg on the
@@ -735,6 +735,13 @@ bench, read 5.73 dB full range with slow devices and low R and C at 1.71 V
 and 85 C against 5.5 dB; the locked corners pair slow devices with high R
 and C, so that crossing stays a record. The 16 mismatch samples at
 ss_hot read at most 5.26 dB full range (``make nf-mismatch-ss-hot``).
+
+**Run time.** That CI run took 13.0 min on 8 cores and 79 CPU minutes, the
+whole circuit's configuration 10.3 min of it, against 25.7 min and 158 CPU
+minutes for the design of section 1.9. A whole ``make signoff`` in the
+working tree before it gave the same values in every configuration. The
+cause of the shorter time was not looked into: the two designs were not run
+on the same machine on the same day.
 
 2 Rows still open
 =================

@@ -254,21 +254,21 @@ Two commands set up and check the design on a new machine of this kind:
 configuration in `signoff/`, as CI does (`.ci/run`). The whole circuit's
 configuration runs beside the block configurations, which run one after
 another. A `.ci/run` of this design, in a clean clone with an empty HOME on
-8 cores, took 25.7 min and 158 CPU minutes (user time). Each configuration's
+8 cores, took 13.0 min and 79 CPU minutes (user time). Each configuration's
 time in that run is given below, with the extracted devices that its
 benches simulate (the six pin drivers add 24 more). The block
-configurations took 25.1 min together. At 158 CPU minutes a 2-core machine
-would need about 80 min, within CI's limit of 120 min; that was not run.
+configurations took 12.4 min together. At 79 CPU minutes a 2-core machine
+would need about 40 min, within CI's limit of 120 min; that was not run.
 
 | Configuration | Rows | Time (min) | Devices simulated |
 |---|---|---|---|
-| `signoff/leerx.toml` | every row of the specification, the model's rows | 20.1 (benches 16.6, planted faults 3.4) | 1,009 |
-| `signoff/leerx_core.toml` | tia_pm_core | 2.1 | 863 |
-| `signoff/leerx_bank.toml` | notch_high_bank | 1.0 | 146 |
-| `signoff/leerx_replica.toml` | replica_pm_drawn | 0.6 | 178 |
-| `signoff/leerx_bias.toml` | startup_drawn | 4.0 | 1,009 |
-| `signoff/leerx_buffer.toml` | loop_pm_drawn | 8.6 | 1,009 |
-| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 8.7 | 1,034 |
+| `signoff/leerx.toml` | every row of the specification, the model's and the project's rows | 10.3 (benches 8.3, planted faults 2.0) | 1,009 |
+| `signoff/leerx_core.toml` | tia_pm_core | 1.4 | 863 |
+| `signoff/leerx_bank.toml` | notch_high_bank | 0.5 | 146 |
+| `signoff/leerx_replica.toml` | replica_pm_drawn | 0.5 | 178 |
+| `signoff/leerx_bias.toml` | startup_drawn | 2.0 | 1,009 |
+| `signoff/leerx_buffer.toml` | loop_pm_drawn | 3.0 | 1,009 |
+| `signoff/leerx_macro.toml` | loop_pm_macro and its two project rows | 5.1 | 1,034 |
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png`
 remakes the layout pictures and the macro's pin map. `make model` compiles
