@@ -169,9 +169,10 @@ nf-mismatch-ss-hot: netlists core layout
 	    --out $(BUILD)/nf-mismatch-ss-hot > $(BUILD)/nf-mismatch-ss-hot.log 2>&1 || true
 	{ echo "# Written by make nf-mismatch-ss-hot (signoff sim signoff/leerx.toml noise --corner ss_hot --samples 16)."; \
 	  echo "# Every block extracted; signoff's netlist column reads schematic for every figure of this models configuration."; \
+	  echo "# signoff sim also runs a row's own at settings (nf_full_ff_hot) at ss_hot; those runs are left out."; \
 	  echo "# Row summaries, failed runs too:"; \
-	  grep '^row ' $(BUILD)/nf-mismatch-ss-hot.log | sed 's/^/# /'; \
-	  cat $(BUILD)/nf-mismatch-ss-hot/spec/values.csv; } > results/nf_mismatch_ss_hot.csv
+	  grep '^row ' $(BUILD)/nf-mismatch-ss-hot.log | grep -v ' at [^;]*=' | sed 's/^/# /'; \
+	  awk -F, '$$2 !~ /=/' $(BUILD)/nf-mismatch-ss-hot/spec/values.csv; } > results/nf_mismatch_ss_hot.csv
 
 clean:
 	rm -rf $(BUILD)

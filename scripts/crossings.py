@@ -68,11 +68,21 @@ def main():
         for line in csv.DictReader(handle):
             values[(line["row"], line["where"])] = (float(line["value"]), line["unit"], line["netlist"])
 
-    # Every run's summary is kept, the failed ones too.
-    summaries = [line for line in run.stdout.splitlines()
-                 if line.split(":")[0].split(" ")[0] in BENCHES or line.startswith(("row ", "Not a sign-off"))]
-
     rows = bench_rows(LIMITS)
+    names = {row["name"] for row in rows}
+
+    # Every run's summary is kept, the failed ones too. signoff sim also runs
+    # a row's own at settings (nf_full_ff_hot) at every corner given; those
+    # runs and rows judge no crossing, so they are left out.
+    summaries = []
+    for line in run.stdout.splitlines():
+        label = line.split(":")[0].split(" ")
+        if label[0] in BENCHES and len(label) == 2:
+            summaries.append(line)
+        elif line.startswith("row ") and line[4:].split(",")[0] in names:
+            summaries.append(line)
+        elif line.startswith("Not a sign-off"):
+            summaries.append(line)
     with Path(args.csv).open("w", newline="") as handle:
         handle.write(f"# Written by make crossings (python3 scripts/crossings.py), which ran:\n")
         handle.write(f"#   {shlex.join(command)}\n")
@@ -80,7 +90,8 @@ def main():
         handle.write("# or passives. 'tt only' rows bind at the typical corner and are shown here\n")
         handle.write("# for reference. Every block runs from its extraction, and the netlist\n")
         handle.write("# column says 'schematic' because the configuration is of kind models.\n")
-        handle.write("# The summary of every run follows, failed runs too:\n")
+        handle.write("# Runs and rows of a row's own at settings are left out. The summary of\n")
+        handle.write("# every other run follows, failed runs too:\n")
         for line in summaries:
             handle.write(f"# {line}\n")
         writer = csv.writer(handle, lineterminator="\n")
